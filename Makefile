@@ -1,0 +1,53 @@
+# saunter-sizer: build, test and demo. `make test` is the test command; .ci/run calls it.
+SHELL := bash
+.SHELLFLAGS := -euo pipefail -c
+# Stages run in the order written: a failure stops the rest.
+.NOTPARALLEL:
+.DELETE_ON_ERROR:
+
+PYTHON ?= .venv/bin/python
+PYTHON311 ?= python3.11
+PDK_ROOT ?= /opt/pdk
+SAUNTER = $(PYTHON) -m saunter.cli
+# The venv is made only when PYTHON is the default one inside it.
+PYDEPS := $(if $(filter .venv/bin/python,$(PYTHON)),venv)
+
+.PHONY: venv netlists gds pytest signoff test demo clean
+
+venv: .venv/.installed
+.venv/.installed:
+	$(PYTHON311) -m venv .venv
+	.venv/bin/pip install -e '.[test]'
+	touch $@
+
+netlists: $(PYDEPS)
+	for design in designs/*/tia.json; do $(SAUNTER) netlist --design "$$design" --out cells/; done
+
+gds: build/gds/tia_sg13g2.gds
+build/gds/tia_sg13g2.gds: layout/sg13g2/tia.py designs/sg13g2/tia.json
+	mkdir -p $(@D)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sg13g2/tia.py \
+	  -rd design=designs/sg13g2/tia.json -rd out=$@
+
+pytest: $(PYDEPS)
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	bash tools/signoff_all.sh
+
+# $(call stage,NAME,TARGETS): make TARGETS and print their seconds, passed or not; each
+# recipe line is a bash of its own, so $$SECONDS counts from the stage's start.
+stage = status=0; $(MAKE) --no-print-directory $2 || status=$$?; echo "stage $1: $$SECONDS s"; exit $$status
+
+test:
+	$(call stage,build,netlists gds)
+	$(call stage,pytest,pytest)
+	$(call stage,signoff,signoff)
+
+# The SG13G2 core at tt, simulated by signoff on the extracted netlist.
+demo: netlists gds
+	signoff sim signoff/tia_sg13g2.toml ac --corner tt --out build/demo/ac_tt
+	cat build/demo/ac_tt/spec/table.md
+
+clean:
+	rm -rf build

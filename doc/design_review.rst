@@ -1,0 +1,48 @@
+Design review: cases of the second review
+=========================================
+
+Cases found by reading the plan and the specification (second review). Each held for the
+plan as written. The state of each is what this repository shows now.
+
+1. Settle judged against the value at 1 us
+-------------------------------------------
+
+The plan takes each final value of the ``enable`` bench from the waveform at 1 us. With a
+long hold time constant, REF released 50 mV short of OUT creeps only a few millivolts by
+1 us, so it counts as settled while the error is twice the signal. ``sequencer_skip_fs``
+is still caught, so the fault gives false comfort.
+
+Rule for the bench: the final values of OUT and REF come from a DC operating point with EN
+high and the same input current, where REF equals OUT; never from the transient.
+
+State: not built yet. The enable bench, the offset hold and the sequencer are the next step.
+The rule stands in the reason of the pending row ``tia_sg13g2:spec:settle``.
+
+2. No row sees the gm2 bias start late
+--------------------------------------
+
+A constant-gm reference has a zero-current state. The plan's ``op`` and ``ac`` benches start
+from a DC solution and its ``enable`` bench looks only at OUT and REF, which reach the same
+dark levels with the gm2 tail on or off. A reference that starts late, or never, leaves the
+gm2-off bandwidth while ``ready`` is high.
+
+State: the cause is gone from this design. The SG13G2 core has no constant-gm reference: the
+gm2 pair runs from a resistive tail and is biased at M1's gate voltage, so it carries a copy
+of M1's current from the moment the EN header conducts (docs/design-notes-sg13g2.md). The
+supply-current condition stays part of the rule for the enable bench: settle_ns also waits
+until the VDD current stays within 1 % of its enabled operating-point value. It stands in the
+reason of ``tia_sg13g2:spec:settle`` until that bench exists.
+
+3. REF captured in the dark
+---------------------------
+
+The plan does not say whether light is present during the FS window. If data starts after FS
+is released, REF holds the dark level and OUT - REF swings from 0 to -20 mV instead of about
+zero; the ``eye`` figure still reads an opening near 20 mV and passes.
+
+Rule for the bench and the sequencer: a balanced preamble is present throughout the FS window;
+the eye bench drives it from the request and measures the opening about OUT - REF = 0 from
+``ready`` on.
+
+State: not built yet (eye bench, step 8 of the plan; sequencer, next step). The rule stands in
+the reasons of the pending rows ``stretch:eye`` and ``sequencer:dcosim``.

@@ -1,0 +1,166 @@
+# Design notes: tia_sg13g2 core
+
+The SG13G2 transimpedance amplifier core as sized in `designs/sg13g2/tia.json`. Offset hold
+(REF, FS) and the sequencer come in the next step; this cell has the pins IN OUT EN G2EN VDD
+VSS. Sources: Groeneveld, "Bandwidth extension and noise cancelling for TIAs", sections 3.3
+(common-source TIA and its 102 ohm pre-design), 4.1.3 (asymmetric resistance), 4.2 and 4.2.1
+(bandwidth extension with gm2, second-order w0 and Q), 4.2.2 (the gm2 cell as a differential
+pair with a mirror).
+
+## Circuit
+
+| device | role | size (total W / L, fingers) |
+|---|---|---|
+| m1 | common-source input, gate IN, drain OUT | 40.0 um / 0.13 um, 20 fingers, one dummy finger each end |
+| rl | load, hd to OUT (rppd) | w 4.0 um, l 3.94 um: 273 ohm at tt |
+| mhdr | EN header, VDD to hd (PMOS, gate enb) | 63.52 um / 0.13 um, 16 fingers |
+| rf1 | feedback IN to MID (rppd) | w 1.0 um, l 0.50 um: 199 ohm at tt |
+| rf2 | feedback MID to OUT (rppd) | w 1.0 um, l 2.31 um: 667 ohm at tt |
+| m2a, m2b | gm2 pair: gates OUT and MID, drains a and OUT | 13.4 um / 0.13 um each, 4 fingers, common centroid ABBA |
+| mp1, mp2 | PMOS mirror, diode on a, output into OUT | 24.64 um / 0.13 um each, 8 fingers |
+| mtail | resistive tail and G2EN switch | 15.12 um / 0.13 um, 4 fingers, gate G2EN |
+| mpu | pulls the mirror node a to VDD while EN is low | 1 um / 0.13 um, gate EN |
+| minv_p, minv_n | EN inverter for the header gate | 2 um and 1 um / 0.13 um |
+
+rppd values are the kit model's: 260 ohm/sq over w + 6 nm, plus about 70 ohm um / w of heads.
+
+The pair's output current is gm2 (v(OUT) - v(MID)) entering OUT: mp1 mirrors m2a's current into
+OUT, m2b draws from OUT. It is the negative conductance of section 4.2, sensed across Rf2 only
+(the asymmetric resistance of section 4.1.3), so the pair's gate capacitance sits on MID and OUT,
+not on IN.
+
+### Departure from the plan: no constant-gm reference, a resistive tail
+
+The plan asks for a tail current source mirrored from an EN-gated constant-gm reference with
+start-up. That topology was simulated first (same netlist with a beta-multiplier reference, rppd
+RB, start-up and a mirrored tail) and searched with optuna, in scratch scripts that are not in
+the repository (`saunter size tia`, a later step, replaces them), over M1, RL, Rf1, Rf2, pair, mirror,
+tail and RB at tt, ss_hot_rhigh, ss_hot_rlow and ff_cold_rlow (150 trials, seed 1): with every
+saturated device at VDS - VDSAT >= 55 mV the best worst-corner bandwidth was 1.96 GHz at
+55.4 dBohm. Dropping the headroom condition gave 2.95 GHz, with the tail 100 mV into triode.
+This is the design review's R11: OUT and MID sit at M1's VGS (0.65 to 0.70 V), a pair at useful
+gm leaves its common source near 0.05 to 0.15 V, and IHP's gate overlap capacitance
+(0.46 fF/um a side) forbids a wide low-overdrive pair.
+
+The cell therefore uses the plan's "resistive tail": the pair's sources meet at `tail`, which
+mtail ties to VSS when G2EN is high (VDS 34 to 41 mV, deep triode, not a saturated device). Its
+gates sit at M1's gate voltage in the dark (Rf carries no DC current, so IN = MID = OUT), so each
+pair device carries a copy of M1's current scaled by width: 0.41 mA at tt against M1's 1.68 mA.
+M1's current is set by RL (VDD - VGS over RL plus header), so it scales as 1/R, and gm2 scales
+with it: gm2 Rf2 holds over the resistor corners, which is what the plan wanted of the
+constant-gm reference. There is no zero-current state to start from: the block biases itself
+through Rf and RL as soon as the header conducts. The same search over this topology at all
+seven corners (160 trials, seed 7) gave the sizes above after rounding to whole fingers.
+
+G2EN low opens mtail and the pair carries no current; EN low opens the header and every branch
+is off.
+
+### Off state
+
+Without mpu the mirror node a floats when EN is low. mp2 then leaks into OUT, OUT rises until
+m2a (gate OUT) conducts, m2a pulls a down and mp2 conducts more: the op bench read 11.0 uA at
+tt and 47.7 uA at ff_cold_rlow with EN low, over the 10 uA row. mpu (gate EN) holds a at VDD
+while EN is low and the loop cannot close: 3.3 nA to 19.0 nA over the seven corners (op bench,
+schematic). At tt the 7.3 nA are mhdr 2.2 nA, mpu 4.2 nA (feeding m2a, whose gate sits at the
+76 mV that OUT floats to), mp2 0.9 nA and the inverter 0.1 nA; tests/test_bench_op.py sums the
+same devices, each simulated alone at its off-state bias, and agrees within 0.3 %.
+
+## Operating point
+
+Figures from an ngspice operating point of the schematic (cells/tia_sg13g2.spice, dark input,
+EN and G2EN high) at each corner of the specification: a scratch deck during sizing, before mpu
+was added (mpu is off with EN high and moves none of these figures). `benches/sg13g2/sat.sp`
+prints the VGS, VDS and VDSAT columns again; tests/test_sat_margin.py runs it at every corner.
+VDS - VDSAT uses the PSP model's vdss.
+
+| corner | VDD (V) | OUT (V) | a (V) | tail (mV) | I(m1) (mA) | I(pair, each) (mA) | idd (mA) | least VDS - VDSAT |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.20 | 0.673 | 0.574 | 37 | 1.68 | 0.41 | 2.53 | mp2 300 mV |
+| ss_hot_rhigh | 1.08 | 0.660 | 0.459 | 34 | 1.14 | 0.27 | 1.71 | mp2 205 mV |
+| ss_hot_rlow | 1.08 | 0.674 | 0.449 | 38 | 1.29 | 0.29 | 1.91 | mp2 186 mV |
+| ff_cold_rlow | 1.32 | 0.688 | 0.693 | 41 | 2.36 | 0.59 | 3.55 | mp1 397 mV |
+| ff_cold_rhigh | 1.32 | 0.671 | 0.705 | 37 | 2.06 | 0.54 | 3.12 | mp1 393 mV |
+| sf | 1.20 | 0.697 | 0.608 | 36 | 1.63 | 0.41 | 2.46 | mp2 277 mV |
+| fs | 1.20 | 0.649 | 0.537 | 37 | 1.74 | 0.42 | 2.60 | m2a 290 mV |
+
+Headroom at ss_hot_rhigh (1.08 V, 85 C), each saturated device:
+
+| device | VGS (V) | VDS (V) | VDSAT (V) | margin (mV) |
+|---|---|---|---|---|
+| m1 | 0.660 | 0.660 | 0.210 | 450 |
+| m2a | 0.626 | 0.425 | 0.195 | 230 |
+| m2b | 0.626 | 0.626 | 0.195 | 430 |
+| mp1 | 0.621 | 0.621 | 0.219 | 402 |
+| mp2 | 0.621 | 0.420 | 0.216 | 205 |
+
+mtail (34 mV) and mhdr (57 mV across it at 1.21 mA) are switches in triode by design.
+
+Supply current: the worst corner is ff_cold_rlow, 3.55 mA against the 8 mA row (tt 2.53 mA,
+ratio 1.40, as the plan expected of a resistor-set design). The budget is not the binding
+constraint here; capacitance is. A larger M1 or pair buys gm with capacitance that costs more
+bandwidth than it gives.
+
+## gm2 against the value that zeroes zin
+
+zin = (Ro + Rf1 + Rf2 - gm2 Rf2 Ro) / (gm Ro + 1) is zero at gm2 = (Ro + Rf1 + Rf2) / (Ro Rf2).
+gm2 is largest at ff_cold_rlow: 5.0 mS (m2a's gm). There Ro = (RL + header) || rds1 ||
+(m2b and mp2 output) = (246 + 22) ohm || 1222 ohm || 1869 ohm = 197 ohm, Rf1 = 179 ohm,
+Rf2 = 600 ohm (resistors low), so the zeroing gm2 is (197 + 179 + 600) / (197 x 600) = 8.3 mS.
+gm2 stands at 0.61 of it. The step response there overshoots 8.8 % and the transfer peaks
+0.36 dB; ff_cold_rhigh, with the larger resistors, is the least damped: 10.7 % and 0.59 dB.
+
+## Closed-form estimates at tt
+
+From the operating point at tt: gm1 = 13.29 mS, gds1 = 0.686 mS, RL plus header = 307 ohm,
+pair and mirror output conductance at OUT 0.43 mS, so Ro = 229 ohm; Rf = 866 ohm; gm2 = 3.71 mS.
+
+- Transimpedance (section 3.3 extended with gm2): zt = Ro (gm Rf + gm2 Rf2 - 1) / (1 + gm Ro)
+  = 229 x 12.99 / 4.04 = 735 ohm = 57.3 dBohm. Without gm2: 545 ohm.
+- Input impedance: zin = 131 ohm; with Cin = 150 fF + m1's cgg, cgs overlap and cgd overlap
+  (16.6 + 17.8 + 16.7 fF) = 201 fF the input pole alone is at 6.1 GHz.
+- Second order (section 4.2.1): Cin = 184 fF, Cl = 50 fF + drains and the pair gate at OUT
+  = 86 fF, Cf = 16.7 fF: f0 = 5.0 GHz, Q = 0.73 with gm2 Rf2 in place of gm2 Rf, so a -3 dB
+  bandwidth of 5.2 GHz. The simulated 3.76 GHz is lower: the mirror node a, the MID node and
+  the pair's own delay add phase that the two-pole model leaves out.
+- Input noise: Rf's 4kT/Rf over 3.76 GHz gives 0.27 uA rms; m1's channel noise, referred to
+  the input through (2 pi f Cin / gm1), integrates to 0.19 uA; RL and the gm2 cell add about
+  0.12 uA. Total about 0.35 uA rms against 1.0 uA.
+
+`saunter size tia` (a later step) will print these estimates beside their ngspice values.
+
+## Expected figures on the schematic
+
+`signoff sim signoff/tia_sg13g2.toml ac --schematic` (the ac bench on cells/tia_sg13g2.spice,
+before layout):
+
+| corner | zt (dBohm) | bw (GHz) | bw_ratio | peak (dB) | overshoot (%) | noise (uA) |
+|---|---|---|---|---|---|---|
+| tt | 57.06 | 3.76 | 1.33 | 0.10 | 6.1 | 0.40 |
+| ss_hot_rhigh | 57.14 | 2.96 | 1.23 | 0.00 | 3.7 | 0.37 |
+| ss_hot_rlow | 55.39 | 3.24 | 1.20 | 0.00 | 3.0 | 0.43 |
+| ff_cold_rlow | 56.79 | 4.65 | 1.41 | 0.36 | 8.8 | 0.41 |
+| ff_cold_rhigh | 58.46 | 4.24 | 1.46 | 0.60 | 10.7 | 0.37 |
+| sf | 57.03 | 3.74 | 1.33 | 0.11 | 6.2 | 0.40 |
+| fs | 57.11 | 3.80 | 1.33 | 0.11 | 6.2 | 0.41 |
+
+The same run's 30 mismatch samples at tt: zt 56.91 to 57.35 dBohm, bw 3.65 to 3.83 GHz, peak at
+most 0.21 dB, overshoot at most 7.4 %. The stretch row bw_ratio (1.5) is missed at every corner:
+the gm2 cell adds 20 to 46 % of bandwidth, held back by its own capacitance at OUT and MID.
+
+The binding margins are zt at ss_hot_rlow (1.4 dB) and bw at ss_hot_rhigh (18 %). Layout
+parasitics on IN and OUT take bandwidth directly; the extracted figures decide.
+
+## Faults this design leaves (for the sizing step)
+
+Same scratch runs, schematic:
+- Rf1's body length halved (199 to 134 ohm, heads included): zt falls by 0.6 dB, to 54.77 dBohm
+  at ss_hot_rlow. The transimpedance row would not catch `rf1_half` on this split (design
+  review R7): Rf1 is small because the gm2 cell senses across Rf2.
+- The gm2 pair at a quarter width: bw falls to 2.53 GHz at ss_hot_rhigh on the schematic. After
+  extraction this may or may not fall below 2.5 GHz; the fault runs decide.
+The design is not bent to catch either.
+
+## Not done here
+
+Offset hold, REF and FS (next step). No trim of gm2. Mismatch was not part of the sizing search;
+the 30 samples at tt are simulated by signoff on the extracted netlist.

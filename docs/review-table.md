@@ -1,0 +1,23 @@
+# Review table
+
+Each finding of the first design review of the plan (R1 to R15), with the test or run that
+shows it handled, or the step of the plan's order of work (architecture, section 15) that will.
+"Step N" names that order; nothing below is claimed for a step not yet built.
+
+| id | finding | shown by | state |
+|---|---|---|---|
+| R1 | sizing overwrote the committed design | `saunter size tia` is not built; `make demo` writes only cells/ (regenerated, same bytes) and build/ | step 4 |
+| R2 | every AC row passes an unstable design | ac bench's `overshoot_pct` fails its measure on a run that does not settle: tests/test_bench_ac.py (diverging stand-in); the overshoot and overshoot_mismatch rows run in `signoff run` | handled for the bench; search rejection is step 4 |
+| R3 | fault patches on a generated sizing file break on re-sizing | `rf1_half` and `gm2_quarter` are not written | step 4 |
+| R4 | saunter's SKY130 corners differ from sign-off's | src/saunter/kits.py composes SG13G2 corners from the locked specification; SKY130 and the comparison with `signoff sim` are not built | step 3 |
+| R5 | a clean off state voids idd_off | signoff/tia_sg13g2.toml lists `idd_off_ua` under as_printed; tests/test_bench_op.py compares it with the sum of the devices on VDD, each simulated alone at its off-state bias (7.34 against 7.36 nA at tt); the header alone leaks 2.4 nA at VGS 0, VDS 1.2 V | handled |
+| R6 | verify simulated a stale layout | layout/sg13g2/tia.py writes build/gds/tia_sg13g2.stamp (sha256 of the sizing file); `saunter verify` is not built | stamp done; verify is step 6 |
+| R7 | rf1_half may escape at a small Rf1 | docs/design-notes-sg13g2.md: halving Rf1's body leaves 54.77 dBohm at ss_hot_rlow on the schematic, so the fault would escape | open, step 4 prints it |
+| R8 | SKY130 sign-off ran before its configuration existed | tools/signoff_all.sh; tests/test_signoff_all.py fails a pending list without the `block:` row | handled |
+| R9 | bandwidth read at the wrong edge | ac bench measures the first fall; tests/test_bench_ac.py: dip-and-recover in both orders, and no crossing fails | handled |
+| R10 | the eye stimulus disagreed with its row | eye bench not built | step 8 |
+| R11 | the gm2 tail has no headroom | the tail is resistive (G2EN switch) and the pair is biased as a copy of M1 (docs/design-notes-sg13g2.md); tests/test_sat_margin.py holds sat_margin_mv >= 50 at all seven corners on the schematic (least 186 mV, ss_hot_rlow) | handled |
+| R12 | 8 mA budgeted at the wrong corner | op bench's idd at all seven corners after extraction in `signoff run`; ff_cold_rlow is the worst (3.55 mA on the schematic) | handled |
+| R13 | the search took hours | `saunter size tia` not built | step 4 |
+| R14 | verify multiplied samples by corners | `saunter verify` not built | step 6 |
+| R15 | step 1 was several issues | the core of this step has no offset hold, sequencer or enable bench; those are the next step | handled by the split |
