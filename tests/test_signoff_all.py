@@ -70,7 +70,7 @@ def test_configuration_without_signoff_command_fails(tmp_path):
 
 def test_signoff_exit_status_and_last_line_are_kept(tmp_path):
     root = project(tmp_path, pending="", config=True)
-    stub = 'echo "stub run of $2"\necho "SIGNOFF FAIL"\nexit 1\n'
+    stub = 'echo "stub run of ${@: -1}"\necho "SIGNOFF FAIL"\nexit 1\n'
     done = run(root, bin_without_signoff(tmp_path, stub))
     assert done.returncode != 0
     assert "stub run of signoff/a.toml" in done.stdout

@@ -42,10 +42,11 @@ for file in "${limits[@]}"; do
         failed=1
         continue
     fi
-    echo "== signoff run $config"
+    echo "== signoff run -v $config"
     status=0
     # The status is signoff's, or tee's if signoff's was 0 and tee failed.
-    signoff run "$config" 2>&1 | tee "$log" || { codes=("${PIPESTATUS[@]}"); status=$((codes[0] ? codes[0] : codes[1])); }
+    # -v prints each passed item too: every row's worst figure and corner lands in the CI log.
+    signoff run -v "$config" 2>&1 | tee "$log" || { codes=("${PIPESTATUS[@]}"); status=$((codes[0] ? codes[0] : codes[1])); }
     last=$(tail -n 1 "$log")
     summary+=("$name: exit $status: ${last:-(no output)}")
     ((status == 0)) || failed=1

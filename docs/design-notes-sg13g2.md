@@ -150,6 +150,30 @@ the gm2 cell adds 20 to 46 % of bandwidth, held back by its own capacitance at O
 The binding margins are zt at ss_hot_rlow (1.4 dB) and bw at ss_hot_rhigh (18 %). Layout
 parasitics on IN and OUT take bandwidth directly; the extracted figures decide.
 
+## After extraction
+
+`signoff run signoff/tia_sg13g2.toml` on commit 2a02145 (layout 29.7 um x 20.2 um, 600 um2,
+61.5 fF of wiring capacitance, capacitance only): drc, lvs and pex pass; worst value of each row
+over the seven corners, or over the 30 mismatch samples at tt:
+
+| row | worst | where | limit |
+|---|---|---|---|
+| zt | 55.39 dBohm | ss_hot_rlow | >= 54 |
+| bw | 2.78 GHz | ss_hot_rhigh | >= 2.5 |
+| noise | 0.417 uA | ss_hot_rlow | <= 1.0 |
+| idd | 3.55 mA | ff_cold_rlow | <= 8 |
+| idd_off | 0.019 uA | sf | <= 10 |
+| peaking | 0.45 dB | ff_cold_rhigh | <= 1.5 |
+| overshoot | 9.6 % | ff_cold_rhigh | <= 25 |
+| zt_mismatch | 56.94 dBohm | tt sample 13 | >= 54 |
+| bw_mismatch | 3.44 GHz | tt sample 7 | >= 2.5 |
+| peaking_mismatch | 0.09 dB | tt sample 11 | <= 1.5 |
+| overshoot_mismatch | 6.1 % | tt sample 11 | <= 25 |
+| bw_ratio (stretch) | 1.20 | ss_hot_rlow | >= 1.5, missed |
+
+Extraction takes 6 % of the bandwidth at ss_hot_rhigh (2.96 to 2.78 GHz): IN carries 4.7 fF of
+wiring and OUT 17.3 fF. The settle row waits for the enable bench of the next step.
+
 ## Faults this design leaves (for the sizing step)
 
 Same scratch runs, schematic:
