@@ -152,7 +152,7 @@ parasitics on IN and OUT take bandwidth directly; the extracted figures decide.
 
 ## After extraction
 
-`signoff run signoff/tia_sg13g2.toml` on commit 2a02145 (layout 29.7 um x 20.2 um, 600 um2,
+`signoff run signoff/tia_sg13g2.toml` on commit 219dc4d (layout 29.7 um x 20.2 um, 600 um2,
 61.5 fF of wiring capacitance, capacitance only): drc, lvs and pex pass; worst value of each row
 over the seven corners, or over the 30 mismatch samples at tt:
 
