@@ -28,7 +28,10 @@ gm2-off bandwidth while ``ready`` is high.
 
 State: the cause is gone from this design. The SG13G2 core has no constant-gm reference: the
 gm2 pair runs from a resistive tail and is biased at M1's gate voltage, so it carries a copy
-of M1's current from the moment the EN header conducts (docs/design-notes-sg13g2.md). The
+of M1's current from the moment the EN header conducts (docs/design-notes-sg13g2.md).
+tests/test_startup.py runs the schematic from 0 V on every node with EN rising at 1 ns: the
+supply current comes within 1 % of its DC operating-point value, and stays there, in under
+5 ns at tt, ss_hot_rhigh and ff_cold_rlow (0.56, 0.68 and 0.47 ns with the cell of commit 219dc4d). The
 supply-current condition stays part of the rule for the enable bench: settle_ns also waits
 until the VDD current stays within 1 % of its enabled operating-point value. It stands in the
 reason of ``tia_sg13g2:spec:settle`` until that bench exists.
