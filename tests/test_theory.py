@@ -31,9 +31,5 @@ def test_gm2_that_zeroes_zin():
     g = theory.gm2_zero_s(ro, rf1, rf2)
     assert g == pytest.approx(976.0 / (197.0 * 600.0), rel=1e-9)
     assert theory.zin_ohm(17.6e-3, ro, rf1, rf2, g) == pytest.approx(0.0, abs=1e-9)
-    # gm2 across Rf2 only: unequal Rf1 and Rf2 in both orders give different zeroing gm2
-    assert theory.gm2_zero_s(ro, rf2, rf1) != pytest.approx(g)
-
-
-def test_parallel():
-    assert theory.parallel(300.0, 600.0) == pytest.approx(200.0)
+    # gm2 senses Rf2 only: with Rf1 and Rf2 swapped the zeroing gm2 is 976 / (197 x 179) = 27.7 mS
+    assert theory.gm2_zero_s(ro, rf2, rf1) == pytest.approx(976.0 / (197.0 * 179.0), rel=1e-9)

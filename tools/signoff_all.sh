@@ -44,8 +44,8 @@ for file in "${limits[@]}"; do
     fi
     echo "== signoff run -v $config"
     status=0
-    # The status is signoff's, or tee's if signoff's was 0 and tee failed.
     # -v prints each passed item too: every row's worst figure and corner lands in the CI log.
+    # The status is signoff's, or tee's if signoff's was 0 and tee failed.
     signoff run -v "$config" 2>&1 | tee "$log" || { codes=("${PIPESTATUS[@]}"); status=$((codes[0] ? codes[0] : codes[1])); }
     last=$(tail -n 1 "$log")
     summary+=("$name: exit $status: ${last:-(no output)}")

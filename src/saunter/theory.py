@@ -14,10 +14,6 @@ def rout_ohm(vdd_v, vds_v, id_a):
     return (vdd_v - vds_v) / id_a
 
 
-def parallel(*ohms):
-    return 1.0 / sum(1.0 / r for r in ohms)
-
-
 def zt_ohm(gm, ro, rf1, rf2, gm2=0.0):
     """Low-frequency transimpedance |v(OUT)/i(IN)| = Ro (gm Rf + gm2 Rf2 - 1) / (1 + gm Ro)."""
     return ro * (gm * (rf1 + rf2) + gm2 * rf2 - 1.0) / (1.0 + gm * ro)
