@@ -8,11 +8,13 @@ SHELL := bash
 PYTHON ?= .venv/bin/python
 PYTHON311 ?= python3.11
 PDK_ROOT ?= /opt/pdk
+# saunter and the decks read the kits from PDK_ROOT.
+export PDK_ROOT
 SAUNTER = $(PYTHON) -m saunter.cli
 # The venv is made only when PYTHON is the default one inside it.
 PYDEPS := $(if $(filter .venv/bin/python,$(PYTHON)),venv)
 
-.PHONY: venv netlists gds pytest signoff test demo clean rtl rtl-test
+.PHONY: venv netlists gds pytest signoff test demo clean rtl rtl-test tables bench-table
 
 venv: .venv/.installed
 .venv/.installed:
@@ -28,6 +30,23 @@ build/gds/tia_sg13g2.gds: layout/sg13g2/tia.py designs/sg13g2/tia.json
 	mkdir -p $(@D)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sg13g2/tia.py \
 	  -rd design=designs/sg13g2/tia.json -rd out=$@
+
+# gm/ID, fT and Cgg tables of both kits at every corner, on a grid small enough for CI
+# (50 mV in VGS, 100 mV in VDS, three lengths); `saunter table --kit KIT` alone gives the full one.
+tables: $(PYDEPS)
+	$(SAUNTER) table --kit sg13g2 --vgs 0.1:1.2:0.05 --vds 0.1:1.2:0.1 --l 0.13,0.5,1 --out build/tables/sg13g2
+	$(SAUNTER) table --kit sky130 --vgs 0.1:1.8:0.05 --vds 0.1:1.8:0.1 --l 0.15,0.5,1 --out build/tables/sky130
+
+# One ngspice process per corner against one per corner and length, the same sweep, on two
+# cores; docs/performance.md records the result.
+bench-table: $(PYDEPS)
+	mkdir -p build/bench
+	rm -f build/bench/table.txt
+	for kit in sg13g2 sky130; do for mode in corner per-l; do \
+	  /usr/bin/time -f "$$kit $$mode: %e s wall" -a -o build/bench/table.txt \
+	    taskset -c 0,1 $(PYTHON) tools/bench_table.py $$mode $$kit | tee -a build/bench/table.txt; \
+	done; done
+	cat build/bench/table.txt
 
 pytest: $(PYDEPS)
 	$(PYTHON) -m pytest -q tests
@@ -61,6 +80,7 @@ stage = status=0; $(MAKE) --no-print-directory $2 || status=$$?; echo "stage $1:
 
 test:
 	$(call stage,build,netlists gds rtl)
+	$(call stage,tables,tables)
 	$(call stage,rtl-test,rtl-test)
 	$(call stage,pytest,pytest)
 	$(call stage,signoff,signoff)

@@ -6,13 +6,20 @@ Exit status: 0 success, 1 a binding row missed, 2 bad input.
 import argparse
 import sys
 
-from . import BadInput, __version__, netlist
+from . import BadInput, __version__, netlist, table
 
 EXIT_OK, EXIT_MISSED, EXIT_BAD_INPUT = 0, 1, 2
 
 
+class Parser(argparse.ArgumentParser):
+    """argparse's parser, with its usage errors on one line like every other bad input."""
+
+    def error(self, message):
+        self.exit(EXIT_BAD_INPUT, f"saunter: {self.prog.removeprefix('saunter').strip() or 'saunter'}: {message}\n")
+
+
 def parser():
-    top = argparse.ArgumentParser(
+    top = Parser(
         prog="saunter",
         description="Sizes, simulates, lays out and signs off an inductorless "
         "common-source TIA on IHP SG13G2 and SKY130.",
@@ -20,6 +27,7 @@ def parser():
     )
     top.add_argument("--version", action="version", version=f"saunter {__version__}")
     commands = top.add_subparsers(dest="command", metavar="COMMAND", required=True)
+    table.add_parser(commands)
     netlist.add_parser(commands)
     return top
 

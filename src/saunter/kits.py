@@ -1,8 +1,10 @@
-"""Kits: device names, nominal supply, ngspice start-up lines and corner model lines.
+"""Kits: device names, supply, length range, ngspice start-up lines and corner model lines.
 
 The corners are read from the locked specification (signoff/tia_KIT.limits.toml) and
-composed the way it defines them: process, res and cap each select a section of the
-kit's corner libraries. Only IHP SG13G2 is described so far.
+composed the way it defines them: process, res and cap each select a part of the kit's
+model libraries. On SKY130 the kit's own ss and ff sections carry nominal passives, so a
+corner is composed from the process's FET parameters and the specification's res and cap
+(design review R4).
 """
 
 import os
@@ -15,36 +17,67 @@ ROOT = Path(__file__).resolve().parents[2]
 
 
 class KitError(ValueError):
-    """A kit or corner that is not described."""
+    """A kit, corner or kit folder that is not there."""
 
 
 @dataclass(frozen=True)
 class Kit:
     name: str
-    pdk: str
+    pdk: str                # folder under PDK_ROOT
     nmos: str
     pmos: str
     resistor: str
-    vdd: float
-    spec: str
-    # corner part -> {spec word: library section suffix}
+    vdd: float              # nominal supply, V
+    spec: str               # the locked specification, from the project's root
+    lmin_um: float          # MOS length range of the kit's models
+    lmax_um: float
+    grid_um: float          # drawn sizes lie on this grid
+    scale: float            # metres per unit of an instance's w and l (SKY130 sets scale=1e-6)
+    family: str             # MOS model: psp (SG13G2, OSDI) or bsim4 (SKY130)
+    inst: str               # the letter of the model's MOS instance inside the device subcircuit
+    init: tuple = ()        # .spiceinit lines besides the thread count and the OSDI models
+    osdi: bool = False      # load every OSDI model of the kit
+    # corner part -> spec words the kit accepts
     parts: dict = field(default_factory=dict)
 
     @property
+    def folder(self):
+        """The kit's folder under PDK_ROOT; PDK_ROOT must be set and hold the kit."""
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise KitError(f"PDK_ROOT is not set; it must name the folder that holds {self.pdk}")
+        path = Path(root) / self.pdk
+        if not path.is_dir():
+            raise KitError(f"kit {self.name}: PDK_ROOT={root} has no {self.pdk}")
+        return path
+
+    @property
     def ngspice_dir(self):
-        return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), self.pdk, "libs.tech", "ngspice")
+        return self.folder / "libs.tech" / "ngspice"
+
+    def length(self, l_um):
+        """An instance length: metres for SG13G2, micrometres for SKY130."""
+        return f"{l_um * 1e-6 / self.scale:.6g}"
 
 
 KITS = {
     "sg13g2": Kit(
-        name="sg13g2",
-        pdk="ihp-sg13g2",
-        nmos="sg13_lv_nmos",
-        pmos="sg13_lv_pmos",
-        resistor="rppd",
-        vdd=1.2,
-        spec="signoff/tia_sg13g2.limits.toml",
+        name="sg13g2", pdk="ihp-sg13g2",
+        nmos="sg13_lv_nmos", pmos="sg13_lv_pmos", resistor="rppd",
+        vdd=1.2, spec="signoff/tia_sg13g2.limits.toml",
+        lmin_um=0.13, lmax_um=10.0, grid_um=0.005, scale=1.0,
+        family="psp", inst="n", osdi=True,
         parts={"res": ("typ", "bcs", "wcs"), "cap": ("typ", "bcs", "wcs")},
+    ),
+    "sky130": Kit(
+        name="sky130", pdk="sky130A",
+        nmos="sky130_fd_pr__nfet_01v8", pmos="sky130_fd_pr__pfet_01v8", resistor="sky130_fd_pr__res_high_po",
+        vdd=1.8, spec="signoff/tia_sky130.limits.toml",
+        # the continuous models are binned from 0.15 um to 20.2 um
+        lmin_um=0.15, lmax_um=20.0, grid_um=0.005, scale=1e-6,
+        family="bsim4", inst="m",
+        init=("set ngbehavior=hsa", "set ng_nomodcheck"),
+        parts={"res": ("typ", "low", "high"), "cap": ("typ", "low", "high")},
     ),
 }
 
@@ -71,13 +104,14 @@ def kit(name):
 
 
 def spiceinit(name):
-    """The .spiceinit text: one thread, and every OSDI model of the kit."""
+    """The .spiceinit text: one thread, the kit's start-up lines and its OSDI models."""
     k = kit(name)
-    osdi = sorted((k.ngspice_dir / "osdi").glob("*.osdi"))
-    if not osdi:
-        raise KitError(f"kit {name}: no OSDI models in {k.ngspice_dir / 'osdi'}")
-    lines = ["set num_threads=1", "set numdgt=10"]
-    lines += [f"osdi '{path}'" for path in osdi]
+    lines = ["set num_threads=1", "set numdgt=10", *k.init]
+    if k.osdi:
+        osdi = sorted((k.ngspice_dir / "osdi").glob("*.osdi"))
+        if not osdi:
+            raise KitError(f"kit {name}: no OSDI models in {k.ngspice_dir / 'osdi'}")
+        lines += [f"osdi '{path}'" for path in osdi]
     return "\n".join(lines) + "\n"
 
 
@@ -118,15 +152,33 @@ def corner(name, corner_name, spec=None):
 
 
 def model_lines(name, c):
-    """The .lib lines that load the kit's models at corner c."""
+    """The lines that load the kit's models at corner c."""
     k = kit(name)
-    models = k.ngspice_dir / "models"
-    return [
-        f".lib {models}/cornerMOSlv.lib mos_{c.process}",
-        f".lib {models}/cornerMOShv.lib mos_{c.process}",
-        f".lib {models}/cornerRES.lib res_{c.res}",
-        f".lib {models}/cornerCAP.lib cap_{c.cap}",
-    ]
+    if name == "sg13g2":
+        models = k.ngspice_dir / "models"
+        return [
+            f".lib {models}/cornerMOSlv.lib mos_{c.process}",
+            f".lib {models}/cornerMOShv.lib mos_{c.process}",
+            f".lib {models}/cornerRES.lib res_{c.res}",
+            f".lib {models}/cornerCAP.lib cap_{c.cap}",
+        ]
+    # SKY130: the lines of the kit's combined library section for the process (sky130.lib.spice,
+    # section tt, ss, ...), with its nominal passives replaced by the corner's res and cap.
+    combined = k.folder / "libs.tech" / "combined"
+    nom = {"typ": "nom", "low": "low", "high": "high"}
+    rescap = {"typ": "typical", "low": "low", "high": "high"}
+    lines = [f".param {p}" for p in ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",
+                                     "process_mc_factor=1", "mismatch_factor=1")]
+    lines += [f".include {combined}/continuous/parameters_fet_{c.process}.spice",
+              f".include {combined}/continuous/parameters_res_{nom[c.res]}.spice",
+              f".include {combined}/continuous/parameters_cap_{nom[c.cap]}.spice"]
+    lines += [f".include {combined}/continuous/models_{part}.spice"
+              for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    lines += [f".include {combined}/corners/{c.process}.spice",
+              f".include {combined}/corners/{c.process}/specialized_cells.spice",
+              f".include {combined}/rescap/res_{rescap[c.res]}__cap_{rescap[c.cap]}.spice",
+              f".include {combined}/rescap/res_{rescap[c.res]}__cap_{rescap[c.cap]}__lin.spice"]
+    return lines
 
 
 def corner_params(c):

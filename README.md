@@ -9,7 +9,8 @@ follows.
 
 - ngspice 45 with OSDI and d_cosim
 - Icarus Verilog and Verilator (the sequencer's bench and its d_cosim model)
-- KLayout, with the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`)
+- KLayout, with the IHP SG13G2 (`ihp-sg13g2`) and SKY130 (`sky130A`) kits under `PDK_ROOT`; the
+  Makefile sets `/opt/pdk` where it is unset, while `saunter` run by hand needs it set
 - Magic and Netgen
 - Python 3.11 (`make venv` installs the package and its test extra in `.venv`)
 - `signoff`, the machine's sign-off command
@@ -20,15 +21,26 @@ yet stand in `signoff/pending`, and `make signoff` prints that list after every 
 ## Commands
 
     make demo    # build the SG13G2 core and print its ac figures at tt, after extraction
-    make test    # netlists, layout, sequencer model, Icarus bench, pytest, signoff run for
-                 # every limits file; .ci/run calls it
+    make test    # netlists, layout, sequencer model, tables, Icarus bench, pytest, signoff
+                 # run for every limits file; .ci/run calls it
+
+    make tables       # saunter table for both kits at every corner, on a small grid
+    make bench-table  # one ngspice process per corner against one per length, two cores
 
 `make demo` writes under `build/` and `cells/` only; it never changes `designs/`.
+
+`saunter table --kit sg13g2 [--vgs 0.2:0.9[:STEP]] [--vds A:B[:STEP]] [--l 0.13,0.5]
+[--corners tt,ss_hot_rlow] [--out DIR] [--jobs N]` sweeps the kit's nmos and pmos (2 um wide)
+over VGS x VDS x L at VBS = 0 and writes `build/tables/KIT/CORNER.npz`: id, gm, gds, cgg, cgs,
+cgd, vth, vdsat, gm_id, id_w (uA/um) and ft, as arrays over (L, VDS, VGS), with the kit, corner,
+ranges, ngspice version, date and command line. Each corner is one ngspice process that reads
+its models once. It prints gm/ID and fT at 1, 10 and 100 uA/um for each device and length.
 `saunter --help` lists the commands. Exit status: 0 success, 1 a binding row missed, 2 bad input.
 
 ## Repository
 
-- `src/saunter/`: the Python package; `netlist.py` renders `templates/tia_KIT.spice.j2`
+- `src/saunter/`: the Python package; `kits.py` holds each kit's devices and corner model lines,
+  `table.py` the tables, `netlist.py` renders `templates/tia_KIT.spice.j2`
 - `designs/KIT/tia.json`: the committed sizing of each kit
 - `cells/`: netlists generated from `designs/` by `make netlists` (the header names the generator)
 - `benches/KIT/`: ngspice decks that `signoff` runs (op, ac, enable)
@@ -36,7 +48,8 @@ yet stand in `signoff/pending`, and `make signoff` prints that list after every 
   (`make rtl-test`); `make rtl` builds `build/rtl/sequencer.so` for d_cosim with `ngspice vlnggen`
 - `layout/sg13g2/tia.py`: KLayout script for the SG13G2 layout; SKY130's, in Magic Tcl, follows
 - `signoff/`: configurations, the locked `*.limits.toml` specifications, and `pending`
-- `tools/signoff_all.sh`: runs `signoff run` for every limits file, then prints `signoff/pending`
+- `tools/signoff_all.sh`: runs `signoff run` for every limits file, then prints `signoff/pending`;
+  `tools/bench_table.py`: the table benchmark
 - `tests/`: pytest; `tests/cases/` holds the inputs the tests read; `tests/faults/` the
   deliberate-bug patches that signoff's faults check plants
 - `docs/`: design notes and reports

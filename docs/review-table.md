@@ -9,7 +9,7 @@ shows it handled, or the step of the plan's order of work (architecture, section
 | R1 | sizing overwrote the committed design | `saunter size tia` is not built; `make demo` writes only cells/ (regenerated, same bytes) and build/ | step 4 |
 | R2 | every AC row passes an unstable design | ac bench's `overshoot_pct` fails its measure on a run that does not settle: tests/test_bench_ac.py (diverging stand-in); the overshoot and overshoot_mismatch rows run in `signoff run` | handled for the bench; search rejection is step 4 |
 | R3 | fault patches on a generated sizing file break on re-sizing | `rf1_half` and `gm2_quarter` are not written | step 4 |
-| R4 | saunter's SKY130 corners differ from sign-off's | src/saunter/kits.py composes SG13G2 corners from the locked specification; SKY130 and the comparison with `signoff sim` are not built | step 3 |
+| R4 | saunter's SKY130 corners differ from sign-off's | src/saunter/kits.py composes both kits' corners from the locked specification, SKY130's from the process's FET parameters and the corner's res and cap; tests/test_table.py compares an rppd and a res_high_po at ss_hot_rlow and ff_cold_rhigh with `signoff sim --schematic` on tests/cases/table/res_KIT.toml (within 0.1 %), and shows the kit's own ss section giving the nominal, higher resistance | handled |
 | R5 | a clean off state voids idd_off | signoff/tia_sg13g2.toml lists `idd_off_ua` under as_printed; tests/test_bench_op.py compares it with the sum of the devices on VDD, each simulated alone at its off-state bias (7.34 against 7.36 nA at tt); the header alone leaks 2.4 nA at VGS 0, VDS 1.2 V | handled |
 | R6 | verify simulated a stale layout | layout/sg13g2/tia.py writes build/gds/tia_sg13g2.stamp (sha256 of the sizing file); `saunter verify` is not built | stamp done; verify is step 6 |
 | R7 | rf1_half may escape at a small Rf1 | docs/design-notes-sg13g2.md: halving Rf1's body leaves 54.77 dBohm at ss_hot_rlow on the schematic, so the fault would escape | open, step 4 prints it |
