@@ -1,0 +1,29 @@
+# Performance
+
+Measured figures of saunter's own runs. Each names the command and the commit it ran on.
+
+## `saunter table`: one ngspice process per corner against one per length
+
+Command: `make bench-table` on commit 6c41735, four runs in a row on this machine (8 cores, the
+runs pinned to two with `taskset -c 0,1`, two workers, one ngspice thread each). The sweep is the
+command's default: VGS 0.1 V to VDD in 25 mV steps, VDS 0.05 V to VDD in 50 mV steps, six
+lengths, nmos and pmos, at all seven corners of the kit's specification. "corner" is the
+command's way (one process per corner, lengths by `alterparam` and `reset`); "per-l" runs the
+same sweep as one process per corner and length. Wall time is /usr/bin/time's, and includes one
+Python start (about 0.4 s) per mode.
+
+| kit | points per device | corner: processes, model loads | per-l: processes, model loads | corner, s | per-l, s | ratio |
+|---|---|---|---|---|---|---|
+| sg13g2 | 45360 | 7, 7 | 42, 42 | 1.15, 1.15, 1.08, 1.20 | 2.61, 2.87, 2.36, 3.72 | 2.3, 2.5, 2.2, 3.1 |
+| sky130 | 104328 | 7, 7 | 42, 42 | 2.07, 1.81, 1.71, 2.13 | 3.80, 3.54, 3.45, 3.56 | 1.8, 2.0, 2.0, 1.7 |
+
+One process per corner is 1.7 to 3.1 times faster on these grids. Model loads are counted from
+each run's ngspice log (`Circuit:` lines less `Reset re-loads circuit` lines); `strace -e openat`
+on one SKY130 run showed models_fet.spice opened once across an `alterparam` and `reset`, so a
+reset re-reads no file.
+
+The SKY130 load here is about 0.1 s a process: the kit's `libs.tech/combined` continuous models
+are far quicker to read than the 4.4 s that design review R13 budgets for SKY130. The gain of
+one load per corner grows with the load time and the number of lengths; on these grids the dc
+sweeps themselves take a large share. Not measured: the full `sky130.lib.spice` with every
+device, and grids finer than the default.
