@@ -26,7 +26,7 @@ netlists: $(PYDEPS)
 	for design in designs/*/tia.json; do $(SAUNTER) netlist --design "$$design" --out cells/; done
 
 gds: build/gds/tia_sg13g2.gds
-build/gds/tia_sg13g2.gds: layout/sg13g2/tia.py designs/sg13g2/tia.json
+build/gds/tia_sg13g2.gds: layout/sg13g2/tia.py designs/sg13g2/tia.json src/saunter/sizes.py src/saunter/kits.py
 	mkdir -p $(@D)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sg13g2/tia.py \
 	  -rd design=designs/sg13g2/tia.json -rd out=$@
@@ -38,7 +38,7 @@ tables: $(PYDEPS)
 	$(SAUNTER) table --kit sky130 --vgs 0.1:1.8:0.05 --vds 0.1:1.8:0.1 --l 0.15,0.5,1 --out build/tables/sky130
 
 # One ngspice process per corner against one per corner and length, the same sweep, on two
-# cores; docs/performance.md records the result.
+# cores; doc/performance.md records the result.
 bench-table: $(PYDEPS)
 	mkdir -p build/bench
 	rm -f build/bench/table.txt

@@ -1,13 +1,13 @@
 Design review: cases of the second review
 =========================================
 
-Cases found by reading the plan and the specification (second review). Each held for the
-plan as written. The state of each is what this repository shows now.
+Cases found by reading the first plan of the work and the specification (second review). Each
+held for that plan as written; the plan as it stands now is Architecture (doc/architecture.md). The state of each is what this repository shows now.
 
 1. Settle judged against the value at 1 us
 -------------------------------------------
 
-The plan takes each final value of the ``enable`` bench from the waveform at 1 us. With a
+The first plan took each final value of the ``enable`` bench from the waveform at 1 us. With a
 long hold time constant, REF released 50 mV short of OUT creeps only a few millivolts by
 1 us, so it counts as settled while the error is twice the signal. ``sequencer_skip_fs``
 is still caught, so the fault gives false comfort.
@@ -24,14 +24,14 @@ and 0.05 % outside fails.
 2. No row sees the gm2 bias start late
 --------------------------------------
 
-A constant-gm reference has a zero-current state. The plan's ``op`` and ``ac`` benches start
+A constant-gm reference has a zero-current state. The first plan's ``op`` and ``ac`` benches start
 from a DC solution and its ``enable`` bench looks only at OUT and REF, which reach the same
 dark levels with the gm2 tail on or off. A reference that starts late, or never, leaves the
 gm2-off bandwidth while ``ready`` is high.
 
 State: the cause is gone from this design. The SG13G2 core has no constant-gm reference: the
 gm2 pair runs from a resistive tail and is biased at M1's gate voltage, so it carries a copy
-of M1's current from the moment the EN header conducts (docs/design-notes-sg13g2.md).
+of M1's current from the moment the EN header conducts (doc/design-notes-sg13g2.md).
 tests/test_startup.py runs the schematic from 0 V on every node with EN rising at 1 ns: the
 supply current comes within 1 % of its DC operating-point value, and stays there, in under
 5 ns at tt, ss_hot_rhigh and ff_cold_rlow (0.56, 0.68 and 0.47 ns with the cell of commit 219dc4d). The
@@ -43,7 +43,7 @@ has a case in which the supply current settles last.
 3. REF captured in the dark
 ---------------------------
 
-The plan does not say whether light is present during the FS window. If data starts after FS
+The first plan did not say whether light is present during the FS window. If data starts after FS
 is released, REF holds the dark level and OUT - REF swings from 0 to -20 mV instead of about
 zero; the ``eye`` figure still reads an opening near 20 mV and passes.
 
@@ -51,6 +51,6 @@ Rule for the bench and the sequencer: a balanced preamble is present throughout 
 the eye bench drives it from the request and measures the opening about OUT - REF = 0 from
 ``ready`` on.
 
-State: not built yet (eye bench, step 8 of the plan). The sequencer is built; it holds FS for a
+State: not built yet (eye bench; Architecture, section 13, step 8). The sequencer is built; it holds FS for a
 fixed count of cycles whatever the input does, so the rule falls on the eye bench's stimulus. It
 stands in the reason of the pending row ``stretch:eye``.

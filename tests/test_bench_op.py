@@ -112,7 +112,7 @@ def test_failed_and_unreadable_figures_are_none():
 
 def test_op_of_the_cell_at_tt(tmp_path):
     got = sim.run(DECK, "tt", cells=[cell()], folder=tmp_path)
-    # about 5.5 mA at tt for everything (architecture section 2); 8 mA is the worst-corner limit
+    # about 5.5 mA at tt for everything (Architecture, section 2); 8 mA is the worst-corner limit
     assert 1.0 < got["idd_ma"] < 8.0
     assert got["idd_off_ua"] > 0
 

@@ -44,6 +44,7 @@ def test_good_design_renders_with_header(tmp_path):
         ("garbled.json", ["not valid JSON"]),
         ("absent.json", ["designs/absent.json", "no such file"]),
         ("not_numeric.json", ["devices.m1.w_um", "'wide'"]),
+        ("sky130.json", ["no template tia_sky130.spice.j2"]),
     ],
 )
 def test_bad_input_exits_2_and_writes_nothing(tmp_path, case, words):

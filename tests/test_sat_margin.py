@@ -1,7 +1,7 @@
 """sat_margin_mv of benches/sg13g2/sat.sp on the schematic of tia_sg13g2, at every corner.
 
 Every device meant to be saturated keeps |vds| - |vdss| >= 50 mV at all seven corners of the
-specification (architecture section 2; design review R11). A corner that misses stays listed
+specification (Architecture, section 2; design review R11). A corner that misses stays listed
 in KNOWN_MISSES, with its figure, and runs as xfail(strict=False); only a missed assertion
 is the expected failure, so a missing cell or an ngspice error still fails. No case is deleted.
 """

@@ -32,6 +32,11 @@ import sys
 
 import pya
 
+# The drawn-size rules (grid, least sizes, pairs, units, dummies) live in one place per kit,
+# src/saunter/sizes.py and kits.py, which `saunter netlist` reads as well; standard library only.
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "src"))
+from saunter import sizes  # noqa: E402
+
 # (layer, datatype) from the kit's layer map
 ACTIV, GATPOLY, CONT = (1, 0), (5, 0), (6, 0)
 M1, M1_PIN, M1_TEXT = (8, 0), (8, 2), (8, 25)
@@ -126,23 +131,20 @@ def read_sizing(path):
         kind = devices.get(name, {}).get("kind") if isinstance(devices.get(name), dict) else None
         if name in devices and kind != KINDS[name]:
             raise SizingError(f"{path}: {name} is of kind {kind!r}, the layout expects {KINDS[name]!r}")
-        s = {"w": number(name, "w_um", minimum=0.15 if name in MOS_NAMES else 0.5),
-             "l": number(name, "l_um", minimum=0.13 if name in MOS_NAMES else 0.5)}
+        s = {"w": number(name, "w_um", minimum=0), "l": number(name, "l_um", minimum=0)}
         if name in MOS_NAMES:
             s["ng"] = number(name, "ng", integer=True, minimum=1)
-            if s["w"] / s["ng"] < 0.3:
-                raise SizingError(f"{path}: {name} has fingers of {s['w'] / s['ng']:.3f} um, under 0.3 um")
         size[name] = s
     size["m1"]["dummies"] = number("m1", "dummies", integer=True, minimum=1)
     for name in ("m2a", "m2b"):
         size[name]["dummies"] = number(name, "dummies", integer=True, minimum=1)
         size[name]["units"] = number(name, "units", integer=True, minimum=2)
-    a, b = size["m2a"], size["m2b"]
-    if any(a[k] != b[k] for k in ("w", "l", "ng", "units", "dummies")):
-        raise SizingError(f"{path}: m2a and m2b differ; a common-centroid pair needs equal devices")
-    if a["units"] % 2 or a["ng"] % a["units"]:
-        raise SizingError(f"{path}: the pair needs an even number of units that divides ng "
-                          f"(ng={a['ng']}, units={a['units']})")
+    if data.get("kit") != "sg13g2":
+        raise SizingError(f"{path}: kit {data.get('kit')!r}; this layout is drawn for sg13g2")
+    try:
+        sizes.check(data, path)
+    except sizes.SizeError as e:
+        raise SizingError(str(e))
     return raw, size
 
 
@@ -856,11 +858,12 @@ def main():
     print(f"tia.py: wrote {out} ({b.width():.2f} um x {b.height():.2f} um) from {design}")
 
 
+# Exit status: 2 for a sizing file the layout cannot draw (bad input), 1 for a crash.
 try:
     main()
 except SizingError as e:
     sys.stderr.write(f"tia.py: {e}\n")
-    sys.exit(1)
+    sys.exit(2)
 except Exception as e:   # a crash must still end the run with a failing status
     sys.stderr.write(f"tia.py: {type(e).__name__}: {e}\n")
-    sys.exit(2)
+    sys.exit(1)

@@ -2,8 +2,6 @@
 
 __version__ = "0.1.0"
 
-KITS = ("sg13g2", "sky130")
-
 
 class BadInput(Exception):
     """Input that saunter cannot use: the CLI prints the message on one line and exits 2."""

@@ -31,7 +31,7 @@ class Kit:
     spec: str               # the locked specification, from the project's root
     lmin_um: float          # MOS length range of the kit's models
     lmax_um: float
-    grid_um: float          # drawn sizes lie on this grid
+    grid_um: float          # every drawn size lies on this grid (src/saunter/sizes.py checks it)
     scale: float            # metres per unit of an instance's w and l (SKY130 sets scale=1e-6)
     family: str             # MOS model: psp (SG13G2, OSDI) or bsim4 (SKY130)
     inst: str               # the letter of the model's MOS instance inside the device subcircuit
@@ -39,6 +39,11 @@ class Kit:
     osdi: bool = False      # load every OSDI model of the kit
     # corner part -> spec words the kit accepts
     parts: dict = field(default_factory=dict)
+    # The layout's limits on a sizing file (src/saunter/sizes.py), read by `saunter netlist`, the
+    # layout script and the search alike: least MOS length, finger width and resistor w and l;
+    # pairs drawn as one common-centroid group (equal devices); devices split into an even
+    # number of units that divides ng; least dummies at each end of a row group.
+    layout: dict = field(default_factory=dict)
 
     @property
     def folder(self):
@@ -68,6 +73,8 @@ KITS = {
         lmin_um=0.13, lmax_um=10.0, grid_um=0.005, scale=1.0,
         family="psp", inst="n", osdi=True,
         parts={"res": ("typ", "bcs", "wcs"), "cap": ("typ", "bcs", "wcs")},
+        layout={"mos_l_min_um": 0.13, "finger_w_min_um": 0.3, "res_w_min_um": 0.5, "res_l_min_um": 0.5,
+                "pairs": (("m2a", "m2b"),), "units": ("m2a", "m2b"), "dummies": ("m1", "m2a", "m2b")},
     ),
     "sky130": Kit(
         name="sky130", pdk="sky130A",

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import KITS, BadInput
+from . import BadInput, kits, sizes
 
 TEMPLATES = Path(__file__).parent / "templates"
 # Device keys that count fingers or copies: positive whole numbers. Keys ending in _um are
@@ -69,8 +69,8 @@ def load(design):
     for key in ("kit", "cell"):
         if key not in data:
             raise BadInput(f"{design}: key '{key}' is missing")
-    if data["kit"] not in KITS:
-        raise BadInput(f"{design}: kit {data['kit']!r} is not one of {', '.join(KITS)}")
+    if data["kit"] not in kits.KITS:
+        raise BadInput(f"{design}: kit {data['kit']!r} is not one of {', '.join(kits.KITS)}")
     cell = data["cell"]
     if not isinstance(cell, str) or not cell or cell != Path(cell).name or cell.startswith("."):
         raise BadInput(f"{design}: cell {cell!r} is not a plain file name")
@@ -83,6 +83,10 @@ def load(design):
         for key, value in device.items():
             if key.endswith("_um") or key in WHOLE_KEYS:
                 _check_size(design, f"devices.{name}.{key}", value, whole=key in WHOLE_KEYS)
+    try:
+        sizes.check(data, design)
+    except sizes.SizeError as error:
+        raise BadInput(str(error)) from None
     return raw, data
 
 

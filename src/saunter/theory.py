@@ -3,7 +3,7 @@
 Groeneveld, "Bandwidth extension and noise cancelling for TIAs": section 3.3 (output
 resistance of the pre-design, transimpedance and input impedance of the common-source TIA),
 section 4.2 (zin with gm2 and the gm2 that zeroes it). gm2 senses v(OUT) - v(MID) across Rf2
-only and its current enters OUT (architecture, section 2). SI units throughout.
+only and its current enters OUT (Architecture, section 2). SI units throughout.
 """
 
 

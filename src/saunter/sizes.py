@@ -1,0 +1,84 @@
+"""The drawn-size rules of a sizing file, one set per kit (kits.Kit.grid_um and .layout).
+
+Every drawn size lies on the kit's grid: a MOS device's length and finger width (w_um / ng), a
+resistor's body w and l. A size off the grid would be drawn at one value by the layout and
+printed at another by the netlist, so `saunter netlist` and the layout script both refuse it,
+and the search writes only sizes on the grid. The module uses the standard library only:
+KLayout's Python imports it too.
+"""
+
+import math
+
+from . import kits
+
+MOS_KINDS = ("nmos", "pmos")
+RES_KINDS = ("rppd", "res_high_po")
+
+
+class SizeError(ValueError):
+    """A size that the kit's layout cannot draw; the message is one line."""
+
+
+def on_grid(value_um, grid_um):
+    steps = value_um / grid_um
+    return abs(steps - round(steps)) < 1e-6
+
+
+def nearest(value_um, grid_um):
+    """The grid values on each side of value_um, as text."""
+    steps = value_um / grid_um
+    return f"{math.floor(steps) * grid_um:.3f} um or {math.ceil(steps) * grid_um:.3f} um"
+
+
+def check(data, source):
+    """Raise SizeError for the first size in data (a parsed sizing file) that the layout cannot draw."""
+    try:
+        kit = kits.kit(data["kit"])
+    except kits.KitError as error:
+        raise SizeError(f"{source}: {error}") from None
+    grid, rules = kit.grid_um, kit.layout
+    grid_nm = f"{grid * 1000:g} nm"
+    devices = data["devices"]
+
+    def off(name, what, value):
+        raise SizeError(f"{source}: {name} {what} {value:g} um is off the {kit.name} {grid_nm} grid; "
+                        f"nearest {nearest(value, grid)}")
+
+    for name, d in devices.items():
+        kind = d.get("kind")
+        if kind in MOS_KINDS:
+            w, l, ng = d["w_um"], d["l_um"], d.get("ng", 1)
+            if not on_grid(l, grid):
+                off(name, "l_um", l)
+            if l < rules.get("mos_l_min_um", 0) - 1e-9:
+                raise SizeError(f"{source}: {name} l_um {l:g} um is under the least length {rules['mos_l_min_um']:g} um")
+            finger = w / ng
+            if not on_grid(finger, grid):
+                raise SizeError(f"{source}: {name} finger width w_um/ng = {w:g}/{ng} = {finger:.4f} um is off the "
+                                f"{kit.name} {grid_nm} grid; nearest fingers {nearest(finger, grid)}")
+            if finger < rules.get("finger_w_min_um", 0) - 1e-9:
+                raise SizeError(f"{source}: {name} finger width w_um/ng = {finger:.3f} um is under the least "
+                                f"{rules['finger_w_min_um']:g} um")
+        elif kind in RES_KINDS:
+            for key, least in (("w_um", "res_w_min_um"), ("l_um", "res_l_min_um")):
+                if not on_grid(d[key], grid):
+                    off(name, key, d[key])
+                if d[key] < rules.get(least, 0) - 1e-9:
+                    raise SizeError(f"{source}: {name} {key} {d[key]:g} um is under the least {rules[least]:g} um")
+    for pair in rules.get("pairs", ()):
+        present = [devices[n] for n in pair if n in devices]
+        if len(present) == len(pair):
+            keys = ("kind", "w_um", "l_um", "ng", "units", "dummies")
+            if any(present[0].get(k) != other.get(k) for other in present[1:] for k in keys):
+                raise SizeError(f"{source}: {' and '.join(pair)} differ; a common-centroid pair needs equal devices")
+    for name in rules.get("units", ()):
+        if name in devices:
+            units, ng = devices[name].get("units"), devices[name].get("ng", 1)
+            if not isinstance(units, int) or units < 2 or units % 2 or ng % units:
+                raise SizeError(f"{source}: {name} needs an even number of units, 2 or more, that divides ng "
+                                f"(ng={ng}, units={units})")
+    for name in rules.get("dummies", ()):
+        if name in devices:
+            dummies = devices[name].get("dummies")
+            if not isinstance(dummies, int) or dummies < 1:
+                raise SizeError(f"{source}: {name} needs at least one dummy at each end (dummies={dummies})")

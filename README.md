@@ -7,15 +7,30 @@ follows.
 
 ## Tools
 
-- ngspice 45 with OSDI and d_cosim
-- Icarus Verilog and Verilator (the sequencer's bench and its d_cosim model)
-- KLayout, with the IHP SG13G2 (`ihp-sg13g2`) and SKY130 (`sky130A`) kits under `PDK_ROOT`; the
-  Makefile sets `/opt/pdk` where it is unset, while `saunter` run by hand needs it set
-- Magic and Netgen
-- Python 3.11 (`make venv` installs the package and its test extra in `.venv`)
-- `signoff`, the machine's sign-off command
+The committed figures came from these versions; `.ci/run` stops with one line per tool when one
+is missing or at another version (apt does not serve them at these versions):
 
-Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. Rows that are not met
+- ngspice 45, with OSDI and d_cosim
+- KLayout 0.30.8, with the IHP SG13G2 (`ihp-sg13g2`) and SKY130 (`sky130A`) kits under
+  `PDK_ROOT`; the Makefile sets `/opt/pdk` where it is unset, while `saunter` run by hand needs
+  it set
+- Magic 8.3.629 and Netgen 1.5.321, which `signoff` runs for extraction and LVS
+- `signoff` 1.6c
+
+What apt serves, `.ci/run` installs when it is missing: make, patch, gawk, Python 3.11 (`make
+venv` installs the package and its test extra in `.venv`), Icarus Verilog 12 or later and
+Verilator 5 or later (the sequencer's bench and its d_cosim model; the figures came from Icarus
+13.0 and Verilator 5.046), g++ and binutils.
+
+## Sign-off
+
+`signoff` is the machine's sign-off command, a tool this project needs but does not contain;
+its manual is `signoff help`. The project gives it `signoff/tia_KIT.toml`, which includes the
+locked specification `signoff/tia_KIT.limits.toml` and adds, per cell, `name`, `layout`,
+`schematic`, `ports`, `parasitics = "rc"` (extraction with wire resistance and capacitance) and
+`lef`; `[[bench]]` entries (`name`, `deck`, `as_printed`); `[[fault]]` entries (`name`, `patch`,
+`build`, `fails`); and a `[[rebuilt]]` entry for the LEF views. `make test` and `make demo` call
+it. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. Rows that are not met
 yet stand in `signoff/pending`, and `make signoff` prints that list after every run.
 
 ## Commands
@@ -52,5 +67,6 @@ its models once. It prints gm/ID and fT at 1, 10 and 100 uA/um for each device a
   `tools/bench_table.py`: the table benchmark
 - `tests/`: pytest; `tests/cases/` holds the inputs the tests read; `tests/faults/` the
   deliberate-bug patches that signoff's faults check plants
-- `docs/`: design notes and reports
+- `doc/`: the architecture (`architecture.md`: the block, the data flow, the order of work),
+  design notes, reports and the second review (`design_review.rst`)
 - `build/`: everything built (GDS, signoff logs, `spec/values.csv`); never committed

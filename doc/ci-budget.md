@@ -1,6 +1,6 @@
 # CI budget
 
-The budget is 60 minutes for `.ci/run` on 2 cores (architecture, section 13). Measured on a
+The budget is 60 minutes for `.ci/run` on 2 cores (Architecture, section 12). Measured on a
 fresh clone of commit d1eed61 with an empty HOME, pinned to two cores:
 
     d=$(mktemp -d); git clone -q . $d/c; cd $d/c

@@ -33,12 +33,12 @@ OUT, m2b draws from OUT. It is the negative conductance of section 4.2, sensed a
 (the asymmetric resistance of section 4.1.3), so the pair's gate capacitance sits on MID and OUT,
 not on IN.
 
-### Departure from the plan: no constant-gm reference, a resistive tail
+### No constant-gm reference: a resistive tail
 
-The plan asks for a tail current source mirrored from an EN-gated constant-gm reference with
+The first plan of the work asked for a tail current source mirrored from an EN-gated constant-gm reference with
 start-up. That topology was simulated first (same netlist with a beta-multiplier reference, rppd
 RB, start-up and a mirrored tail) and searched with optuna, in scratch scripts that are not in
-the repository (`saunter size tia`, a later step, replaces them), over M1, RL, Rf1, Rf2, pair, mirror,
+the repository (`saunter size tia`, step 4 of Architecture, section 13, replaces them), over M1, RL, Rf1, Rf2, pair, mirror,
 tail and RB at tt, ss_hot_rhigh, ss_hot_rlow and ff_cold_rlow (150 trials, seed 1): with every
 saturated device at VDS - VDSAT >= 55 mV the best worst-corner bandwidth was 1.96 GHz at
 55.4 dBohm. Dropping the headroom condition gave 2.95 GHz, with the tail 100 mV into triode.
@@ -46,12 +46,12 @@ This is the design review's R11: OUT and MID sit at M1's VGS (0.65 to 0.70 V), a
 gm leaves its common source near 0.05 to 0.15 V, and IHP's gate overlap capacitance
 (0.46 fF/um a side) forbids a wide low-overdrive pair.
 
-The cell therefore uses the plan's "resistive tail": the pair's sources meet at `tail`, which
+The cell therefore uses a resistive tail (Architecture, section 2): the pair's sources meet at `tail`, which
 mtail ties to VSS when G2EN is high (VDS 34 to 41 mV, deep triode, not a saturated device). Its
 gates sit at M1's gate voltage in the dark (Rf carries no DC current, so IN = MID = OUT), so each
 pair device carries a copy of M1's current scaled by width: 0.41 mA at tt against M1's 1.68 mA.
 M1's current is set by RL (VDD - VGS over RL plus header), so it scales as 1/R, and gm2 scales
-with it: gm2 Rf2 holds over the resistor corners, which is what the plan wanted of the
+with it: gm2 Rf2 holds over the resistor corners, which is what the first plan wanted of the
 constant-gm reference. There is no zero-current state to start from: the block biases itself
 through Rf and RL as soon as the header conducts. The same search over this topology at all
 seven corners (160 trials, seed 7) gave the sizes above after rounding to whole fingers.
@@ -164,7 +164,7 @@ Headroom at ss_hot_rhigh (1.08 V, 85 C), each saturated device:
 mtail (34 mV) and mhdr (57 mV across it at 1.21 mA) are switches in triode by design.
 
 Supply current: the worst corner is ff_cold_rlow, 3.55 mA against the 8 mA row (tt 2.53 mA,
-ratio 1.40, as the plan expected of a resistor-set design). The budget is not the binding
+ratio 1.40, as expected of a resistor-set design). The budget is not the binding
 constraint here; capacitance is. A larger M1 or pair buys gm with capacitance that costs more
 bandwidth than it gives.
 
@@ -222,7 +222,7 @@ parasitics on IN and OUT take bandwidth directly; the extracted figures decide.
 
 ## After extraction
 
-`signoff run signoff/tia_sg13g2.toml` in the CI run of commit d1eed61 (docs/ci-budget.md; layout
+`signoff run signoff/tia_sg13g2.toml` in the CI run of commit d1eed61 (doc/ci-budget.md; layout
 37.65 um x 20.22 um, 761 um2; R/C extraction, `parasitics = "rc"`: 75.6 fF and 479 resistors of
 wiring): drc, lvs and pex pass, and the fault `sequencer_skip_fs` is caught by the settle row.
 Worst value of each row over the seven corners, or over the 30 mismatch samples at tt:
@@ -252,6 +252,26 @@ Extraction takes 8 % of the bandwidth at ss_hot_rhigh (2.94 to 2.705 GHz on the 
 the hold). OUT carries 18.6 fF of wiring, 1.3 fF more than the core alone: the transmission
 gate sits at the right end of the OUT bus, and one M2 riser takes OUT through its shared drains
 to mrhold. The core's earlier run with capacitance only, commit 219dc4d, read 2.78 GHz.
+
+## Kit and tools behind the figures
+
+Every figure in these notes comes from the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, whose
+CHANGELOG.md opens with "[Unreleased] - 2024-10-14", with the MOS corner library
+`libs.tech/ngspice/models/cornerMOSlv.lib` of sha256
+03d505847c880d233b341be115a1e5460edf4d8e9b3e8a7df791a52fa4455d67 (its model file
+sg13g2_moslv_mod.lib: 124c48af28aee8f4788170b50dbb4d798e7d830c6bb37516f749e16f676fa9db), run
+with ngspice 45, KLayout 0.30.8, Magic 8.3.629, Netgen 1.5.321 and signoff 1.6c.
+
+## Sizes on the layout grid
+
+Every drawn size of the sizing file lies on the kit's 5 nm grid: MOS lengths and finger widths
+(w_um / ng), rppd w and l. The rule and the layout's other limits (least length 0.13 um, least
+finger 0.3 um, least rppd w and l 0.5 um, m2a equal to m2b, pair units even and dividing ng, a
+dummy at each end) stand once, in `src/saunter/kits.py` and `src/saunter/sizes.py`
+(Architecture, section 10). The netlist and the layout script refuse a file that breaks them.
+The sizing step that comes next (`saunter size tia`, Architecture, section 13, step 4) takes its
+bounds from there and writes only sizes on the grid, so that what it simulated is what the
+layout draws; the committed sizes above all lie on the grid.
 
 ## Faults this design leaves (for the sizing step)
 

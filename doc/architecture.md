@@ -1,0 +1,172 @@
+# Architecture
+
+What saunter-sizer builds, how a sizing becomes a signed-off cell, where each part lives, and
+the order of the work still to come. Other files cite this one as "Architecture, section N".
+The derivations of the SG13G2 sizes are in the design notes (doc/design-notes-sg13g2.md).
+
+## 1. The block
+
+One cell per kit, `tia_sg13g2` (IHP SG13G2, 1.2 V) and `tia_sky130` (SKY130, 1.8 V), with the
+pins `IN OUT REF EN FS G2EN VDD VSS` in that order.
+
+| pin | role |
+|---|---|
+| IN | photodiode current; the benches put `cpd` (150 fF) from IN to VSS |
+| OUT | single-ended output; the benches load it with `cload` (50 fF) |
+| REF | OUT's held dark level; OUT - REF is the signal the CTLE takes |
+| EN | bias enable, high on; low leaves at most 10 uA |
+| FS | fast settle, high on: shorts the hold resistance so REF follows OUT in nanoseconds |
+| G2EN | gm2 enable, high on; tied high in use, low for the bandwidth-ratio row |
+| VDD, VSS | supply and ground |
+
+Only the kit's MOS devices and resistors are used: sg13_lv_nmos, sg13_lv_pmos and rppd on
+SG13G2; sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__res_high_po on
+SKY130. Capacitors inside the cell are MOS gates. No ideal element is in a signed-off cell.
+
+## 2. The core
+
+A common-source TIA with split resistive feedback and a gm2 cell (Groeneveld, "Bandwidth
+extension and noise cancelling for TIAs", sections 3.3 and 4.2):
+
+- M1: the input device, gate IN, drain OUT, in fingers with a dummy at each end.
+- RL: the load, VDD to OUT through a PMOS header that EN turns off.
+- Rf1 from IN to MID and Rf2 from MID to OUT.
+- gm2 cell: an NMOS pair senses v(OUT) - v(MID), across Rf2 only, and a PMOS mirror returns
+  the difference into OUT: a negative conductance at OUT that widens the bandwidth. gm2 stays
+  well under the value that zeroes the input impedance at the corner where it is largest; past
+  it the loop rings while the AC figures still look good.
+- Bias of the pair on SG13G2: no constant-gm reference. The pair's gates sit at M1's gate
+  voltage in the dark and its tail is a G2EN switch in deep triode, so the pair carries a
+  width-scaled copy of M1's current, which RL sets; gm2 Rf2 then tracks the resistor corners.
+  The design notes give the reason (a constant-gm tail with every device saturated reached
+  1.96 GHz at the worst corner).
+- Headroom: every saturated device keeps VDS - VDSAT >= 50 mV at all seven corners.
+- Current: at most 8 mA at the worst corner (ff_cold_rlow, about 1.4 times tt in a
+  resistor-set design), so about 5.5 mA at tt for everything.
+- Offset hold: a long-channel PMOS (the hold resistance, gate at VSS) from OUT to REF, a MOS
+  hold capacitor on REF, and a transmission gate across the PMOS that FS closes.
+
+## 3. Data flow
+
+    kit models      --saunter table-->  build/tables/KIT/CORNER.npz
+    tables, targets --saunter size tia-->  DIR/tia.json (designs/KIT/tia.json is the signed-off one)
+    tia.json        --make netlists-->  cells/tia_KIT.spice (committed, the header names its generator)
+    tia.json        --make gds-->       build/gds/tia_KIT.gds and .stamp (sha256 of tia.json)
+    rtl/sequencer.v --make rtl-->       build/rtl/sequencer.so (Verilator, for ngspice's d_cosim)
+    all of these    --signoff run signoff/tia_KIT.toml-->  build/signoff/tia_KIT/report.json
+
+Sizes live only in `designs/KIT/tia.json`. The netlist template and the layout script both read
+it, so a sizing change moves schematic and layout together. Every drawn size lies on the kit's
+grid and within the layout's limits (section 10); the netlist and the layout refuse any other.
+
+## 4. Folders
+
+| folder | holds |
+|---|---|
+| src/saunter/ | the package: cli.py, kits.py (devices, corners, model lines, layout limits), sizes.py (the drawn-size rules), table.py, theory.py (closed forms), netlist.py and templates/, sim.py (one ngspice run) |
+| designs/KIT/ | the committed sizing files |
+| cells/ | netlists generated from designs/ |
+| benches/KIT/ | the ngspice decks that signoff runs: op, ac, enable |
+| layout/sg13g2/ | tia.py, KLayout Python with the kit's PCells; SKY130's Magic Tcl is to come |
+| rtl/ | the sequencer and its Icarus bench (tb/) |
+| signoff/ | the configurations, the locked limits files, and pending |
+| tests/ | pytest; cases/ holds inputs the project writes, faults/ the deliberate-bug patches |
+| tools/ | signoff_all.sh (every limits file, then the pending list) and bench_table.py |
+| doc/ | this file, design notes, the review tables, performance and CI budget |
+
+Never committed: GDS, waveforms, raw files, extraction output, tables; all go under build/.
+
+## 5. Commands
+
+- `saunter table --kit KIT`: gm, ID, gds, Cgg, Cgs, Cgd, VTH and VDSAT of nmos and pmos over
+  VGS x VDS x L at each corner, with gm/ID, ID/W and fT; one ngspice process per corner.
+- `saunter netlist --design designs/KIT/tia.json --out cells/`: the cell netlist.
+- To come: `saunter size tia` (closed-form pre-design, then a batched optuna search with
+  ngspice at every corner), `saunter size ctle`, `saunter verify` (corner and mismatch tables,
+  worst values), `saunter datasheet`.
+- Every command: `--help`, one-line errors, exit 0 on success, 1 when a binding row is missed,
+  2 on bad input; outputs written under a temporary name and renamed when whole.
+
+## 6. Specification and sign-off
+
+The specification is `signoff/tia_KIT.limits.toml`, a locked copy that the project never edits;
+`signoff/tia_KIT.toml` includes it and adds the cell, benches, faults and rebuilt views. Seven
+corners per kit: tt; ss at 85 C and the supply less 10 %, with resistors high and with resistors
+low; ff at -40 C and the supply plus 10 %, resistors low and high; sf and fs at 27 C. Binding
+rows hold at every corner on the netlist extracted with wire resistance and capacitance:
+zt >= 54 dBohm; bw >= 2.5 GHz (SG13G2) or 1.2 GHz (SKY130); noise <= 1.0 uA or 0.8 uA rms;
+idd <= 8 mA; idd_off <= 10 uA; peaking <= 1.5 dB; overshoot <= 25 %; settle <= 30 ns; and zt,
+bw, peaking and overshoot in 30 mismatch samples at tt. Stretch rows: bw_ratio >= 1.5,
+ctle_boost >= 6 dB, eye >= 10 mV. `signoff` is the machine's sign-off command (`signoff help`);
+only a last line SIGNOFF PASS is signed off. What is not met or not built stands in
+`signoff/pending`.
+
+## 7. Benches and their figures
+
+| bench | figures |
+|---|---|
+| op | idd_ma (EN high, dark), idd_off_ua (EN low), sat_margin_mv (least VDS - VDSAT of the saturated devices) |
+| ac | zt_dbohm at 10 MHz; bw_ghz, the first fall through the 10 MHz value less 3 dB; peak_db; overshoot_pct after a 10 uA step; in_rms_ua, input noise to bw_ghz; bw_ratio, G2EN high over low |
+| enable | settle_ns: from the request at 10 ns to the last time OUT, REF or the supply current is outside 1 % of its final value, with the sequencer through d_cosim |
+
+Each measurement is product code, tested on small ideal-element decks in tests/cases/benches/.
+
+## 8. Closed forms
+
+`theory.py` holds the estimates that sizing uses, each against ngspice on the same netlist in
+its tests: output resistance from headroom, transimpedance, input impedance and its gm2 form,
+the input pole with Cpd and M1's gate capacitance as two lumps, the second-order w0 and Q, the
+asymmetric out-to-in and in-to-out resistances of Rf1, Rf2 and gm2, and the input noise.
+
+## 9. Sequencer
+
+`rtl/sequencer.v`: clk, rst_n and req in; en, fs and ready out. req raises en at once, holds fs
+for a counted window, then releases it and raises ready. Tested in Icarus (rtl/tb/) and run in
+the enable bench through d_cosim with Verilator.
+
+## 10. Layout and drawn sizes
+
+- SG13G2: `klayout -zz -r layout/sg13g2/tia.py` draws the cell from the sizing file with the
+  kit's PCells; the script draws the wires, vias, taps and the guard ring. SKY130: Magic Tcl,
+  to come.
+- M1 in fingers with dummies; the gm2 pair common-centroid with dummies; a closed guard ring;
+  every port labelled on metal in the top cell.
+- Drawn-size rules, one place per kit (`kits.py`, field `layout`, and `grid_um`; checked by
+  `sizes.py`): every MOS length and finger width (w / ng) and every resistor w and l lies on the
+  kit's 5 nm grid; least MOS length, finger width and resistor w and l; the pair's devices equal;
+  an even number of pair units that divides ng; at least one dummy at each end. `saunter
+  netlist` and the layout script refuse a sizing file that breaks one, with one line naming the
+  device, the value and the nearest grid values, and write nothing. The search takes its
+  bounds from the same place.
+
+## 11. Faults
+
+Each a `[[fault]]` in the configuration, whose patch or script says in its first lines that it
+is a deliberate test bug. Built: `sequencer_skip_fs` (the sequencer skips the fast-settle
+window; the settle row must fail). To come: `rf1_half` (Rf1 at half its resistance by doubling
+w; zt), `gm2_quarter` (the pair at a quarter width, fingers rounded to the grid; bw), `rf_open`
+(the feedback resistor opened in the layout; lvs), `verify_fast_corner` (verify picks the wrong
+corner; its test).
+
+## 12. CI and budgets
+
+`.ci/run` installs what it uses and runs `make test`: netlists, layout, sequencer, tables, the
+Icarus bench, pytest, and `signoff run` for every locked limits file. The budget is 60 minutes
+on 2 cores; measured times are in doc/ci-budget.md. Every ngspice run has its own folder and
+one thread; seeds are fixed; searches are limited by count. Budgets per part: `saunter table`
+one model load per corner; `saunter size tia` 60 trials by default in batches of 10, one ngspice
+process per corner per batch; the supply current 8 mA at the worst corner.
+
+## 13. Order of work
+
+| step | content | state |
+|---|---|---|
+| 1 | SG13G2 core through layout and sign-off; op and ac benches | built |
+| 2 | offset hold (REF, FS), sequencer, enable bench, sequencer_skip_fs | built |
+| 3 | `saunter table`, both kits, corner model lines checked against signoff | built |
+| 4 | `saunter size tia`: closed forms against ngspice, batched search, rf1_half, gm2_quarter | to come |
+| 5 | SKY130 block through layout and sign-off | to come |
+| 6 | `saunter verify`, verify_fast_corner, the layout structure check, rf_open | to come |
+| 7 | views: LEF, symbol, Verilog-A, datasheets | to come |
+| 8 | `saunter size ctle` and the stretch rows (bw_ratio, ctle_boost, eye) | to come |
+| 9 | next release: CTLE layout, limiting amplifier, gm2 trim DAC, 100 fF and 300 fF photodiodes | to come |
