@@ -6,7 +6,7 @@ Exit status: 0 success, 1 a binding row missed, 2 bad input.
 import argparse
 import sys
 
-from . import BadInput, __version__, netlist, table
+from . import BadInput, __version__, netlist, size_tia, table
 
 EXIT_OK, EXIT_MISSED, EXIT_BAD_INPUT = 0, 1, 2
 
@@ -28,6 +28,7 @@ def parser():
     top.add_argument("--version", action="version", version=f"saunter {__version__}")
     commands = top.add_subparsers(dest="command", metavar="COMMAND", required=True)
     table.add_parser(commands)
+    size_tia.add_parser(commands)
     netlist.add_parser(commands)
     return top
 

@@ -44,6 +44,11 @@ class Kit:
     # pairs drawn as one common-centroid group (equal devices); devices split into an even
     # number of units that divides ng; least dummies at each end of a row group.
     layout: dict = field(default_factory=dict)
+    # The resistor's body as the model gives it, for first estimates of a length:
+    # R = sheet * l / (w + dw) + head / w (ohm, um); ngspice gives the real value afterwards.
+    res_sheet_ohm: float = 0.0
+    res_dw_um: float = 0.0
+    res_head_ohm_um: float = 0.0
 
     @property
     def folder(self):
@@ -75,6 +80,8 @@ KITS = {
         parts={"res": ("typ", "bcs", "wcs"), "cap": ("typ", "bcs", "wcs")},
         layout={"mos_l_min_um": 0.13, "finger_w_min_um": 0.3, "res_w_min_um": 0.5, "res_l_min_um": 0.5,
                 "pairs": (("m2a", "m2b"),), "units": ("m2a", "m2b"), "dummies": ("m1", "m2a", "m2b")},
+        # rppd at tt (design notes of the SG13G2 core, Circuit)
+        res_sheet_ohm=260.0, res_dw_um=0.006, res_head_ohm_um=70.0,
     ),
     "sky130": Kit(
         name="sky130", pdk="sky130A",

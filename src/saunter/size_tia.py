@@ -1,0 +1,466 @@
+"""`saunter size tia`: a closed-form pre-design from the tables, and each closed form beside ngspice.
+
+The pre-design (Architecture, section 2; Groeneveld, "Bandwidth extension and noise cancelling
+for TIAs", sections 3.3, 4.2 and 4.2.1) takes the tt and corner tables of `saunter table`:
+
+1. M1 at the kit's least length and gm/ID = 10 S/A at VDS = VGS (Rf carries no DC current, so
+   IN = OUT in the dark); its gate capacitance a set share of Cpd fixes its width.
+2. The load from the headroom, (VDD - VGS) / ID (section 3.3): RL and a PMOS header that takes a
+   tenth of it in triode.
+3. Rf from the transimpedance at the corner where the resistors are lowest, with a margin for
+   extraction; Rf1 is a quarter of Rf, Rf2 the rest.
+4. gm2 Rf2 for a Butterworth Q of 1/sqrt(2) (4.29, with gm2 Rf2 for gm2 Rf) at the corner where
+   gm2 is largest, and never past 0.6 of the value that zeroes zin there.
+5. The pair, the mirror and the tail of the committed topology from the tables: the pair at M1's
+   bias (its gates sit at M1's gate voltage), the mirror at gm/ID = 8 S/A, the tail a switch in
+   deep triode. The offset hold, the inverters and mpu keep the committed sizes.
+Every size is rounded to the kit's grid and checked against the layout's limits (sizes.py).
+
+Then the netlist of that sizing file (or of --start's) is simulated at tt: the op deck
+(decks/smallsig_KIT.sp) gives the small-signal figures and the 10 MHz impedances, the ac bench
+of the kit gives zt, bw, peaking and noise. Each closed form is computed from the operating
+point of the same netlist and printed beside its ngspice value.
+
+The search (--trials above 0) is not built yet; only --trials 0 is accepted.
+"""
+
+import copy
+import json
+import math
+import os
+import re
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from . import BadInput, kits, netlist, sim, sizes, table, theory
+
+DECKS = Path(__file__).parent / "decks"
+# Pre-design choices, each named where it is used.
+GM_ID_M1 = 10.0          # S/A
+CGG_SHARE = 0.3          # M1's gate capacitance against Cpd
+HEADER_SHARE = 0.1       # of the load resistance
+RF1_SHARE = 0.25         # of Rf
+ZT_MARGIN_DB = 1.0       # over the specification's zt at the lowest-resistance corner
+Q_TARGET = 1 / math.sqrt(2)
+GM2_ZERO_SHARE = 0.6     # gm2 at most this share of the zin-zeroing value
+GM_ID_MIRROR = 8.0       # S/A
+TAIL_VDS = 0.04          # V across the tail switch
+FINGER_UM = {"m1": 2.0, "mhdr": 4.0}
+NG = {"m2": 4, "mp": 8, "mtail": 4}
+KEPT = ("minv_p", "minv_n", "mpu", "minvfs_p", "minvfs_n", "mfs_n", "mfs_p", "mrhold", "mchold")
+
+
+# --- units as users type them ---------------------------------------------------------------
+
+PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def farad(text, option):
+    """'150f', '150fF', '0.15p' -> farads; a positive value with a prefix or F."""
+    m = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*(f|p|n|u)?(F)?\s*", text, re.I)
+    if not m or (m[2] is None and m[3] is None):
+        raise BadInput(f"{option} {text!r}: not a capacitance; give a number with f, p, n or F, e.g. 150f")
+    value = float(m[1]) * PREFIX[(m[2] or "").lower()]
+    if not value > 0:
+        raise BadInput(f"{option} {text!r}: must be positive")
+    return value
+
+
+def ohm(text, option):
+    """'54dB', '54dBohm' -> 10^(54/20) ohm; '501ohm', '1kohm' -> ohm. A bare number is refused."""
+    m = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*(dBohm|dB|k?ohm|meg?ohm)\s*", text, re.I)
+    if not m:
+        raise BadInput(f"{option} {text!r}: not a transimpedance; give dB, dBohm or ohm, e.g. 54dB or 501ohm")
+    number, unit = float(m[1]), m[2].lower()
+    if unit.startswith("db"):
+        return 10 ** (number / 20)
+    value = number * {"ohm": 1.0, "kohm": 1e3, "megohm": 1e6, "meohm": 1e6}[unit]
+    if not value > 0:
+        raise BadInput(f"{option} {text!r}: must be positive")
+    return value
+
+
+# --- tables ------------------------------------------------------------------------------------
+
+def load_tables(kit, names):
+    """{corner: npz dict} from build/tables/KIT; a missing table is made with the default grid."""
+    folder = kits.ROOT / "build" / "tables" / kit.name
+    missing = [n for n in names if not (folder / f"{n}.npz").exists()]
+    if missing:
+        print(f"size tia: no table for {', '.join(missing)}; running saunter table --kit {kit.name}", file=sys.stderr)
+        table.build(kit.name, corner_text=",".join(missing), out=folder, command="saunter size tia")
+    found = {}
+    for name in names:
+        with np.load(folder / f"{name}.npz") as t:
+            found[name] = {key: t[key] for key in t.files}
+    return found
+
+
+def _diagonal(t, dev, k):
+    """The table along VDS = VGS at length index k: {quantity: array over VGS}."""
+    j = np.array([int(np.argmin(np.abs(t["vds"] - v))) for v in t["vgs"]])
+    i = np.arange(len(t["vgs"]))
+    return {q: t[f"{dev}_{q}"][k, j, i] for q in ("gm_id", "id_w", "cgg", "cgs", "cgd", "gm")}
+
+
+def length_index(t, l_um):
+    """The index of length l_um in a table; a table without it cannot serve the pre-design."""
+    found = [k for k, v in enumerate(t["l_um"]) if abs(v - l_um) < 1e-9]
+    if not found:
+        raise BadInput(f"the {t['corner']} table has no length {l_um:g} um (it has {', '.join(f'{v:g}' for v in t['l_um'])}); "
+                       f"run saunter table with --l including it")
+    return found[0]
+
+
+def at_gm_id(t, dev, target, k):
+    """VGS and the per-metre figures of a device at VDS = VGS where gm/ID = target (strong side)."""
+    d = _diagonal(t, dev, k)
+    g = d["gm_id"]
+    ok = np.isfinite(g)
+    # above threshold gm/ID falls as VGS rises: take the crossing on that side
+    order = np.where(ok)[0]
+    for a, b in zip(order[:-1], order[1:]):
+        if g[a] >= target >= g[b] and g[a] != g[b]:
+            f = (g[a] - target) / (g[a] - g[b])
+            w = float(t["w_um"]) * 1e-6
+            pick = {q: float(d[q][a] + f * (d[q][b] - d[q][a])) for q in d}
+            pick["vgs"] = float(t["vgs"][a] + f * (t["vgs"][b] - t["vgs"][a]))
+            for q in ("cgg", "cgs", "cgd", "gm"):
+                pick[q] /= w          # per metre of width
+            return pick
+    raise BadInput(f"the {dev} table of {t['corner']} never reaches gm/ID = {target:g} S/A at VDS = VGS")
+
+
+def triode_s_per_m(t, dev, vgs, k):
+    """Channel conductance per metre of width at the table's least VDS and the VGS nearest vgs."""
+    i = int(np.argmin(np.abs(t["vgs"] - vgs)))
+    return float(t[f"{dev}_id_w"][k, 0, i] / t["vds"][0])
+
+
+def _grid(value_um, grid_um, least=0.0):
+    return max(round(value_um / grid_um) * grid_um, least)
+
+
+def _res_l_um(kit, r_ohm, w_um):
+    """Body length of a resistor of r_ohm at width w_um, from the kit's sheet and head figures."""
+    body = r_ohm - kit.res_head_ohm_um / w_um
+    return _grid(body * (w_um + kit.res_dw_um) / kit.res_sheet_ohm, kit.grid_um, kit.layout["res_l_min_um"])
+
+
+def _res_ohm(kit, w_um, l_um):
+    return kit.res_sheet_ohm * l_um / (w_um + kit.res_dw_um) + kit.res_head_ohm_um / w_um
+
+
+def _mos(kind, finger_um, ng, l_um, grid_um, least_finger, **extra):
+    finger = _grid(finger_um, grid_um, least_finger)
+    return {"kind": kind, "w_um": round(finger * ng, 6), "l_um": l_um, "ng": ng, **extra}
+
+
+def resistor_spread(kit, names):
+    """Least and greatest R(corner) / R(tt) of the kit's resistor over the corners named, by ngspice."""
+    w, l = 1.0, 2.0
+    deck = "\n".join(["* resistor spread", f"xr a 0 0 {kit.resistor} w={kit.length(w)} l={kit.length(l)}",
+                      "ir 0 a dc 10u", ".control", "op", "let r_ohm = v(a)/10u", "print r_ohm", ".endc", ".end"])
+    values = {}
+    for name in names:
+        try:
+            values[name] = sim.run(deck, name, kit=kit.name, folder=kits.ROOT / "build" / "sim")["r_ohm"]
+        except sim.SimError as error:
+            raise BadInput(f"resistor spread at {name}: {error}") from None
+    return {name: values[name] / values["tt"] for name in names}
+
+
+def predesign(kit, cpd, cload, zt_target, committed):
+    """(sizing file dict, estimates dict) from the tables; see the module's description."""
+    corners = kits.corners(kit.name)
+    tabs = load_tables(kit, list(corners))
+    tt = tabs["tt"]
+    l_min = float(kit.layout["mos_l_min_um"])
+    grid, least_finger = kit.grid_um, kit.layout["finger_w_min_um"]
+    spread = resistor_spread(kit, list(corners))
+    low = min(spread, key=spread.get)         # lowest resistance: zt is smallest there
+    fast = max(corners, key=lambda n: corners[n].vdd / spread[n])   # most current: gm2 largest
+
+    # 1. M1
+    k0 = length_index(tt, l_min)
+    m1 = at_gm_id(tt, "nmos", GM_ID_M1, k0)
+    w1 = CGG_SHARE * cpd / m1["cgg"] * 1e6
+    ng1 = max(2, round(w1 / FINGER_UM["m1"]))
+    w1 = ng1 * FINGER_UM["m1"]
+    i1 = m1["id_w"] * w1 * 1e-6
+    gm1 = m1["gm_id"] * i1
+    # 2. load and header
+    vdd = kit.vdd
+    r_load = theory.rout_ohm(vdd, m1["vgs"], i1)
+    g_hdr = triode_s_per_m(tt, "pmos", vdd, k0)
+    w_hdr = 1.0 / (HEADER_SHARE * r_load * g_hdr) * 1e6
+    ng_hdr = max(1, math.ceil(w_hdr / FINGER_UM["mhdr"]))
+    r_l = (1 - HEADER_SHARE) * r_load
+    rl_w = 4.0
+    rl_l = _res_l_um(kit, r_l, rl_w)
+    # output conductance: M1's gds is a fraction of gm at this length; take the table's
+    j = int(np.argmin(np.abs(tt["vds"] - m1["vgs"])))
+    i = int(np.argmin(np.abs(tt["vgs"] - m1["vgs"])))
+    gds_per_gm = float(tt["nmos_gds"][k0, j, i] / tt["nmos_gm"][k0, j, i])
+    ro = 1.0 / (1.0 / r_load + gds_per_gm * gm1)
+    # capacitances
+    cin = cpd + m1["cgs"] * w1 * 1e-6
+    cf = m1["cgd"] * w1 * 1e-6
+
+    # 3. and 4. Rf and gm2 Rf2, together: Q depends on x = gm2 Rf2, zt on Rf and x
+    zt_need = zt_target * 10 ** (ZT_MARGIN_DB / 20) / spread[low]
+    k_fast = spread[fast]
+    i_fast = (corners[fast].vdd - m1["vgs"]) / (r_load * k_fast) / i1   # current ratio at the fast corner
+    x = 0.5
+    for _ in range(50):
+        rf = (zt_need * (1 + gm1 * ro) / ro + 1 - x) / gm1
+        rf2 = (1 - RF1_SHARE) * rf
+        # pair width for gm2 = x / Rf2 at M1's bias
+        gm2 = x / rf2
+        w2 = gm2 / (m1["gm_id"] * m1["id_w"]) * 1e6
+        cl = cload + 0.2e-15 * w1 + m1["cgg"] * w2 * 1e-6 + 0.6e-15 * (2 * w2)
+        # at the fast corner: resistances x k_fast, currents and gm x i_fast, x unchanged
+        r_f, g_f, ro_f = rf * k_fast, gm1 * i_fast, ro * k_fast
+        x_zero = (ro_f + r_f) / ro_f        # gm2_zero * Rf2 = (Ro + Rf1 + Rf2) / Ro
+        x_max = GM2_ZERO_SHARE * x_zero
+
+        def q_of(xx):
+            return theory.second_order(g_f, ro_f, r_f, cin, cl, cf, xx / (rf2 * k_fast), rf2 * k_fast)[1]
+        lo, hi = 0.0, x_max
+        if q_of(hi) < Q_TARGET:
+            x_new = hi
+        elif q_of(lo) > Q_TARGET:
+            x_new = lo
+        else:
+            for _ in range(60):
+                mid = (lo + hi) / 2
+                lo, hi = (mid, hi) if q_of(mid) < Q_TARGET else (lo, mid)
+            x_new = (lo + hi) / 2
+        if abs(x_new - x) < 1e-6:
+            break
+        x = x_new
+    rf1, rf2 = RF1_SHARE * rf, (1 - RF1_SHARE) * rf
+    gm2 = x / rf2
+    rf_w = 1.0
+    rf1_l, rf2_l = _res_l_um(kit, rf1, rf_w), _res_l_um(kit, rf2, rf_w)
+
+    # 5. pair, mirror, tail
+    w2 = gm2 / (m1["gm_id"] * m1["id_w"]) * 1e6
+    i2 = m1["id_w"] * w2 * 1e-6
+    mp = at_gm_id(tt, "pmos", GM_ID_MIRROR, k0)
+    w_mp = i2 / mp["id_w"] * 1e6
+    g_tail = triode_s_per_m(tt, "nmos", vdd, k0)
+    w_tail = 2 * i2 / (TAIL_VDS * g_tail) * 1e6
+
+    dev = copy.deepcopy(committed["devices"])
+    dev["m1"] = _mos("nmos", FINGER_UM["m1"], ng1, l_min, grid, least_finger, dummies=dev["m1"].get("dummies", 1))
+    dev["mhdr"] = _mos("pmos", w_hdr / ng_hdr, ng_hdr, l_min, grid, least_finger)
+    dev["rl"] = {"kind": kit.resistor, "w_um": rl_w, "l_um": round(rl_l, 6)}
+    dev["rf1"] = {"kind": kit.resistor, "w_um": rf_w, "l_um": round(rf1_l, 6)}
+    dev["rf2"] = {"kind": kit.resistor, "w_um": rf_w, "l_um": round(rf2_l, 6)}
+    for name in ("m2a", "m2b"):
+        dev[name] = _mos("nmos", w2 / NG["m2"], NG["m2"], l_min, grid, least_finger, units=2,
+                         dummies=dev[name].get("dummies", 1))
+    for name in ("mp1", "mp2"):
+        dev[name] = _mos("pmos", w_mp / NG["mp"], NG["mp"], l_min, grid, least_finger)
+    dev["mtail"] = _mos("nmos", w_tail / NG["mtail"], NG["mtail"], l_min, grid, least_finger)
+    design = {"kit": kit.name, "cell": f"tia_{kit.name}",
+              "about": "Pre-design of saunter size tia from the gm/ID tables; sizes on the kit's grid.",
+              "devices": {name: dev[name] for name in committed["devices"]}}
+    estimates = {
+        "m1_vgs_v": m1["vgs"], "m1_gm_id": m1["gm_id"], "m1_id_a": i1, "m1_gm_s": gm1,
+        "r_load_ohm": r_load, "ro_ohm": ro, "rf1_ohm": rf1, "rf2_ohm": rf2, "gm2_s": gm2,
+        "gm2_rf2": x, "zt_ohm": theory.zt_ohm(gm1, ro, rf1, rf2, gm2),
+        "zin_ohm": theory.zin_ohm(gm1, ro, rf1, rf2, gm2), "cin_f": cin, "cl_f": cl, "cf_f": cf,
+        "pair_id_a": i2, "resistor_low_corner": low, "resistor_low_ratio": spread[low],
+        "gm2_largest_corner": fast, "rf1_l_um_drawn": rf1_l, "rf1_ohm_drawn": _res_ohm(kit, rf_w, rf1_l),
+        "table_tt": f"{tt['command']} ({tt['date']}, ngspice {tt['ngspice']})",
+    }
+    return design, estimates
+
+
+# --- closed forms against ngspice on one netlist ------------------------------------------------
+
+def simulate(kit, design, cell_file, folder, corner="tt"):
+    """(operating-point figures, ac-bench figures) of the netlist cell_file at corner."""
+    d = design["devices"]
+    params = {"rf1_w": f"{d['rf1']['w_um']}u", "rf1_l": f"{d['rf1']['l_um']}u",
+              "rf2_w": f"{d['rf2']['w_um']}u", "rf2_l": f"{d['rf2']['l_um']}u"}
+    try:
+        op = sim.run(DECKS / f"smallsig_{kit.name}.sp", corner, kit=kit.name, cells=[cell_file], folder=folder,
+                     params=params)
+        ac = sim.run(kits.ROOT / "benches" / kit.name / "ac.sp", corner, kit=kit.name, cells=[cell_file], folder=folder)
+    except sim.SimError as error:
+        raise BadInput(str(error)) from None
+    for result, name in ((op, "op deck"), (ac, "ac bench")):
+        if result.failed:
+            raise BadInput(f"the {name} at {corner} failed to measure {', '.join(result.failed)}; see {result.log}")
+    return op, ac
+
+
+def closed_forms(op, ac, cpd, cload, temp_c=27.0):
+    """{figure: (closed form, ngspice value or None)} for one netlist's operating point."""
+    r_load = (op["vdd_v"] - op["vout_v"]) / op["hdr_id"]
+    ro = 1.0 / (1.0 / r_load + op["m1_gds"] + op["m2b_gds"] + op["mp2_gds"])
+    gm1, rf1, rf2 = op["m1_gm"], op["rf1_ohm"], op["rf2_ohm"]
+    rf = rf1 + rf2
+    # (4.30) with the mirror's small-signal gain on m2a's side: (4.31) says the output
+    # resistances of the pair and the mirror lower gm2
+    mirror = op["mp2_gm"] / (op["mp1_gm"] + op["mp1_gds"] + op["m2a_gds"])
+    gm2 = (op["m2a_gm"] * mirror + op["m2b_gm"]) / 2
+    zt = theory.zt_ohm(gm1, ro, rf1, rf2, gm2)
+    zin = theory.zin_ohm(gm1, ro, rf1, rf2, gm2)
+    cin_pole = theory.miller_cin_f(cpd, op["m1_cgs"], op["m1_cgd"], zt / zin)
+    cin = cpd + op["m1_cgs"]
+    cf = op["m1_cgd"]
+    cl = cload + op["m1_cdd"] + op["m2b_cdd"] + op["mp2_cdd"] + op["m2a_cgg"] + op["hold_cdd"]
+    w0, q = theory.second_order(gm1, ro, rf, cin, cl, cf, gm2, rf2)
+    bw_hz = ac["bw_ghz"] * 1e9
+    noise = theory.input_noise_a_rms(rf, gm1, op["m1_sid"], r_load, cpd + op["m1_cgs"] + op["m1_cgd"], bw_hz, temp_c)
+    return {
+        "zt_ohm": (zt, op["zt_ohm"]),
+        "zin_ohm": (zin, op["zin_ohm"]),
+        "input_pole_ghz": (theory.input_pole_hz(zin, cin_pole) / 1e9, ac["bw_ghz"]),
+        "two_pole_bw_ghz": (theory.two_pole_bw_hz(w0, q) / 1e9, ac["bw_ghz"]),
+        "peak_db": (theory.peaking_db(q), ac["peak_db"]),
+        "noise_ua": (noise * 1e6, ac["in_rms_ua"]),
+        "q": (q, None),
+        "f0_ghz": (w0 / 2 / math.pi / 1e9, None),
+        "gm2_over_zeroing": (gm2 / theory.gm2_zero_s(ro, rf1, rf2), None),
+        "r_out_to_in_ohm": (theory.r_out_to_in_ohm(rf1, rf2, gm2), None),
+        "r_in_to_out_ohm": (theory.r_in_to_out_ohm(rf1, rf2), None),
+        "ro_ohm": (ro, None), "gm1_s": (gm1, None), "gm2_s": (gm2, None), "mirror_gain": (mirror, None),
+        "cin_pole_f": (cin_pole, None), "cl_f": (cl, None), "cf_f": (cf, None),
+    }
+
+
+def print_table(title, forms):
+    print(title)
+    print(f"  {'figure':<20} {'closed form':>12} {'ngspice':>12} {'ratio':>7}")
+    for name, (cf, ng) in forms.items():
+        ratio = f"{cf / ng:7.3f}" if ng not in (None, 0) else f"{'-':>7}"
+        if name == "peak_db" and ng is not None and abs(ng) < 0.01:
+            ratio = f"{'-':>7}"      # the ratio of two figures near 0 dB says nothing
+        ngs = f"{ng:12.4g}" if ng is not None else f"{'-':>12}"
+        print(f"  {name:<20} {cf:12.4g} {ngs} {ratio}")
+
+
+# --- the command -------------------------------------------------------------------------------
+
+def _inside(path, folder):
+    try:
+        Path(path).resolve().relative_to(Path(folder).resolve())
+        return True
+    except ValueError:
+        return False
+
+
+def _write(path, text):
+    handle = tempfile.NamedTemporaryFile("w", dir=path.parent, prefix=f".{path.name}.", suffix=".tmp", delete=False)
+    try:
+        with handle:
+            handle.write(text)
+        os.chmod(handle.name, 0o644)
+        os.replace(handle.name, path)
+    except BaseException:
+        os.unlink(handle.name)
+        raise
+
+
+def add_parser(commands):
+    size = commands.add_parser("size", help="size a block", description="Size a block: tia (ctle comes later).")
+    blocks = size.add_subparsers(dest="block", metavar="BLOCK", required=True)
+    p = blocks.add_parser(
+        "tia", help="pre-design the TIA from the tables and compare each closed form with ngspice",
+        description="Pre-design the TIA from the gm/ID tables (or take --start), write DIR/tia.json and "
+        "DIR/tia_KIT.spice, simulate them at tt and print each closed form beside its ngspice value.")
+    p.add_argument("--kit", required=True, help="sg13g2 or sky130")
+    p.add_argument("--cpd", default="150f", help="photodiode capacitance, e.g. 150f (default)")
+    p.add_argument("--cload", default="50f", help="output load, e.g. 50f (default)")
+    p.add_argument("--zt", default="54dB", help="transimpedance to hold at every corner, e.g. 54dB or 501ohm (default 54dB)")
+    p.add_argument("--start", metavar="JSON", help="a sizing file to compare instead of the pre-design")
+    p.add_argument("--trials", type=int, default=0, help="search trials; only 0 (no search) is built")
+    p.add_argument("--out", default=".", metavar="DIR", help="folder for tia.json and tia_KIT.spice (default .)")
+    p.add_argument("--force", action="store_true", help="replace DIR/tia.json; needed for designs/KIT")
+    p.set_defaults(run=run)
+
+
+def run(args):
+    try:
+        kit = kits.kit(args.kit)
+    except kits.KitError as error:
+        raise BadInput(str(error)) from None
+    cpd, cload, zt = farad(args.cpd, "--cpd"), farad(args.cload, "--cload"), ohm(args.zt, "--zt")
+    if args.trials != 0:
+        raise BadInput(f"--trials {args.trials}: the search is not built yet; only --trials 0 is accepted")
+    template = netlist.TEMPLATES / f"tia_{kit.name}.spice.j2"
+    if not template.exists():
+        raise BadInput(f"kit {kit.name}: no netlist template {template.name} yet; sizing needs one")
+    out = Path(args.out)
+    designs = kits.ROOT / "designs"
+    into_designs = _inside(out, designs)
+    if into_designs and not args.force:
+        raise BadInput(f"--out {args.out}: designs/ holds the signed-off sizing; it is written only with --force")
+    if into_designs and out.resolve() != (designs / kit.name).resolve():
+        raise BadInput(f"--out {args.out}: the only folder of designs/ for kit {kit.name} is designs/{kit.name}")
+    if out.exists() and not out.is_dir():
+        raise BadInput(f"--out {args.out}: is not a folder")
+    target = out / "tia.json"
+    if target.exists() and not args.force:
+        raise BadInput(f"{target} exists; give --force to replace it")
+    committed_path = designs / kit.name / "tia.json"
+    if args.start:
+        _, start = netlist.load(args.start)
+        if start["kit"] != kit.name:
+            raise BadInput(f"--start {args.start}: kit {start['kit']!r}, not {kit.name}")
+        design, estimates, origin = start, {}, f"start file {args.start}"
+    else:
+        _, committed = netlist.load(committed_path)
+        design, estimates = predesign(kit, cpd, cload, zt, committed)
+        origin = "pre-design"
+    try:
+        sizes.check(design, "the pre-design" if not args.start else args.start)
+    except sizes.SizeError as error:
+        raise BadInput(str(error)) from None
+
+    work = Path(tempfile.mkdtemp(prefix="size_tia_", dir=_build_sim()))
+    design_file = work / "tia.json"
+    design_file.write_text(json.dumps(design, indent=2) + "\n")
+    cell, text = netlist.render(design_file)
+    cell_file = work / f"{cell}.spice"
+    cell_file.write_text(text)
+    c = kits.corner(kit.name, "tt")
+    cpd_tt = dict(c.params).get("cpd", cpd)
+    if abs(cpd_tt - cpd) > 1e-18 or abs(dict(c.params).get("cload", cload) - cload) > 1e-18:
+        print(f"size tia: the benches run at the specification's cpd and cload; --cpd and --cload set the "
+              f"pre-design only", file=sys.stderr)
+    op, ac = simulate(kit, design, cell_file, work)
+    forms = closed_forms(op, ac, dict(c.params).get("cpd", cpd), dict(c.params).get("cload", cload), c.temp)
+    print_table(f"{kit.name} {origin} at tt: closed forms from the operating point of {cell}.spice against ngspice", forms)
+
+    record = dict(design)
+    record["size_tia"] = {
+        "command": "saunter " + " ".join(sys.argv[1:]),
+        "origin": origin, "trials": 0,
+        "targets": {"cpd_f": cpd, "cload_f": cload, "zt_ohm": zt},
+        "predesign": estimates,
+        "closed_form_tt": {k: v[0] for k, v in forms.items()},
+        "ngspice_tt": {"zt_dbohm": ac["zt_dbohm"], "bw_ghz": ac["bw_ghz"], "peak_db": ac["peak_db"],
+                       "in_rms_ua": ac["in_rms_ua"], "overshoot_pct": ac["overshoot_pct"],
+                       "zt_ohm": op["zt_ohm"], "zin_ohm": op["zin_ohm"]},
+    }
+    out.mkdir(parents=True, exist_ok=True)
+    if not into_designs:
+        _write(out / cell_file.name, text)
+    _write(target, json.dumps(record, indent=2) + "\n")
+    print(f"wrote {target}" + ("" if into_designs else f" and {out / cell_file.name}"))
+    return 0
+
+
+def _build_sim():
+    folder = kits.ROOT / "build" / "sim"
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder

@@ -1,0 +1,173 @@
+"""saunter size tia: the pre-design, each closed form against ngspice on the same netlist, and
+every bad input of the command.
+
+The closed-form comparison runs on the committed design (--start) and on the pre-design, at tt.
+Tolerances catch a factor of 2 (ratios outside 0.7 to 1.4 fail); a form that misses stays
+listed in KNOWN_MISSES with its measured ratio and runs as xfail(strict=False).
+"""
+
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from saunter import BadInput, size_tia
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "designs" / "sg13g2" / "tia.json"
+BOUNDS = {"zt_ohm": (0.9, 1.1), "zin_ohm": (0.8, 1.25), "input_pole_ghz": (0.7, 1.4),
+          "two_pole_bw_ghz": (0.7, 1.4), "noise_ua": (0.7, 1.4), "peak_db": (0.7, 1.4)}
+KNOWN_MISSES = {
+    # Q is 0.73 by the two-pole model, which gives 0.02 dB; ngspice peaks 0.15 dB: the mirror
+    # node a and MID add phase that the model leaves out (design notes, closed-form estimates).
+    "start:peak_db": "two-pole peaking 0.02 dB against 0.15 dB simulated (ratio 0.13)",
+    # the pre-design is flat: 0 dB against 2e-6 dB; no ratio of two near-zero figures is printed
+    "predesign:peak_db": "0 dB against 2e-6 dB simulated: no ratio printed",
+}
+
+
+def size(args, cwd=ROOT):
+    return subprocess.run([sys.executable, "-m", "saunter.cli", "size", "tia", *args], cwd=cwd,
+                          capture_output=True, text=True)
+
+
+def ratios(stdout):
+    """{figure: ratio} from the printed table."""
+    found = {}
+    for line in stdout.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] in BOUNDS:
+            found[words[0]] = None if words[3] == "-" else float(words[3])
+    return found
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    out = {}
+    for origin, extra in (("start", ["--start", str(DESIGN)]), ("predesign", [])):
+        folder = tmp_path_factory.mktemp(origin)
+        done = size(["--kit", "sg13g2", "--cpd", "150f", "--cload", "50f", "--zt", "54dB", "--trials", "0",
+                     "--out", str(folder), *extra])
+        assert done.returncode == 0, done.stderr
+        out[origin] = (done, folder)
+    return out
+
+
+@pytest.mark.parametrize("origin", ["start", "predesign"])
+@pytest.mark.parametrize("figure", list(BOUNDS))
+def test_closed_form_against_ngspice(request, runs, origin, figure):
+    key = f"{origin}:{figure}"
+    if key in KNOWN_MISSES:
+        request.applymarker(pytest.mark.xfail(strict=False, raises=AssertionError, reason=KNOWN_MISSES[key]))
+    done, _ = runs[origin]
+    got = ratios(done.stdout)
+    assert figure in got, done.stdout
+    assert got[figure] is not None, f"{figure}: no ratio printed"
+    lo, hi = BOUNDS[figure]
+    assert lo <= got[figure] <= hi, f"{figure}: closed form / ngspice = {got[figure]}"
+
+
+def test_outputs_are_the_sizing_file_and_its_netlist(runs):
+    done, folder = runs["predesign"]
+    assert sorted(p.name for p in folder.iterdir()) == ["tia.json", "tia_sg13g2.spice"]
+    record = json.loads((folder / "tia.json").read_text())
+    assert record["kit"] == "sg13g2" and set(record["devices"]) == set(json.loads(DESIGN.read_text())["devices"])
+    meta = record["size_tia"]
+    assert meta["command"].startswith("saunter size tia --kit sg13g2")
+    assert meta["trials"] == 0 and meta["targets"]["zt_ohm"] == pytest.approx(501.19, rel=1e-4)
+    assert "zt_ohm" in meta["closed_form_tt"] and "bw_ghz" in meta["ngspice_tt"]
+
+
+def test_predesign_keeps_the_hold_and_lies_on_the_grid(runs):
+    _, folder = runs["predesign"]
+    dev = json.loads((folder / "tia.json").read_text())["devices"]
+    committed = json.loads(DESIGN.read_text())["devices"]
+    for name in size_tia.KEPT:
+        assert dev[name] == committed[name]
+    for name, d in dev.items():
+        ng = d.get("ng", 1)
+        for value in (d["l_um"], d["w_um"] / ng):
+            assert abs(value / 0.005 - round(value / 0.005)) < 1e-6, (name, d)
+
+
+def test_predesign_meets_its_own_transimpedance(runs):
+    """The pre-design holds 54 dBohm plus its 1 dB margin at tt in ngspice, scaled to the
+    lowest-resistance corner by the resistor spread it measured."""
+    _, folder = runs["predesign"]
+    meta = json.loads((folder / "tia.json").read_text())["size_tia"]
+    zt_low = meta["ngspice_tt"]["zt_ohm"] * meta["predesign"]["resistor_low_ratio"]
+    assert zt_low >= 501.19
+
+
+# --- units ---------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, farads", [("150f", 150e-15), ("150fF", 150e-15), ("0.15p", 150e-15), ("1.5e-13F", 1.5e-13)])
+def test_capacitance_units(text, farads):
+    assert size_tia.farad(text, "--cpd") == pytest.approx(farads, rel=1e-12)
+
+
+@pytest.mark.parametrize("text, ohms", [("54dB", 501.187), ("54dBohm", 501.187), ("501ohm", 501.0), ("1kohm", 1000.0)])
+def test_transimpedance_units(text, ohms):
+    assert size_tia.ohm(text, "--zt") == pytest.approx(ohms, rel=1e-5)
+
+
+# --- bad input: one line, exit 2, nothing written ---------------------------------------------
+
+def refused(done, *words):
+    assert done.returncode == 2, done.stdout + done.stderr
+    lines = done.stderr.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("saunter: "), done.stderr
+    assert all(w in lines[0] for w in words), lines[0]
+
+
+@pytest.mark.parametrize("args, words", [
+    (["--kit", "nokit"], ["'nokit'", "sg13g2, sky130"]),
+    (["--kit", "sg13g2", "--cpd=-150f"], ["--cpd", "'-150f'", "positive"]),
+    (["--kit", "sg13g2", "--zt", "54dBx"], ["--zt", "'54dBx'", "dB, dBohm or ohm"]),
+    (["--kit", "sg13g2", "--zt", "54"], ["--zt", "'54'", "dB, dBohm or ohm"]),
+    (["--kit", "sg13g2", "--cload", "50"], ["--cload", "'50'", "f, p, n or F"]),
+    (["--kit", "sg13g2", "--trials", "20"], ["--trials 20", "only --trials 0"]),
+    (["--kit", "sky130"], ["sky130", "no netlist template"]),
+])
+def test_bad_input(tmp_path, args, words):
+    refused(size([*args, "--out", str(tmp_path / "out")]), *words)
+    assert not (tmp_path / "out").exists()
+
+
+def test_missing_and_garbled_start(tmp_path):
+    refused(size(["--kit", "sg13g2", "--start", str(tmp_path / "none.json"), "--out", str(tmp_path / "o")]),
+            "none.json", "no such file")
+    bad = tmp_path / "bad.json"
+    bad.write_text("{ not json")
+    refused(size(["--kit", "sg13g2", "--start", str(bad), "--out", str(tmp_path / "o")]), "bad.json", "not valid JSON")
+    off = json.loads(DESIGN.read_text())
+    off["devices"]["rf2"]["l_um"] = 2.311
+    bad.write_text(json.dumps(off))
+    refused(size(["--kit", "sg13g2", "--start", str(bad), "--out", str(tmp_path / "o")]), "rf2 l_um 2.311 um", "grid")
+    assert not (tmp_path / "o").exists()
+
+
+def test_existing_sizing_file_needs_force(tmp_path):
+    (tmp_path / "tia.json").write_text("an earlier sizing file\n")
+    refused(size(["--kit", "sg13g2", "--start", str(DESIGN), "--out", str(tmp_path)]), "tia.json exists", "--force")
+    assert (tmp_path / "tia.json").read_text() == "an earlier sizing file\n"
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["tia.json"]
+
+
+def test_designs_folder_needs_force():
+    before = DESIGN.read_bytes()
+    refused(size(["--kit", "sg13g2", "--start", str(DESIGN), "--out", "designs/sg13g2"]), "designs/", "--force")
+    refused(size(["--kit", "sg13g2", "--start", str(DESIGN), "--out", "designs/other", "--force"]), "designs/sg13g2")
+    assert DESIGN.read_bytes() == before
+    assert not (ROOT / "designs" / "other").exists()
+
+
+def test_unit_parsers_refuse_directly():
+    for text in ("abc", "", "150", "-1f"):
+        with pytest.raises(BadInput):
+            size_tia.farad(text, "--cpd")
+    for text in ("54", "54 dBx", "ohm", "-5ohm"):
+        with pytest.raises(BadInput):
+            size_tia.ohm(text, "--zt")

@@ -50,12 +50,21 @@ over VGS x VDS x L at VBS = 0 and writes `build/tables/KIT/CORNER.npz`: id, gm, 
 cgd, vth, vdsat, gm_id, id_w (uA/um) and ft, as arrays over (L, VDS, VGS), with the kit, corner,
 ranges, ngspice version, date and command line. Each corner is one ngspice process that reads
 its models once. It prints gm/ID and fT at 1, 10 and 100 uA/um for each device and length.
+
+`saunter size tia --kit sg13g2 --cpd 150f --cload 50f --zt 54dB --trials 0 --out DIR` makes a
+closed-form pre-design from those tables (or takes `--start FILE`), writes `DIR/tia.json` and
+`DIR/tia_sg13g2.spice`, simulates them at tt and prints each closed form beside its ngspice
+value on the same netlist. It writes into `designs/KIT` only with `--force`, and there only
+`tia.json`; an existing `DIR/tia.json` is replaced only with `--force`. The search (`--trials`
+above 0) is not built yet.
 `saunter --help` lists the commands. Exit status: 0 success, 1 a binding row missed, 2 bad input.
 
 ## Repository
 
 - `src/saunter/`: the Python package; `kits.py` holds each kit's devices and corner model lines,
-  `table.py` the tables, `netlist.py` renders `templates/tia_KIT.spice.j2`
+  `table.py` the tables, `theory.py` the closed forms, `size_tia.py` the pre-design and its
+  comparison with ngspice (`decks/` its operating-point deck), `sizes.py` the drawn-size rules,
+  `netlist.py` renders `templates/tia_KIT.spice.j2`
 - `designs/KIT/tia.json`: the committed sizing of each kit
 - `cells/`: netlists generated from `designs/` by `make netlists` (the header names the generator)
 - `benches/KIT/`: ngspice decks that `signoff` runs (op, ac, enable)

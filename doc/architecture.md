@@ -81,9 +81,12 @@ Never committed: GDS, waveforms, raw files, extraction output, tables; all go un
 - `saunter table --kit KIT`: gm, ID, gds, Cgg, Cgs, Cgd, VTH and VDSAT of nmos and pmos over
   VGS x VDS x L at each corner, with gm/ID, ID/W and fT; one ngspice process per corner.
 - `saunter netlist --design designs/KIT/tia.json --out cells/`: the cell netlist.
-- To come: `saunter size tia` (closed-form pre-design, then a batched optuna search with
-  ngspice at every corner), `saunter size ctle`, `saunter verify` (corner and mismatch tables,
-  worst values), `saunter datasheet`.
+- `saunter size tia --kit KIT --cpd 150f --cload 50f --zt 54dB --trials 0 --out DIR`: the
+  closed-form pre-design from the tables (or `--start FILE`), its sizing file and netlist, and
+  each closed form beside ngspice at tt on that netlist.
+- To come: the search of `saunter size tia` (a batched optuna search with ngspice at every
+  corner), `saunter size ctle`, `saunter verify` (corner and mismatch tables, worst values),
+  `saunter datasheet`.
 - Every command: `--help`, one-line errors, exit 0 on success, 1 when a binding row is missed,
   2 on bad input; outputs written under a temporary name and renamed when whole.
 
@@ -113,10 +116,13 @@ Each measurement is product code, tested on small ideal-element decks in tests/c
 
 ## 8. Closed forms
 
-`theory.py` holds the estimates that sizing uses, each against ngspice on the same netlist in
-its tests: output resistance from headroom, transimpedance, input impedance and its gm2 form,
-the input pole with Cpd and M1's gate capacitance as two lumps, the second-order w0 and Q, the
-asymmetric out-to-in and in-to-out resistances of Rf1, Rf2 and gm2, and the input noise.
+`theory.py` holds the estimates that sizing uses, each against ngspice in its tests on
+ideal-element decks (tests/cases/theory/): output resistance from headroom, transimpedance,
+input impedance and its gm2 form, the input pole with Cpd and M1's gate capacitance as two
+lumps, the second-order w0 and Q, the asymmetric out-to-in and in-to-out resistances of Rf1,
+Rf2 and gm2, the noise transfer v(MID)/v(OUT) and the input noise. `saunter size tia` computes
+each from the operating point of a netlist (decks/smallsig_KIT.sp) and prints it beside the
+ngspice value of the same netlist (the op deck and the kit's ac bench).
 
 ## 9. Sequencer
 
@@ -164,7 +170,7 @@ process per corner per batch; the supply current 8 mA at the worst corner.
 | 1 | SG13G2 core through layout and sign-off; op and ac benches | built |
 | 2 | offset hold (REF, FS), sequencer, enable bench, sequencer_skip_fs | built |
 | 3 | `saunter table`, both kits, corner model lines checked against signoff | built |
-| 4 | `saunter size tia`: closed forms against ngspice, batched search, rf1_half, gm2_quarter | to come |
+| 4 | `saunter size tia`: pre-design and closed forms against ngspice (built); batched search, rf1_half, gm2_quarter (to come) | in part |
 | 5 | SKY130 block through layout and sign-off | to come |
 | 6 | `saunter verify`, verify_fast_corner, the layout structure check, rf_open | to come |
 | 7 | views: LEF, symbol, Verilog-A, datasheets | to come |
