@@ -194,7 +194,32 @@ pair and mirror output conductance at OUT 0.43 mS, so Ro = 229 ohm; Rf = 866 ohm
   the input through (2 pi f Cin / gm1), integrates to 0.19 uA; RL and the gm2 cell add about
   0.12 uA. Total about 0.35 uA rms against 1.0 uA.
 
-`saunter size tia` (a later step) will print these estimates beside their ngspice values.
+### Closed forms against ngspice
+
+`saunter size tia --kit sg13g2 --start designs/sg13g2/tia.json --trials 0 --out DIR` on commit
+3ba5dc7 computes each closed form from the operating point of the cell netlist at tt
+(src/saunter/decks/smallsig_sg13g2.sp) and prints it beside ngspice on the same netlist (that
+deck's 10 MHz impedances and the ac bench). gm2 there is (4.30) with the mirror's small-signal
+gain mp2_gm / (mp1_gm + mp1_gds + m2a_gds) = 0.85 on m2a's side, as (4.31) says the output
+resistances lower it:
+
+| figure | closed form | ngspice | ratio |
+|---|---|---|---|
+| zt (ohm) | 722.6 | 712.8 | 1.014 |
+| zin (ohm) | 139.3 | 149.2 | 0.934 |
+| input pole against bw (GHz) | 3.98 | 3.72 | 1.068 |
+| two-pole bw (GHz) | 4.93 | 3.72 | 1.323 |
+| peaking (dB) | 0.02 | 0.15 | 0.128 |
+| input noise (uA rms) | 0.337 | 0.396 | 0.852 |
+
+Tracking: zt and zin, which are exact for the small-signal model; the input pole, because the
+input node dominates; the noise within 15 %, the rest being the gm2 cell's and the mirror's own
+noise, which the form leaves out. Not tracking: the two-pole bandwidth (32 % high) and its
+peaking (Q 0.73 gives 0.02 dB against 0.15 dB): the model has two nodes, while the mirror node
+a and MID add poles and phase; the peaking case stands as a listed miss in
+tests/test_size_tia.py. With gm2 Rf2 = 2.3 the resistance seen from OUT through Rf1 and Rf2
+with IN grounded is negative, (Rf1 + Rf2) / (1 - Rf2 gm2) = -655 ohm: in parallel with Ro
+(228 ohm) it leaves 350 ohm, which is the bandwidth extension at work.
 
 ## Expected figures on the schematic
 
