@@ -14,7 +14,7 @@ SAUNTER = $(PYTHON) -m saunter.cli
 # The venv is made only when PYTHON is the default one inside it.
 PYDEPS := $(if $(filter .venv/bin/python,$(PYTHON)),venv)
 
-.PHONY: venv netlists gds pytest signoff test demo clean rtl rtl-test tables bench-table
+.PHONY: venv netlists gds pytest signoff test demo clean rtl rtl-test tables bench-table bench-search
 
 venv: .venv/.installed
 .venv/.installed:
@@ -47,6 +47,17 @@ bench-table: $(PYDEPS)
 	    taskset -c 0,1 $(PYTHON) tools/bench_table.py $$mode $$kit | tee -a build/bench/table.txt; \
 	done; done
 	cat build/bench/table.txt
+
+# The search's batches (10 trials a process) against one trial a process, the same 20 trials at
+# seven corners, on two cores; doc/performance.md records the result.
+bench-search: $(PYDEPS)
+	mkdir -p build/bench
+	rm -f build/bench/search.txt
+	for mode in batch single; do \
+	  /usr/bin/time -f "$$mode: %e s wall" -a -o build/bench/search.txt \
+	    taskset -c 0,1 $(PYTHON) tools/bench_search.py $$mode | tee -a build/bench/search.txt; \
+	done
+	cat build/bench/search.txt
 
 pytest: $(PYDEPS)
 	$(PYTHON) -m pytest -q tests

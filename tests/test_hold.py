@@ -28,7 +28,7 @@ DECK = ROOT / "tests/cases/benches/hold_release.sp"
 CELL = ROOT / "cells/tia_sg13g2.spice"
 HOLD = ("xmrhold", "xmchold", "xminvfs_p", "xminvfs_n", "xmfs_n", "xmfs_p")
 EPS0 = 8.854e-12
-OUT_V = 0.673            # OUT's dark level at tt (doc/design-notes-sg13g2.md, operating point)
+OUT_V = 0.659            # OUT's dark level at tt (doc/design-notes-sg13g2.md, operating point)
 
 PROBES = {
     "n": "xmfs_n.nsg13_lv_nmos", "p": "xmfs_p.nsg13_lv_pmos", "h": "xmchold.nsg13_lv_nmos",

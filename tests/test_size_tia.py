@@ -20,11 +20,10 @@ DESIGN = ROOT / "designs" / "sg13g2" / "tia.json"
 BOUNDS = {"zt_ohm": (0.9, 1.1), "zin_ohm": (0.8, 1.25), "input_pole_ghz": (0.7, 1.4),
           "two_pole_bw_ghz": (0.7, 1.4), "noise_ua": (0.7, 1.4), "peak_db": (0.7, 1.4)}
 KNOWN_MISSES = {
-    # Q is 0.73 by the two-pole model, which gives 0.02 dB; ngspice peaks 0.15 dB: the mirror
-    # node a and MID add phase that the model leaves out (design notes, closed-form estimates).
-    "start:peak_db": "two-pole peaking 0.02 dB against 0.15 dB simulated (ratio 0.13)",
-    # the pre-design is flat: 0 dB against 2e-6 dB; no ratio of two near-zero figures is printed
-    "predesign:peak_db": "0 dB against 2e-6 dB simulated: no ratio printed",
+    # The committed design: Q is 0.78 by the two-pole model, which gives 0.14 dB; ngspice peaks
+    # 0.29 dB: the mirror node a and MID add phase that the model leaves out (design notes,
+    # closed forms against ngspice). The pre-design's peaking (0.51 against 0.59 dB) holds.
+    "start:peak_db": "two-pole peaking 0.14 dB against 0.29 dB simulated (ratio 0.49)",
 }
 
 
@@ -128,7 +127,8 @@ def refused(done, *words):
     (["--kit", "sg13g2", "--zt", "54dBx"], ["--zt", "'54dBx'", "dB, dBohm or ohm"]),
     (["--kit", "sg13g2", "--zt", "54"], ["--zt", "'54'", "dB, dBohm or ohm"]),
     (["--kit", "sg13g2", "--cload", "50"], ["--cload", "'50'", "f, p, n or F"]),
-    (["--kit", "sg13g2", "--trials", "20"], ["--trials 20", "only --trials 0"]),
+    (["--kit", "sg13g2", "--trials=-1"], ["--trials -1", "trials 0 or more"]),
+    (["--kit", "sg13g2", "--batch", "0"], ["--batch 0", "batch and jobs 1 or more"]),
     (["--kit", "sky130"], ["sky130", "no netlist template"]),
 ])
 def test_bad_input(tmp_path, args, words):

@@ -81,6 +81,14 @@ class SizingError(Exception):
     pass
 
 
+class Lift(Exception):
+    """The hold block needs the PMOS row this much higher."""
+
+    def __init__(self, nm):
+        super().__init__(f"the hold block still lacks {nm} nm under the PMOS row after a lift")
+        self.nm = nm
+
+
 class Shift(Exception):
     """The resistor band needs the main devices this much further right."""
 
@@ -402,7 +410,7 @@ def track_margin(wf, n):
     return TRACK_MARGIN if wf >= 2 * TRACK_MARGIN + n * 290 + (n - 1) * 300 else 50
 
 
-def build(size, shift=0):
+def build(size, shift=0, lift=0):
     cv = Canvas()
 
     # ---- NMOS row: y_base = 0, gates up
@@ -507,6 +515,13 @@ def build(size, shift=0):
     w_nm = {k: snap(r[k]["w"] * 1000) for k in RES_NAMES}
     l_top = max(l_nm["rf1"], l_nm["rf2"])
     y_res = max(strap_top_m1 + 1300, stub_top + 300 - l_top - 130)
+    # SalBlock reaches 200 nm beyond each body (Sal.d: 200 nm to unrelated Activ and GatPoly): an
+    # NMOS item under that reach, such as the pair's first dummy with long fingers, lifts the band
+    x_band0 = x_link - 500 - w_nm["rf2"] - 900 - w_nm["rf1"] - 900 - w_nm["rl"] - 200
+    x_band1 = x_link - 500 + 200
+    under = [it.wf + (GAT_EXT if it.dummy else BAR_V1) for it in nrow.items
+             if it.name != "m1" and it.act[0] < x_band1 + 200 and it.act[1] > x_band0 - 200]
+    y_res = max([y_res] + [top + 200 + 20 for top in under])
     res_cell = {k: cv.pcell("rppd", {"w": um_string(r[k]["w"]), "l": um_string(r[k]["l"]), "b": "0"})
                 for k in RES_NAMES}
     # 900 nm between bodies keeps SalBlock (Sal.b), EXTBlock and pSD of neighbours apart
@@ -551,6 +566,9 @@ def build(size, shift=0):
         t = term_top[k]
         cx = snap((t[0] + t[2]) / 2)
         cv.box(M1, cx - 150, t[1], cx + 150, mid_y1)
+        # the shorter resistor's terminal under 180 nm (M1.b) below the MID bar joins it whole
+        if 0 < mid_y0 - t[3] < 180:
+            cv.box(M1, t[0], t[3] - 10, t[2], mid_y0 + 10)
     x_mids = []
     for s in b_straps:
         bb = s["boxes"][0]
@@ -569,7 +587,7 @@ def build(size, shift=0):
     mh, mp1, mp2, mpu = size["mhdr"], size["mp1"], size["mp2"], size["mpu"]
     ifs_p = size["minvfs_p"]
     wf_max_p = max(snap(d["w"] / d["ng"] * 1000) for d in (inv_p, mh, mp1, mp2, mpu, ifs_p))
-    y_p = band_top + 600 + 800 + wf_max_p
+    y_p = band_top + 600 + 800 + wf_max_p + lift
     prow = Row(cv, y_p, -1)
     inv_p_item = prow.add(Item("minv_p", "pmos", inv_p["w"], inv_p["l"], inv_p["ng"],
                                {"S": "VDD", "D": "enb", "G": "EN"}, rail="S", tracks={"D": "enb_p"}, x=x0))
@@ -628,6 +646,10 @@ def build(size, shift=0):
     x_o = snap(min(max((po[0] + po[2]) / 2, po[0] + 300), po[2] - 300))
     cv.box(M2, x_o - 300, bus_y0, x_o + 300, po[3])
     out_bus = cv.box(M2, min(x_link, x_o - 300), bus_y0, max(bus_x1, x_o + 300), bus_y1)
+    # rf2's bottom drop, also OUT, ending under 210 nm (M2.b) below the bus runs up into it
+    b = term_bot["rf2"]
+    if 0 < bus_y0 - b[3] < 210 and b[0] < out_bus[2] and b[2] > out_bus[0]:
+        cv.box(M2, b[0], b[3] - 10, b[2], bus_y0 + 10)
 
     # a: mp1's drain track on to mpu's, on M2 where the two overlap in height
     pa, ppu = prow.tracks["p_a"]["box"], prow.tracks["p_pu"]["box"]
@@ -724,11 +746,18 @@ def build(size, shift=0):
         row.track(name, m, m + track_h(it.wf, 1), "OUT")
         row.draw({})
     top_h = y_hr + rh_item.wf + BAR_V1
-    for it in prow.items:
-        if it.act[0] < rh_item.act[1] + 300 and it.act[1] > x_h - 300 and y_p - it.wf - BAR_V1 < top_h + 180:
-            raise SizingError(f"the hold block runs into {it.name}'s gate bar")
+    # a hold block taller than the room under the PMOS row lifts that row (Gat.b to its gate bars)
+    lack = max([top_h + 180 - (y_p - it.wf - BAR_V1) for it in prow.items
+                if it.act[0] < rh_item.act[1] + 300 and it.act[1] > x_h - 300], default=0)
+    if lack > 0:
+        raise Lift(-(-lack // 10) * 10)
     # n-well pocket from under mfs_p up into the PMOS row's well (bulk VDD)
     nw_bottom = y_p - wf_max_p - 800
+    # the pocket keeps 310 nm (NW.d) from every NMOS Activ under it, mchold's among them
+    pocket_x0, pocket_x1 = x_h - 310, max(rh_item.act[1], fsp_item.act[1]) + 310
+    for it in nrow.items:
+        if it.act[0] < pocket_x1 + 310 and it.act[1] > pocket_x0 - 310 and it.wf + 310 > y_hp - 310:
+            raise SizingError(f"the hold block's n-well comes within 310 nm of {it.name}'s Activ")
     cv.box(NWELL, x_h - 310, y_hp - 310, max(rh_item.act[1], fsp_item.act[1]) + 310, nw_bottom + 200)
     # mfs_p's and mrhold's pSD come closer than 310 nm (pSD.b): one pSD across the gap
     pf, pr = fsp_item.g["psd"], rh_item.g["psd"]
@@ -740,6 +769,10 @@ def build(size, shift=0):
     # OUT: the bus on to the middle drain, one M2 riser on through mfs_p to mrhold's left end
     cv.box(M2, bus_x1 - 300, bus_y0, x_m + 150, bus_y1)
     cv.box(M2, x_m - 150, bus_y0, x_m + 150, hr.tracks["h_out_r"]["box"][3])
+    # a hold drain track that ends under 210 nm (M2.b) above the bus, both OUT, is joined to it
+    for tb in (hn.tracks["h_out_n"]["box"], hp.tracks["h_out_p"]["box"]):
+        if 0 < tb[1] - bus_y1 < 210:
+            cv.box(M2, tb[0], bus_y1 - 10, tb[2], tb[1] + 10)
 
     # REF: one bar between the halves, on right to mrhold's right end and mchold's gate
     ref_y0, ref_y1 = y_hn + wf_hn + 550, y_hp - 550
@@ -755,6 +788,9 @@ def build(size, shift=0):
                                       for b in st["boxes"]):
             raise SizingError(f"the REF bar runs into the {st['net']} gate strap")
     ref_bar = cv.box(M1, fsn_item.strips[0][0] - 40, ref_y0, ref_x1, ref_y1)
+    # a gap under 180 nm (M1.b) between the bar and mchold's gate strap, both REF, is filled
+    if 0 < ref_y0 - s_c[3] < 180:
+        cv.box(M1, max(ref_bar[0], s_c[0]), s_c[3] - 10, min(ref_bar[2], s_c[2]), ref_y0 + 10)
     cv.box(M1, x_ref - 150, ref_y0, x_ref + 150, y_hr - 550)           # up to mrhold's REF stub
     cv.box(M1, x_cref - 150, s_c[1], x_cref + 150, ref_y1)              # down to mchold's gate strap
 
@@ -839,10 +875,19 @@ def main():
     design = globals().get("design") or "designs/sg13g2/tia.json"
     out = globals().get("out") or "build/gds/tia_sg13g2.gds"
     raw, size = read_sizing(design)
-    try:
-        cv = build(size)
-    except Shift as e:
-        cv = build(size, e.nm)
+    # the band may need the main devices further right, and the hold block the PMOS row higher;
+    # each try adds what the last one lacked
+    shift = lift = 0
+    for _ in range(4):
+        try:
+            cv = build(size, shift, lift)
+            break
+        except Shift as e:
+            shift += e.nm
+        except Lift as e:
+            lift += e.nm
+    else:
+        raise SizingError(f"no placement after 4 tries (shift {shift} nm, lift {lift} nm)")
     folder = os.path.dirname(out) or "."
     os.makedirs(folder, exist_ok=True)
     stamp = os.path.splitext(out)[0] + ".stamp"
@@ -855,7 +900,8 @@ def main():
     os.replace(tmp_gds, out)
     os.replace(tmp_stamp, stamp)
     b = cv.top.dbbox()
-    print(f"tia.py: wrote {out} ({b.width():.2f} um x {b.height():.2f} um) from {design}")
+    moved = ", ".join(f"{name} {nm} nm" for name, nm in (("band shifted", shift), ("PMOS row lifted", lift)) if nm)
+    print(f"tia.py: wrote {out} ({b.width():.2f} um x {b.height():.2f} um) from {design}" + (f"; {moved}" if moved else ""))
 
 
 # Exit status: 2 for a sizing file the layout cannot draw (bad input), 1 for a crash.

@@ -79,7 +79,14 @@ KITS = {
         family="psp", inst="n", osdi=True,
         parts={"res": ("typ", "bcs", "wcs"), "cap": ("typ", "bcs", "wcs")},
         layout={"mos_l_min_um": 0.13, "finger_w_min_um": 0.3, "res_w_min_um": 0.5, "res_l_min_um": 0.5,
-                "pairs": (("m2a", "m2b"),), "units": ("m2a", "m2b"), "dummies": ("m1", "m2a", "m2b")},
+                "pairs": (("m2a", "m2b"),), "units": ("m2a", "m2b"), "dummies": ("m1", "m2a", "m2b"),
+                # least sizes of single devices below which layout/sg13g2/tia.py is not clean in
+                # DRC and LVS at every corner of the search space (doc/design-notes-sg13g2.md):
+                # narrower pair fingers leave no room for the pair's two drain tracks or bring
+                # the hold block down onto mchold; a shorter RL brings it up against mp1
+                "least_finger_um": {"m2a": 2.5, "m2b": 2.5, "mp1": 1.5, "mp2": 1.5, "mtail": 1.5},
+                "least_ng": {"m1": 14},
+                "least_l_um": {"rl": 3.94}},
         # rppd at tt (design notes of the SG13G2 core, Circuit)
         res_sheet_ohm=260.0, res_dw_um=0.006, res_head_ohm_um=70.0,
     ),

@@ -21,7 +21,9 @@ Then the netlist of that sizing file (or of --start's) is simulated at tt: the o
 of the kit gives zt, bw, peaking and noise. Each closed form is computed from the operating
 point of the same netlist and printed beside its ngspice value.
 
-The search (--trials above 0) is not built yet; only --trials 0 is accepted.
+With --trials N above 0 the search of search.py starts from that design and the command writes
+its best design, with its figures per corner, the enable bench's settle time and the figures
+that the faults rf1_half and gm2_quarter would leave.
 """
 
 import copy
@@ -35,7 +37,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import BadInput, kits, netlist, sim, sizes, table, theory
+from . import BadInput, kits, netlist, search, sim, sizes, table, theory
 
 DECKS = Path(__file__).parent / "decks"
 # Pre-design choices, each named where it is used.
@@ -48,7 +50,7 @@ Q_TARGET = 1 / math.sqrt(2)
 GM2_ZERO_SHARE = 0.6     # gm2 at most this share of the zin-zeroing value
 GM_ID_MIRROR = 8.0       # S/A
 TAIL_VDS = 0.04          # V across the tail switch
-FINGER_UM = {"m1": 2.0, "mhdr": 4.0}
+FINGER_UM = search.FINGER_UM    # M1 and the header: fixed fingers, the search moves ng
 NG = {"m2": 4, "mp": 8, "mtail": 4}
 KEPT = ("minv_p", "minv_n", "mpu", "minvfs_p", "minvfs_n", "mfs_n", "mfs_p", "mrhold", "mchold")
 
@@ -86,12 +88,27 @@ def ohm(text, option):
 # --- tables ------------------------------------------------------------------------------------
 
 def load_tables(kit, names):
-    """{corner: npz dict} from build/tables/KIT; a missing table is made with the default grid."""
-    folder = kits.ROOT / "build" / "tables" / kit.name
-    missing = [n for n in names if not (folder / f"{n}.npz").exists()]
-    if missing:
-        print(f"size tia: no table for {', '.join(missing)}; running saunter table --kit {kit.name}", file=sys.stderr)
-        table.build(kit.name, corner_text=",".join(missing), out=folder, command="saunter size tia")
+    """{corner: npz dict} of the default grid of `saunter table`, in build/tables/KIT/default.
+
+    The pre-design reads only that grid, so that it follows from its command line; tables that
+    are missing or of another grid are made again there (about a second a kit).
+    """
+    folder = kits.ROOT / "build" / "tables" / kit.name / "default"
+    vmax = max(c.vdd for c in kits.corners(kit.name).values())
+    grid = {"vgs": table.parse_range(f"0.1:{kit.vdd:g}:0.025", "--vgs", 0.025, vmax),
+            "vds": table.parse_range(f"0.05:{kit.vdd:g}:0.05", "--vds", 0.05, vmax),
+            "l_um": np.array(table.parse_lengths(table.DEFAULT_L_UM[kit.name], kit))}
+
+    def matches(path):
+        if not path.exists():
+            return False
+        with np.load(path) as t:
+            return all(t[k].shape == v.shape and np.allclose(t[k], v) for k, v in grid.items())
+
+    stale = [n for n in names if not matches(folder / f"{n}.npz")]
+    if stale:
+        print(f"size tia: making the default tables of {', '.join(stale)} in {folder}", file=sys.stderr)
+        table.build(kit.name, corner_text=",".join(stale), out=folder, command=f"saunter table --kit {kit.name}")
     found = {}
     for name in names:
         with np.load(folder / f"{name}.npz") as t:
@@ -155,7 +172,7 @@ def _res_ohm(kit, w_um, l_um):
 
 
 def _mos(kind, finger_um, ng, l_um, grid_um, least_finger, **extra):
-    finger = _grid(finger_um, grid_um, least_finger)
+    finger = _grid(max(finger_um, least_finger), grid_um, least_finger)
     return {"kind": kind, "w_um": round(finger * ng, 6), "l_um": l_um, "ng": ng, **extra}
 
 
@@ -188,7 +205,8 @@ def predesign(kit, cpd, cload, zt_target, committed):
     k0 = length_index(tt, l_min)
     m1 = at_gm_id(tt, "nmos", GM_ID_M1, k0)
     w1 = CGG_SHARE * cpd / m1["cgg"] * 1e6
-    ng1 = max(2, round(w1 / FINGER_UM["m1"]))
+    least = kit.layout
+    ng1 = max(2, round(w1 / FINGER_UM["m1"]), least.get("least_ng", {}).get("m1", 1))
     w1 = ng1 * FINGER_UM["m1"]
     i1 = m1["id_w"] * w1 * 1e-6
     gm1 = m1["gm_id"] * i1
@@ -200,7 +218,7 @@ def predesign(kit, cpd, cload, zt_target, committed):
     ng_hdr = max(1, math.ceil(w_hdr / FINGER_UM["mhdr"]))
     r_l = (1 - HEADER_SHARE) * r_load
     rl_w = 4.0
-    rl_l = _res_l_um(kit, r_l, rl_w)
+    rl_l = max(_res_l_um(kit, r_l, rl_w), least.get("least_l_um", {}).get("rl", 0))
     # output conductance: M1's gds is a fraction of gm at this length; take the table's
     j = int(np.argmin(np.abs(tt["vds"] - m1["vgs"])))
     i = int(np.argmin(np.abs(tt["vgs"] - m1["vgs"])))
@@ -257,16 +275,17 @@ def predesign(kit, cpd, cload, zt_target, committed):
 
     dev = copy.deepcopy(committed["devices"])
     dev["m1"] = _mos("nmos", FINGER_UM["m1"], ng1, l_min, grid, least_finger, dummies=dev["m1"].get("dummies", 1))
-    dev["mhdr"] = _mos("pmos", w_hdr / ng_hdr, ng_hdr, l_min, grid, least_finger)
+    dev["mhdr"] = _mos("pmos", FINGER_UM["mhdr"], ng_hdr, l_min, grid, least_finger)
     dev["rl"] = {"kind": kit.resistor, "w_um": rl_w, "l_um": round(rl_l, 6)}
     dev["rf1"] = {"kind": kit.resistor, "w_um": rf_w, "l_um": round(rf1_l, 6)}
     dev["rf2"] = {"kind": kit.resistor, "w_um": rf_w, "l_um": round(rf2_l, 6)}
+    lf = least.get("least_finger_um", {})
     for name in ("m2a", "m2b"):
-        dev[name] = _mos("nmos", w2 / NG["m2"], NG["m2"], l_min, grid, least_finger, units=2,
+        dev[name] = _mos("nmos", w2 / NG["m2"], NG["m2"], l_min, grid, max(least_finger, lf.get(name, 0)), units=2,
                          dummies=dev[name].get("dummies", 1))
     for name in ("mp1", "mp2"):
-        dev[name] = _mos("pmos", w_mp / NG["mp"], NG["mp"], l_min, grid, least_finger)
-    dev["mtail"] = _mos("nmos", w_tail / NG["mtail"], NG["mtail"], l_min, grid, least_finger)
+        dev[name] = _mos("pmos", w_mp / NG["mp"], NG["mp"], l_min, grid, max(least_finger, lf.get(name, 0)))
+    dev["mtail"] = _mos("nmos", w_tail / NG["mtail"], NG["mtail"], l_min, grid, max(least_finger, lf.get("mtail", 0)))
     design = {"kit": kit.name, "cell": f"tia_{kit.name}",
               "about": "Pre-design of saunter size tia from the gm/ID tables; sizes on the kit's grid.",
               "devices": {name: dev[name] for name in committed["devices"]}}
@@ -301,16 +320,21 @@ def simulate(kit, design, cell_file, folder, corner="tt"):
     return op, ac
 
 
-def closed_forms(op, ac, cpd, cload, temp_c=27.0):
-    """{figure: (closed form, ngspice value or None)} for one netlist's operating point."""
+def small_signal(op):
+    """(r_load, Ro, gm1, gm2, Rf1, Rf2, mirror gain) from the op deck's figures."""
     r_load = (op["vdd_v"] - op["vout_v"]) / op["hdr_id"]
     ro = 1.0 / (1.0 / r_load + op["m1_gds"] + op["m2b_gds"] + op["mp2_gds"])
-    gm1, rf1, rf2 = op["m1_gm"], op["rf1_ohm"], op["rf2_ohm"]
-    rf = rf1 + rf2
     # (4.30) with the mirror's small-signal gain on m2a's side: (4.31) says the output
     # resistances of the pair and the mirror lower gm2
     mirror = op["mp2_gm"] / (op["mp1_gm"] + op["mp1_gds"] + op["m2a_gds"])
     gm2 = (op["m2a_gm"] * mirror + op["m2b_gm"]) / 2
+    return r_load, ro, op["m1_gm"], gm2, op["rf1_ohm"], op["rf2_ohm"], mirror
+
+
+def closed_forms(op, ac, cpd, cload, temp_c=27.0):
+    """{figure: (closed form, ngspice value or None)} for one netlist's operating point."""
+    r_load, ro, gm1, gm2, rf1, rf2, mirror = small_signal(op)
+    rf = rf1 + rf2
     zt = theory.zt_ohm(gm1, ro, rf1, rf2, gm2)
     zin = theory.zin_ohm(gm1, ro, rf1, rf2, gm2)
     cin_pole = theory.miller_cin_f(cpd, op["m1_cgs"], op["m1_cgd"], zt / zin)
@@ -382,7 +406,11 @@ def add_parser(commands):
     p.add_argument("--cload", default="50f", help="output load, e.g. 50f (default)")
     p.add_argument("--zt", default="54dB", help="transimpedance to hold at every corner, e.g. 54dB or 501ohm (default 54dB)")
     p.add_argument("--start", metavar="JSON", help="a sizing file to compare instead of the pre-design")
-    p.add_argument("--trials", type=int, default=0, help="search trials; only 0 (no search) is built")
+    p.add_argument("--trials", type=int, default=60, help="search trials by count (default 60; 0: no search)")
+    p.add_argument("--batch", type=int, default=10, help="trials per batch, one ngspice process per corner (default 10)")
+    p.add_argument("--seed", type=int, default=1, help="the sampler's seed (default 1)")
+    p.add_argument("--jobs", type=int, default=2, help="corners run at once (default 2)")
+    p.add_argument("--corners", metavar="NAMES", help="corners of the search (default: every corner of the specification)")
     p.add_argument("--out", default=".", metavar="DIR", help="folder for tia.json and tia_KIT.spice (default .)")
     p.add_argument("--force", action="store_true", help="replace DIR/tia.json; needed for designs/KIT")
     p.set_defaults(run=run)
@@ -394,8 +422,9 @@ def run(args):
     except kits.KitError as error:
         raise BadInput(str(error)) from None
     cpd, cload, zt = farad(args.cpd, "--cpd"), farad(args.cload, "--cload"), ohm(args.zt, "--zt")
-    if args.trials != 0:
-        raise BadInput(f"--trials {args.trials}: the search is not built yet; only --trials 0 is accepted")
+    if args.trials < 0 or args.batch < 1 or args.jobs < 1:
+        raise BadInput(f"--trials {args.trials}, --batch {args.batch}, --jobs {args.jobs}: trials 0 or more, "
+                       f"batch and jobs 1 or more")
     template = netlist.TEMPLATES / f"tia_{kit.name}.spice.j2"
     if not template.exists():
         raise BadInput(f"kit {kit.name}: no netlist template {template.name} yet; sizing needs one")
@@ -416,7 +445,8 @@ def run(args):
         _, start = netlist.load(args.start)
         if start["kit"] != kit.name:
             raise BadInput(f"--start {args.start}: kit {start['kit']!r}, not {kit.name}")
-        design, estimates, origin = start, {}, f"start file {args.start}"
+        design = {k: v for k, v in start.items() if k != "size_tia"}
+        estimates, origin = {}, f"start file {args.start}"
     else:
         _, committed = netlist.load(committed_path)
         design, estimates = predesign(kit, cpd, cload, zt, committed)
@@ -426,7 +456,24 @@ def run(args):
     except sizes.SizeError as error:
         raise BadInput(str(error)) from None
 
+    all_corners = kits.corners(kit.name)
+    names = args.corners.split(",") if args.corners else list(all_corners)
+    for name in names:
+        if name not in all_corners:
+            raise BadInput(f"kit {kit.name} has no corner {name!r}; its corners: {', '.join(all_corners)}")
+    if "tt" not in names:
+        raise BadInput(f"--corners {args.corners}: tt is needed for the closed forms")
     work = Path(tempfile.mkdtemp(prefix="size_tia_", dir=_build_sim()))
+    searched = None
+    status = 0
+    if args.trials:
+        searched = _search(kit, design, names, args, work)
+        if searched["best"] is None:
+            status = 1
+        else:
+            design = searched["best"]
+            design["about"] = "Result of saunter size tia's search; its command line is size_tia.command."
+            origin = f"search from the {origin}"
     design_file = work / "tia.json"
     design_file.write_text(json.dumps(design, indent=2) + "\n")
     cell, text = netlist.render(design_file)
@@ -444,7 +491,7 @@ def run(args):
     record = dict(design)
     record["size_tia"] = {
         "command": "saunter " + " ".join(sys.argv[1:]),
-        "origin": origin, "trials": 0,
+        "origin": origin, "trials": args.trials, "seed": args.seed, "batch": args.batch,
         "targets": {"cpd_f": cpd, "cload_f": cload, "zt_ohm": zt},
         "predesign": estimates,
         "closed_form_tt": {k: v[0] for k, v in forms.items()},
@@ -452,12 +499,70 @@ def run(args):
                        "in_rms_ua": ac["in_rms_ua"], "overshoot_pct": ac["overshoot_pct"],
                        "zt_ohm": op["zt_ohm"], "zin_ohm": op["zin_ohm"]},
     }
+    if searched:
+        record["size_tia"].update({k: v for k, v in searched.items() if k != "best"})
+        record["size_tia"]["ngspice_processes"] = searched["ngspice_processes"] + 2   # and the op and ac runs at tt
+    if status:
+        print("size tia: no trial met every row with its margin; nothing written", file=sys.stderr)
+        return status
     out.mkdir(parents=True, exist_ok=True)
     if not into_designs:
         _write(out / cell_file.name, text)
     _write(target, json.dumps(record, indent=2) + "\n")
     print(f"wrote {target}" + ("" if into_designs else f" and {out / cell_file.name}"))
     return 0
+
+
+def _search(kit, start, names, args, work):
+    """The search, then the enable bench and the two sizing faults on its best design."""
+    best, trials, runner = search.run_search(kit, start, names, args.trials, args.batch, args.seed, args.jobs, work)
+    runs = work.resolve()
+    out = {"corners": names, "trials_log": trials, "best": None, "search_processes": runner.processes,
+           "runs": str(runs.relative_to(kits.ROOT)) if runs.is_relative_to(kits.ROOT) else str(runs)}
+    states = [t["state"] for t in trials]
+    print(f"search: {len(trials)} trials, {states.count('scored')} scored, {states.count('rejected')} rejected, "
+          f"{states.count('failed')} failed; {runner.processes} ngspice processes in batches of {args.batch}")
+    if best is None:
+        out["ngspice_processes"] = runner.processes
+        return out
+    design, per_corner = best
+    print(f"  {'corner':<14} " + " ".join(f"{name:>13}" for name in search.NEEDED))
+    for corner in names:
+        print(f"  {corner:<14} " + " ".join(f"{per_corner[corner][name]:13.4g}" for name in search.NEEDED))
+    bw, at = search.worst(per_corner, "bw_ghz", "min")
+    print(f"  worst-corner bandwidth {bw:.3f} GHz at {at}")
+    # the two sizing faults, edited as their scripts edit the sizing file
+    _, text = netlist.render_data(design)
+    faults = runner.run([search.rf1_half(design), search.gm2_quarter(design, kit.grid_um)], text)
+    rf1 = {c: faults[c][0] for c in names}
+    gm2q = {c: faults[c][1] for c in names}
+    zt_f, zt_at = search.worst(rf1, "zt_dbohm", "min")
+    bw_f, bw_at = search.worst(gm2q, "bw_ghz", "min")
+    print(f"  rf1_half would leave zt {zt_f:.2f} dBohm at {zt_at} (row: at least 54); "
+          f"gm2_quarter would leave bw {bw_f:.3f} GHz at {bw_at} (row: at least 2.5)")
+    # the enable bench, once, on the chosen design
+    cell_file = work / f"tia_{kit.name}_best.spice"
+    cell_file.write_text(text)
+    settle = {}
+    for corner in names:
+        try:
+            got = sim.run(kits.ROOT / "benches" / kit.name / "enable.sp", corner, kit=kit.name, cells=[cell_file],
+                          folder=work)
+        except sim.SimError as error:
+            raise BadInput(f"enable bench at {corner}: {error}") from None
+        settle[corner] = got.get("settle_ns")
+    runner.processes += len(names)
+    worst_settle = max((v, c) for c, v in settle.items() if v is not None) if all(settle.values()) else (None, None)
+    print(f"  enable bench: settle {worst_settle[0]} ns at {worst_settle[1]} (row: at most 30)")
+    out.update({
+        "best": design if worst_settle[0] is not None and worst_settle[0] <= 30 else None,
+        "figures_per_corner": {c: {k: per_corner[c][k] for k in search.NEEDED} for c in names},
+        "worst_bw_ghz": bw, "worst_bw_corner": at,
+        "settle_ns": settle,
+        "rf1_half": {"zt_dbohm": zt_f, "corner": zt_at}, "gm2_quarter": {"bw_ghz": bw_f, "corner": bw_at},
+        "ngspice_processes": runner.processes,
+    })
+    return out
 
 
 def _build_sim():

@@ -65,6 +65,19 @@ def check(data, source):
                     off(name, key, d[key])
                 if d[key] < rules.get(least, 0) - 1e-9:
                     raise SizeError(f"{source}: {name} {key} {d[key]:g} um is under the least {rules[least]:g} um")
+    for name, least in rules.get("least_finger_um", {}).items():
+        d = devices.get(name)
+        if d and d["w_um"] / d.get("ng", 1) < least - 1e-9:
+            raise SizeError(f"{source}: {name} finger width {d['w_um'] / d.get('ng', 1):.3f} um is under the "
+                            f"layout's least {least:g} um for {name}")
+    for name, least in rules.get("least_ng", {}).items():
+        d = devices.get(name)
+        if d and d.get("ng", 1) < least:
+            raise SizeError(f"{source}: {name} ng {d.get('ng', 1)} is under the layout's least {least} for {name}")
+    for name, least in rules.get("least_l_um", {}).items():
+        d = devices.get(name)
+        if d and d["l_um"] < least - 1e-9:
+            raise SizeError(f"{source}: {name} l_um {d['l_um']:g} um is under the layout's least {least:g} um for {name}")
     for pair in rules.get("pairs", ()):
         present = [devices[n] for n in pair if n in devices]
         if len(present) == len(pair):

@@ -1,0 +1,221 @@
+"""The search of `saunter size tia` (src/saunter/search.py) and the two sizing faults.
+
+R13: a 20-trial search in batches of 10 over two corners starts four ngspice processes, each of
+which reads its models once. R2: a trial whose pair is past the zin-zeroing gm2 rings on and is
+rejected before it is scored. R3: the fault scripts edit a sizing file by key, whatever its values.
+The layout is built at the corners of the search space.
+"""
+
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from saunter import kits, netlist, search, sim, size_tia, table
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = json.loads((ROOT / "designs" / "sg13g2" / "tia.json").read_text())
+KIT = kits.kit("sg13g2")
+FAULTS = ROOT / "tests" / "faults"
+
+
+def layout(tmp_path, design, label):
+    path = tmp_path / f"{label}.json"
+    path.write_text(json.dumps(design))
+    env = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
+    return subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "sg13g2" / "tia.py"),
+                           "-rd", f"design={path}", "-rd", f"out={tmp_path / label}.gds"],
+                          cwd=ROOT, env=env, capture_output=True, text=True)
+
+
+# --- the search space ---------------------------------------------------------------------------
+
+def test_bounds_take_the_layout_s_least_sizes():
+    space = {name: (lo, hi) for name, _, lo, hi, _ in search.bounds(KIT)}
+    least = KIT.layout
+    assert space["m1"][0] == least["least_ng"]["m1"]
+    assert space["rl"][0] == least["least_l_um"]["rl"]
+    assert space["m2"][0] == least["least_finger_um"]["m2a"]
+    assert space["rf1"][0] == least["res_l_min_um"]
+    assert all(lo < hi for lo, hi in space.values())
+
+
+@pytest.mark.parametrize("end", ["low", "high"])
+def test_layout_builds_at_the_corners_of_the_search_space(tmp_path, end):
+    point = [lo if end == "low" else hi for _, _, lo, hi, _ in search.bounds(KIT)]
+    design = search.apply(DESIGN, point, KIT)
+    done = layout(tmp_path, design, end)
+    assert done.returncode == 0, done.stderr
+    netlist.render_data(design)
+
+
+def test_apply_and_point_of_are_inverse():
+    point = search.point_of(DESIGN, KIT)
+    assert search.point_of(search.apply(DESIGN, point, KIT), KIT) == pytest.approx(point)
+    assert search.apply(DESIGN, point, KIT)["devices"] == DESIGN["devices"]
+
+
+def test_parametric_cell_names_every_searched_size():
+    _, text = netlist.render_data(DESIGN)
+    cell = search.parametric_cell(text)
+    for name in search.PARAM_DEVICES:
+        line = next(x for x in cell.splitlines() if x.lower().startswith(f"x{name} "))
+        assert f"w={{{name}_w}}" in line and f"l={{{name}_l}}" in line
+    # the hold devices keep their numbers
+    assert "w=5.000u l=5.000u" in next(x for x in cell.splitlines() if x.startswith("xmchold "))
+
+
+# --- judging a trial -----------------------------------------------------------------------------
+
+GOOD = {"zt_dbohm": 56.0, "bw_ghz": 3.0, "in_rms_ua": 0.4, "idd_ma": 3.0, "peak_db": 0.2,
+        "overshoot_pct": 8.0, "sat_margin_mv": 200.0}
+
+
+def test_worst_pick_in_both_orders():
+    a, b = dict(GOOD, bw_ghz=3.2), dict(GOOD, bw_ghz=2.8)
+    assert search.worst({"x": a, "y": b}, "bw_ghz", "min") == (2.8, "y")
+    assert search.worst({"y": b, "x": a}, "bw_ghz", "min") == (2.8, "y")
+    a, b = dict(GOOD, overshoot_pct=9.0), dict(GOOD, overshoot_pct=4.0)
+    assert search.worst({"x": a, "y": b}, "overshoot_pct", "max") == (9.0, "x")
+    assert search.worst({"y": b, "x": a}, "overshoot_pct", "max") == (9.0, "x")
+
+
+def test_missing_figure_is_never_zero():
+    with pytest.raises(Exception, match="bw_ghz is missing at y"):
+        search.worst({"x": GOOD, "y": dict(GOOD, bw_ghz=None)}, "bw_ghz", "min")
+    state, value, _, reason = search.judge({"x": GOOD, "y": {k: v for k, v in GOOD.items() if k != "in_rms_ua"}})
+    assert state == "failed" and value is None and "in_rms_ua" in reason
+    state, *_ = search.judge({"x": GOOD, "y": dict(GOOD, zt_dbohm=None)})
+    assert state == "failed"
+
+
+def test_scored_trial_takes_the_least_bandwidth_and_its_constraints():
+    state, value, constraints, _ = search.judge({"x": dict(GOOD, bw_ghz=3.4), "y": dict(GOOD, bw_ghz=2.9)})
+    assert state == "scored" and value == 2.9
+    assert len(constraints) == 2 * len(search.MARGINS) and all(c <= 0 for c in constraints)
+    # just past the margin of a row: zt 54.49 dBohm against 54 + 0.5
+    _, _, constraints, _ = search.judge({"x": dict(GOOD, zt_dbohm=54.49), "y": GOOD})
+    assert max(constraints) == pytest.approx(0.01, abs=1e-9)
+    _, _, constraints, _ = search.judge({"x": dict(GOOD, zt_dbohm=54.51), "y": GOOD})
+    assert max(constraints) <= 0
+
+
+def test_ringing_or_overshoot_past_the_limit_is_rejected():
+    assert search.judge({"x": GOOD, "y": dict(GOOD, overshoot_pct=None)})[0] == "rejected"
+    assert search.judge({"x": dict(GOOD, overshoot_pct=25.1), "y": GOOD})[0] == "rejected"
+    assert search.judge({"x": dict(GOOD, overshoot_pct=24.9), "y": GOOD})[0] == "scored"
+
+
+def test_an_ngspice_error_fails_only_its_trial():
+    log = ("saunter trial 0\nzt_dbohm = 56\nsaunter trial 1\nError: timestep too small\n"
+           "saunter trial 2\nbw_ghz = 3\nsaunter trial end\n")
+    got = search.judge_segments(log, 4)
+    assert got[0]["zt_dbohm"] == 56 and got[2]["bw_ghz"] == 3
+    assert got[1].startswith("ngspice: ") and got[3].startswith("no output")
+
+
+def test_stand_in_past_the_zeroing_gm2_is_rejected(tmp_path):
+    """R2: the pair at four times its width puts gm2 past the zin-zeroing value at ff_cold_rhigh."""
+    point = search.point_of(DESIGN, KIT)
+    point[[n for n, *_ in search.SPACE["sg13g2"]].index("m2")] = 4 * point[5]
+    stand_in = search.apply(DESIGN, point, KIT)
+    cell = tmp_path / "tia_sg13g2.spice"
+    cell.write_text(netlist.render_data(stand_in)[1])
+    d = stand_in["devices"]
+    op = sim.run(size_tia.DECKS / "smallsig_sg13g2.sp", "ff_cold_rhigh", cells=[cell], folder=tmp_path,
+                 params={"rf1_w": f"{d['rf1']['w_um']}u", "rf1_l": f"{d['rf1']['l_um']}u",
+                         "rf2_w": f"{d['rf2']['w_um']}u", "rf2_l": f"{d['rf2']['l_um']}u"})
+    _, ro, _, gm2, rf1, rf2, _ = size_tia.small_signal(op)
+    assert gm2 > size_tia.theory.gm2_zero_s(ro, rf1, rf2)
+    runner = search.Runner(KIT, ["ff_cold_rhigh"], tmp_path, 1)
+    got = runner.run([stand_in], netlist.render_data(DESIGN)[1])
+    state, value, _, reason = search.judge({"ff_cold_rhigh": got["ff_cold_rhigh"][0]})
+    assert state == "rejected" and value is None, reason
+
+
+# --- R13: processes and model loads, counted ----------------------------------------------------
+
+def test_twenty_trials_in_two_batches_over_two_corners(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "saunter.cli", "size", "tia", "--kit", "sg13g2",
+                           "--start", str(ROOT / "designs" / "sg13g2" / "tia.json"), "--trials", "20", "--batch", "10",
+                           "--corners", "tt,ss_hot_rhigh", "--out", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    record = json.loads((tmp_path / "tia.json").read_text())["size_tia"]
+    assert record["search_processes"] == 4 and record["trials"] == 20 and len(record["trials_log"]) == 20
+    logs = sorted((ROOT / record["runs"]).glob("batch_*/*/run.log"))
+    # two search batches and the batch of the two faults, at two corners each
+    assert len(logs) == 6
+    for log in logs:
+        assert table.model_loads(log.read_text()) == 1
+    assert record["worst_bw_ghz"] >= 2.9     # the start, the committed design, is a trial
+    assert {"rf1_half", "gm2_quarter", "settle_ns", "figures_per_corner", "ngspice_processes"} <= set(record)
+
+
+# --- R3: the fault scripts ---------------------------------------------------------------------------
+
+def other_design():
+    """A sizing file whose values differ from the committed ones."""
+    d = json.loads(json.dumps(DESIGN))
+    d["devices"]["rf1"].update(w_um=1.5, l_um=0.8)
+    for name in ("m2a", "m2b"):
+        d["devices"][name]["w_um"] = 16.0
+    return d
+
+
+def resistance(tmp_path, w_um, l_um):
+    deck = "\n".join(["* one rppd", f"xr a 0 0 rppd w={w_um}u l={l_um}u", "ir 0 a dc 10u", ".control", "op",
+                      "let r_ohm = v(a)/10u", "print r_ohm", ".endc", ".end"])
+    return sim.run(deck, "tt", folder=tmp_path)["r_ohm"]
+
+
+@pytest.mark.parametrize("script, edit", [("rf1_half.sh", search.rf1_half),
+                                          ("gm2_quarter.sh", lambda d: search.gm2_quarter(d, 0.005))])
+def test_fault_script_edits_by_key(tmp_path, script, edit):
+    for design in (DESIGN, other_design()):
+        path = tmp_path / "tia.json"
+        path.write_text(json.dumps(design, indent=2))
+        done = subprocess.run(["bash", str(FAULTS / script), str(path)], capture_output=True, text=True)
+        assert done.returncode == 0, done.stderr
+        assert json.loads(path.read_text())["devices"] == edit(design)["devices"]
+        assert (FAULTS / script).read_text().splitlines()[1].startswith("# Deliberate test bug")
+
+
+def test_rf1_half_halves_the_resistance(tmp_path):
+    for design in (DESIGN, other_design()):
+        before = design["devices"]["rf1"]
+        after = search.rf1_half(design)["devices"]["rf1"]
+        ratio = resistance(tmp_path, after["w_um"], after["l_um"]) / resistance(tmp_path, before["w_um"], before["l_um"])
+        assert ratio == pytest.approx(0.50, abs=0.01)
+
+
+def test_gm2_quarter_quarters_the_pair(tmp_path):
+    for design in (DESIGN, other_design()):
+        for name in ("m2a", "m2b"):
+            before, after = design["devices"][name], search.gm2_quarter(design, 0.005)["devices"][name]
+            assert after["w_um"] / before["w_um"] == pytest.approx(0.25, abs=0.01)
+            assert after["ng"] == before["ng"] and after.get("units") == before.get("units")
+
+
+def test_rf1_half_builds(tmp_path):
+    """Both builds accept the edited committed design: a build that fails would be no catch."""
+    edited = search.rf1_half(DESIGN)
+    netlist.render_data(edited)
+    size_tia.sizes.check(edited, "rf1_half")
+    assert layout(tmp_path, edited, "rf1_half").returncode == 0
+
+
+def test_gm2_quarter_builds(request, tmp_path):
+    """Listed miss: a quarter of the committed pair's fingers (2.99 um) is 0.745 um, under the
+    layout's least pair finger (kits.py, 2.5 um): both builds refuse the edit, so the fault
+    stands in signoff/pending and cannot be caught."""
+    request.applymarker(pytest.mark.xfail(strict=False, raises=AssertionError,
+                                          reason="a quarter of the pair's fingers is under the layout's least 2.5 um"))
+    edited = search.gm2_quarter(DESIGN, 0.005)
+    try:
+        size_tia.sizes.check(edited, "gm2_quarter")
+    except size_tia.sizes.SizeError as error:
+        raise AssertionError(str(error)) from None
+    assert layout(tmp_path, edited, "gm2_quarter").returncode == 0

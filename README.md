@@ -41,6 +41,7 @@ yet stand in `signoff/pending`, and `make signoff` prints that list after every 
 
     make tables       # saunter table for both kits at every corner, on a small grid
     make bench-table  # one ngspice process per corner against one per length, two cores
+    make bench-search # the search's batches against one trial a process, two cores
 
 `make demo` writes under `build/` and `cells/` only; it never changes `designs/`.
 
@@ -54,16 +55,19 @@ its models once. It prints gm/ID and fT at 1, 10 and 100 uA/um for each device a
 `saunter size tia --kit sg13g2 --cpd 150f --cload 50f --zt 54dB --trials 0 --out DIR` makes a
 closed-form pre-design from those tables (or takes `--start FILE`), writes `DIR/tia.json` and
 `DIR/tia_sg13g2.spice`, simulates them at tt and prints each closed form beside its ngspice
-value on the same netlist. It writes into `designs/KIT` only with `--force`, and there only
-`tia.json`; an existing `DIR/tia.json` is replaced only with `--force`. The search (`--trials`
-above 0) is not built yet.
+value on the same netlist. With `--trials N` (default 60) it first searches from that design
+with optuna (TPE, `--seed`, batches of `--batch` 10 trials, one ngspice process per corner per
+batch, `--jobs` 2), then runs the enable bench on the best design and prints the zt that the
+fault `rf1_half` and the bw that `gm2_quarter` would leave. It writes into `designs/KIT` only
+with `--force`, and there only `tia.json`; an existing `DIR/tia.json` is replaced only with
+`--force`. The committed `designs/sg13g2/tia.json` records the command that wrote it.
 `saunter --help` lists the commands. Exit status: 0 success, 1 a binding row missed, 2 bad input.
 
 ## Repository
 
 - `src/saunter/`: the Python package; `kits.py` holds each kit's devices and corner model lines,
   `table.py` the tables, `theory.py` the closed forms, `size_tia.py` the pre-design and its
-  comparison with ngspice (`decks/` its operating-point deck), `sizes.py` the drawn-size rules,
+  comparison with ngspice, `search.py` the search (`decks/` its operating-point deck), `sizes.py` the drawn-size rules,
   `netlist.py` renders `templates/tia_KIT.spice.j2`
 - `designs/KIT/tia.json`: the committed sizing of each kit
 - `cells/`: netlists generated from `designs/` by `make netlists` (the header names the generator)
@@ -73,7 +77,7 @@ above 0) is not built yet.
 - `layout/sg13g2/tia.py`: KLayout script for the SG13G2 layout; SKY130's, in Magic Tcl, follows
 - `signoff/`: configurations, the locked `*.limits.toml` specifications, and `pending`
 - `tools/signoff_all.sh`: runs `signoff run` for every limits file, then prints `signoff/pending`;
-  `tools/bench_table.py`: the table benchmark
+  `tools/bench_table.py` and `tools/bench_search.py`: the benchmarks
 - `tests/`: pytest; `tests/cases/` holds the inputs the tests read; `tests/faults/` the
   deliberate-bug patches that signoff's faults check plants
 - `doc/`: the architecture (`architecture.md`: the block, the data flow, the order of work),

@@ -81,11 +81,11 @@ Never committed: GDS, waveforms, raw files, extraction output, tables; all go un
 - `saunter table --kit KIT`: gm, ID, gds, Cgg, Cgs, Cgd, VTH and VDSAT of nmos and pmos over
   VGS x VDS x L at each corner, with gm/ID, ID/W and fT; one ngspice process per corner.
 - `saunter netlist --design designs/KIT/tia.json --out cells/`: the cell netlist.
-- `saunter size tia --kit KIT --cpd 150f --cload 50f --zt 54dB --trials 0 --out DIR`: the
-  closed-form pre-design from the tables (or `--start FILE`), its sizing file and netlist, and
-  each closed form beside ngspice at tt on that netlist.
-- To come: the search of `saunter size tia` (a batched optuna search with ngspice at every
-  corner), `saunter size ctle`, `saunter verify` (corner and mismatch tables, worst values),
+- `saunter size tia --kit KIT --cpd 150f --cload 50f --zt 54dB [--trials 60] --out DIR`: the
+  closed-form pre-design from the tables (or `--start FILE`), then an optuna search with
+  ngspice at every corner in batches (one process per corner per batch), the enable bench on
+  the best design, its sizing file and netlist, and each closed form beside ngspice at tt.
+- To come: `saunter size ctle`, `saunter verify` (corner and mismatch tables, worst values),
   `saunter datasheet`.
 - Every command: `--help`, one-line errors, exit 0 on success, 1 when a binding row is missed,
   2 on bad input; outputs written under a temporary name and renamed when whole.
@@ -143,16 +143,19 @@ the enable bench through d_cosim with Verilator.
   an even number of pair units that divides ng; at least one dummy at each end. `saunter
   netlist` and the layout script refuse a sizing file that breaks one, with one line naming the
   device, the value and the nearest grid values, and write nothing. The search takes its
-  bounds from the same place.
+  bounds from the same place. The layout script's own least sizes (pair fingers 2.5 um, mirror
+  and tail fingers 1.5 um, 14 fingers of M1, RL 3.94 um) stand there too.
 
 ## 11. Faults
 
 Each a `[[fault]]` in the configuration, whose patch or script says in its first lines that it
 is a deliberate test bug. Built: `sequencer_skip_fs` (the sequencer skips the fast-settle
-window; the settle row must fail). To come: `rf1_half` (Rf1 at half its resistance by doubling
-w; zt), `gm2_quarter` (the pair at a quarter width, fingers rounded to the grid; bw), `rf_open`
-(the feedback resistor opened in the layout; lvs), `verify_fast_corner` (verify picks the wrong
-corner; its test).
+window; the settle row must fail); `rf1_half` (a script doubles Rf1's width in the copy's sizing
+file and rebuilds: Rf1 at half its resistance; zt); `gm2_quarter` (a script cuts the pair's
+fingers to a quarter on the grid and rebuilds; bw). Whether a sizing fault is caught depends on
+the design's margins; the design is never bent to catch one, and one that escapes stands in
+signoff/pending with the figure it leaves. To come: `rf_open` (the feedback resistor opened in
+the layout; lvs), `verify_fast_corner` (verify picks the wrong corner; its test).
 
 ## 12. CI and budgets
 
@@ -170,7 +173,7 @@ process per corner per batch; the supply current 8 mA at the worst corner.
 | 1 | SG13G2 core through layout and sign-off; op and ac benches | built |
 | 2 | offset hold (REF, FS), sequencer, enable bench, sequencer_skip_fs | built |
 | 3 | `saunter table`, both kits, corner model lines checked against signoff | built |
-| 4 | `saunter size tia`: pre-design and closed forms against ngspice (built); batched search, rf1_half, gm2_quarter (to come) | in part |
+| 4 | `saunter size tia`: pre-design, closed forms against ngspice, batched search, rf1_half, gm2_quarter | built; gm2_quarter's build is refused (signoff/pending) |
 | 5 | SKY130 block through layout and sign-off | to come |
 | 6 | `saunter verify`, verify_fast_corner, the layout structure check, rf_open | to come |
 | 7 | views: LEF, symbol, Verilog-A, datasheets | to come |

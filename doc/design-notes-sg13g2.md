@@ -1,7 +1,13 @@
 # Design notes: tia_sg13g2
 
 The SG13G2 transimpedance amplifier core and its offset hold, as sized in
-`designs/sg13g2/tia.json`. The cell has the pins IN OUT REF EN FS G2EN VDD VSS; the burst-mode
+`designs/sg13g2/tia.json`, which is the output of
+
+    saunter size tia --kit sg13g2 --cpd 150f --cload 50f --zt 54dB --trials 150 --seed 1 --out designs/sg13g2 --force
+
+(section "Sizing by saunter size tia"). The sections on the operating point, the closed-form
+estimates at tt and the offset hold measured the hand sizing that came before it (the design of
+commit 3ba5dc7); each says so. The cell has the pins IN OUT REF EN FS G2EN VDD VSS; the burst-mode
 sequencer (rtl/sequencer.v) drives EN and FS. Sources: Groeneveld, "Bandwidth extension and noise cancelling for TIAs", sections 3.3
 (common-source TIA and its 102 ohm pre-design), 4.1.3 (asymmetric resistance), 4.2 and 4.2.1
 (bandwidth extension with gm2, second-order w0 and Q), 4.2.2 (the gm2 cell as a differential
@@ -11,14 +17,14 @@ pair with a mirror).
 
 | device | role | size (total W / L, fingers) |
 |---|---|---|
-| m1 | common-source input, gate IN, drain OUT | 40.0 um / 0.13 um, 20 fingers, one dummy finger each end |
-| rl | load, hd to OUT (rppd) | w 4.0 um, l 3.94 um: 273 ohm at tt |
-| mhdr | EN header, VDD to hd (PMOS, gate enb) | 63.52 um / 0.13 um, 16 fingers |
-| rf1 | feedback IN to MID (rppd) | w 1.0 um, l 0.50 um: 199 ohm at tt |
-| rf2 | feedback MID to OUT (rppd) | w 1.0 um, l 2.31 um: 667 ohm at tt |
-| m2a, m2b | gm2 pair: gates OUT and MID, drains a and OUT | 13.4 um / 0.13 um each, 4 fingers, common centroid ABBA |
-| mp1, mp2 | PMOS mirror, diode on a, output into OUT | 24.64 um / 0.13 um each, 8 fingers |
-| mtail | resistive tail and G2EN switch | 15.12 um / 0.13 um, 4 fingers, gate G2EN |
+| m1 | common-source input, gate IN, drain OUT | 30.0 um / 0.13 um, 15 fingers, one dummy finger each end |
+| rl | load, hd to OUT (rppd) | w 4.0 um, l 5.57 um: 379 ohm at tt |
+| mhdr | EN header, VDD to hd (PMOS, gate enb) | 23.82 um / 0.13 um, 6 fingers |
+| rf1 | feedback IN to MID (rppd) | w 1.0 um, l 0.785 um: 273 ohm at tt |
+| rf2 | feedback MID to OUT (rppd) | w 1.0 um, l 1.865 um: 552 ohm at tt |
+| m2a, m2b | gm2 pair: gates OUT and MID, drains a and OUT | 11.96 um / 0.13 um each, 4 fingers, common centroid ABBA |
+| mp1, mp2 | PMOS mirror, diode on a, output into OUT | 13.84 um / 0.13 um each, 8 fingers |
+| mtail | resistive tail and G2EN switch | 9.44 um / 0.13 um, 4 fingers, gate G2EN |
 | mpu | pulls the mirror node a to VDD while EN is low | 1 um / 0.13 um, gate EN |
 | minv_p, minv_n | EN inverter for the header gate | 2 um and 1 um / 0.13 um |
 | mrhold | hold resistance OUT to REF (PMOS, gate at VSS, n-well at VDD) | 0.3 um / 8.5 um |
@@ -26,7 +32,9 @@ pair with a mirror).
 | mfs_n, mfs_p | FS transmission gate across mrhold; OUT on the shared middle drain | 2 um / 0.13 um each, 2 fingers |
 | minvfs_p, minvfs_n | FS inverter for the PMOS switch's gate fsb | 1 um and 0.5 um / 0.13 um |
 
-rppd values are the kit model's: 260 ohm/sq over w + 6 nm, plus about 70 ohm um / w of heads.
+rppd values are the kit model's: 260 ohm/sq over w + 6 nm, plus about 70 ohm um / w of heads
+(kits.py; the op deck of `saunter size tia` reads 198.5 ohm for the 1 um x 0.5 um body that
+the formula puts at 199.2 ohm).
 
 The pair's output current is gm2 (v(OUT) - v(MID)) entering OUT: mp1 mirrors m2a's current into
 OUT, m2b draws from OUT. It is the negative conductance of section 4.2, sensed across Rf2 only
@@ -38,7 +46,7 @@ not on IN.
 The first plan of the work asked for a tail current source mirrored from an EN-gated constant-gm reference with
 start-up. That topology was simulated first (same netlist with a beta-multiplier reference, rppd
 RB, start-up and a mirrored tail) and searched with optuna, in scratch scripts that are not in
-the repository (`saunter size tia`, step 4 of Architecture, section 13, replaces them), over M1, RL, Rf1, Rf2, pair, mirror,
+the repository (`saunter size tia` has replaced them), over M1, RL, Rf1, Rf2, pair, mirror,
 tail and RB at tt, ss_hot_rhigh, ss_hot_rlow and ff_cold_rlow (150 trials, seed 1): with every
 saturated device at VDS - VDSAT >= 55 mV the best worst-corner bandwidth was 1.96 GHz at
 55.4 dBohm. Dropping the headroom condition gave 2.95 GHz, with the tail 100 mV into triode.
@@ -49,17 +57,19 @@ gm leaves its common source near 0.05 to 0.15 V, and IHP's gate overlap capacita
 The cell therefore uses a resistive tail (Architecture, section 2): the pair's sources meet at `tail`, which
 mtail ties to VSS when G2EN is high (VDS 34 to 41 mV, deep triode, not a saturated device). Its
 gates sit at M1's gate voltage in the dark (Rf carries no DC current, so IN = MID = OUT), so each
-pair device carries a copy of M1's current scaled by width: 0.41 mA at tt against M1's 1.68 mA.
+pair device carries a copy of M1's current scaled by width (0.41 mA at tt against M1's 1.68 mA
+in the hand sizing).
 M1's current is set by RL (VDD - VGS over RL plus header), so it scales as 1/R, and gm2 scales
 with it: gm2 Rf2 holds over the resistor corners, which is what the first plan wanted of the
 constant-gm reference. There is no zero-current state to start from: the block biases itself
 through Rf and RL as soon as the header conducts. The same search over this topology at all
-seven corners (160 trials, seed 7) gave the sizes above after rounding to whole fingers.
+seven corners (160 trials, seed 7) gave the hand sizing after rounding to whole fingers;
+`saunter size tia` now searches the same topology (below).
 
 G2EN low opens mtail and the pair carries no current; EN low opens the header and every branch
 is off.
 
-### Off state
+### Off state (hand sizing, commit 3ba5dc7)
 
 Without mpu the mirror node a floats when EN is low. mp2 then leaks into OUT, OUT rises until
 m2a (gate OUT) conducts, m2a pulls a down and mp2 conducts more: the op bench read 11.0 uA at
@@ -69,7 +79,7 @@ schematic). At tt the 7.3 nA are mhdr 2.2 nA, mpu 4.2 nA (feeding m2a, whose gat
 76 mV that OUT floats to), mp2 0.9 nA and the inverter 0.1 nA; tests/test_bench_op.py sums the
 same devices, each simulated alone at its off-state bias, and agrees within 0.3 %.
 
-## Offset hold and fast settle
+## Offset hold and fast settle (hold devices as committed; figures of the hand sizing, commit 3ba5dc7)
 
 REF is OUT low-passed: mrhold, a long PMOS with its gate at VSS, feeds the MOS capacitor mchold.
 OUT - REF is the differential signal for the CTLE. FS closes a transmission gate across mrhold,
@@ -133,7 +143,7 @@ its DC value. The FS inverter's switching at release is the last excursion, so s
 17.09 to 17.12 ns on the schematic at all seven corners: 1.05 ns from the request to the clock
 edge, 16 ns of window and about 50 ps of glitch.
 
-## Operating point
+## Operating point (hand sizing, commit 3ba5dc7)
 
 Figures from an ngspice operating point of the schematic (cells/tia_sg13g2.spice, dark input,
 EN and G2EN high) at each corner of the specification: a scratch deck during sizing, before mpu
@@ -168,7 +178,7 @@ ratio 1.40, as expected of a resistor-set design). The budget is not the binding
 constraint here; capacitance is. A larger M1 or pair buys gm with capacitance that costs more
 bandwidth than it gives.
 
-## gm2 against the value that zeroes zin
+## gm2 against the value that zeroes zin (hand sizing, commit 3ba5dc7)
 
 zin = (Ro + Rf1 + Rf2 - gm2 Rf2 Ro) / (gm Ro + 1) is zero at gm2 = (Ro + Rf1 + Rf2) / (Ro Rf2).
 gm2 is largest at ff_cold_rlow: 5.0 mS (m2a's gm). There Ro = (RL + header) || rds1 ||
@@ -177,7 +187,7 @@ Rf2 = 600 ohm (resistors low), so the zeroing gm2 is (197 + 179 + 600) / (197 x 
 gm2 stands at 0.61 of it. The step response there overshoots 8.8 % and the transfer peaks
 0.36 dB; ff_cold_rhigh, with the larger resistors, is the least damped: 10.7 % and 0.59 dB.
 
-## Closed-form estimates at tt
+## Closed-form estimates at tt (hand sizing, commit 3ba5dc7)
 
 From the operating point at tt: gm1 = 13.29 mS, gds1 = 0.686 mS, RL plus header = 307 ohm,
 pair and mirror output conductance at OUT 0.43 mS, so Ro = 229 ohm; Rf = 866 ohm; gm2 = 3.71 mS.
@@ -196,32 +206,75 @@ pair and mirror output conductance at OUT 0.43 mS, so Ro = 229 ohm; Rf = 866 ohm
 
 ### Closed forms against ngspice
 
-`saunter size tia --kit sg13g2 --start designs/sg13g2/tia.json --trials 0 --out DIR` on commit
-3ba5dc7 computes each closed form from the operating point of the cell netlist at tt
+`saunter size tia` computes each closed form from the operating point of the cell netlist at tt
 (src/saunter/decks/smallsig_sg13g2.sp) and prints it beside ngspice on the same netlist (that
 deck's 10 MHz impedances and the ac bench). gm2 there is (4.30) with the mirror's small-signal
-gain mp2_gm / (mp1_gm + mp1_gds + m2a_gds) = 0.85 on m2a's side, as (4.31) says the output
-resistances lower it:
+gain mp2_gm / (mp1_gm + mp1_gds + m2a_gds) on m2a's side, as (4.31) says the output
+resistances lower it. From the command that wrote the committed design (its output, kept in
+`size_tia.closed_form_tt` of the sizing file), and from `--start` on the hand sizing at commit
+3ba5dc7:
 
-| figure | closed form | ngspice | ratio |
-|---|---|---|---|
-| zt (ohm) | 722.6 | 712.8 | 1.014 |
-| zin (ohm) | 139.3 | 149.2 | 0.934 |
-| input pole against bw (GHz) | 3.98 | 3.72 | 1.068 |
-| two-pole bw (GHz) | 4.93 | 3.72 | 1.323 |
-| peaking (dB) | 0.02 | 0.15 | 0.128 |
-| input noise (uA rms) | 0.337 | 0.396 | 0.852 |
+| figure | committed: closed form | ngspice | ratio | hand sizing: ratio |
+|---|---|---|---|---|
+| zt (ohm) | 661.3 | 651.3 | 1.015 | 1.014 |
+| zin (ohm) | 159.6 | 169.5 | 0.941 | 0.934 |
+| input pole against bw (GHz) | 4.16 | 3.84 | 1.081 | 1.068 |
+| two-pole bw (GHz) | 4.89 | 3.84 | 1.273 | 1.323 |
+| peaking (dB) | 0.14 | 0.29 | 0.488 | 0.128 |
+| input noise (uA rms) | 0.370 | 0.469 | 0.788 | 0.852 |
 
 Tracking: zt and zin, which are exact for the small-signal model; the input pole, because the
-input node dominates; the noise within 15 %, the rest being the gm2 cell's and the mirror's own
-noise, which the form leaves out. Not tracking: the two-pole bandwidth (32 % high) and its
-peaking (Q 0.73 gives 0.02 dB against 0.15 dB): the model has two nodes, while the mirror node
+input node dominates; the noise within 21 %, the rest being the gm2 cell's and the mirror's own
+noise, which the form leaves out. Not tracking: the two-pole bandwidth (27 % high) and its
+peaking (Q 0.78 gives 0.14 dB against 0.29 dB): the model has two nodes, while the mirror node
 a and MID add poles and phase; the peaking case stands as a listed miss in
-tests/test_size_tia.py. With gm2 Rf2 = 2.3 the resistance seen from OUT through Rf1 and Rf2
-with IN grounded is negative, (Rf1 + Rf2) / (1 - Rf2 gm2) = -655 ohm: in parallel with Ro
-(228 ohm) it leaves 350 ohm, which is the bandwidth extension at work.
+tests/test_size_tia.py. With gm2 Rf2 = 1.45 the resistance seen from OUT through Rf1 and Rf2
+with IN grounded is negative, (Rf1 + Rf2) / (1 - Rf2 gm2) = -1806 ohm: in parallel with Ro
+(343 ohm) it leaves 423 ohm, which is the bandwidth extension at work.
 
-## Expected figures on the schematic
+## Sizing by saunter size tia
+
+The search (src/saunter/search.py) starts from the pre-design of the gm/ID tables and moves
+M1's finger count, RL's length, the header's finger count, Rf1's and Rf2's lengths and the
+finger widths of the pair, the mirror and the tail, at every length the kit's least, on the
+5 nm grid and above the layout's least sizes (below). Each batch of 10 trials is one ngspice
+process per corner running the sat, ac and op benches' own measure blocks. A trial rings on or
+overshoots past 25 % at any corner: rejected before it is scored. Otherwise its value is the
+least bw over the seven corners, and every binding row of the op and ac benches is a
+constraint with a margin for extraction: zt 0.5 dB, bw 0.25 GHz, noise 0.1 uA, idd 0.4 mA,
+peaking 0.3 dB, overshoot 3 %, and sat_margin_mv >= 50 mV.
+
+The committed design is the best feasible trial of 150 (seed 1; 148 scored, 2 rejected; 105
+ngspice processes for the search, 121 in all; about 3.6 minutes on this machine with two
+workers). On the schematic:
+
+| corner | zt (dBohm) | bw (GHz) | noise (uA) | idd (mA) | peak (dB) | overshoot (%) | sat margin (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 56.28 | 3.84 | 0.469 | 1.72 | 0.29 | 8.4 | 298 |
+| ss_hot_rhigh | 56.27 | 3.02 | 0.435 | 1.13 | 0.05 | 5.5 | 209 |
+| ss_hot_rlow | 54.52 | 3.31 | 0.527 | 1.25 | 0.02 | 4.8 | 192 |
+| ff_cold_rlow | 56.08 | 4.76 | 0.460 | 2.46 | 0.67 | 11.5 | 395 |
+| ff_cold_rhigh | 57.73 | 4.32 | 0.407 | 2.18 | 0.94 | 13.4 | 404 |
+| sf | 56.24 | 3.82 | 0.472 | 1.68 | 0.29 | 8.3 | 273 |
+| fs | 56.34 | 3.89 | 0.465 | 1.75 | 0.32 | 8.6 | 270 |
+
+Against the hand sizing (worst bw 2.94 GHz at ss_hot_rhigh, zt 55.39 dBohm at ss_hot_rlow, idd
+3.55 mA at ff_cold_rlow, all on the schematic) the search gains 2.6 % of worst-corner bandwidth
+and halves the current to 2.46 mA, and spends the transimpedance margin: 0.52 dB at ss_hot_rlow
+against the 0.5 dB it must keep. It does so with a smaller M1 (30 um against 40 um, less gate
+capacitance at IN) and a larger RL, with the gm2 cell doing less of the work (bw_ratio 1.09
+after extraction, against 1.18). With the default of 60 trials the same command gives 2.928
+GHz, below the hand sizing: the pre-design starts at a third of the current, and 60 trials of
+eight sizes do not climb that far; 150 do. The enable bench on the chosen design: settle_ns
+17.086 to 17.115 ns over the corners.
+
+The two sizing faults, edited as their scripts edit the sizing file (tests/faults/), at their
+worst corner on the schematic: `rf1_half` leaves zt 52.97 dBohm at ss_hot_rlow, which the zt
+row catches; `gm2_quarter` leaves bw 2.741 GHz at ss_hot_rhigh, above the 2.5 GHz row, and
+its build is refused anyway (section "Sizes on the layout grid"): it stands in signoff/pending.
+The design is not bent to catch it.
+
+## Expected figures on the schematic (hand sizing, commit 3ba5dc7)
 
 `signoff sim signoff/tia_sg13g2.toml ac --schematic` (the ac bench on cells/tia_sg13g2.spice
 with the offset hold, FS low, before layout):
@@ -294,21 +347,29 @@ Every drawn size of the sizing file lies on the kit's 5 nm grid: MOS lengths and
 finger 0.3 um, least rppd w and l 0.5 um, m2a equal to m2b, pair units even and dividing ng, a
 dummy at each end) stand once, in `src/saunter/kits.py` and `src/saunter/sizes.py`
 (Architecture, section 10). The netlist and the layout script refuse a file that breaks them.
-The sizing step that comes next (`saunter size tia`, Architecture, section 13, step 4) takes its
-bounds from there and writes only sizes on the grid, so that what it simulated is what the
-layout draws; the committed sizes above all lie on the grid.
+`saunter size tia` takes its bounds from there and writes only sizes on the grid, so that what
+it simulated is what the layout draws; the committed sizes all lie on the grid.
 
-## Faults this design leaves (for the sizing step)
-
-Same scratch runs, schematic:
-- Rf1's body length halved (199 to 134 ohm, heads included): zt falls by 0.6 dB, to 54.77 dBohm
-  at ss_hot_rlow. The transimpedance row would not catch `rf1_half` on this split (design
-  review R7): Rf1 is small because the gm2 cell senses across Rf2.
-- The gm2 pair at a quarter width: bw falls to 2.53 GHz at ss_hot_rhigh on the schematic. After
-  extraction this may or may not fall below 2.5 GHz; the fault runs decide.
-The design is not bent to catch either.
+The layout script also has least sizes of its own, found by building it and running signoff's
+drc and lvs at the ends of the search space: pair fingers of 2.5 um (narrower, the pair's two
+drain tracks or its Via2 find no room, or the hold block comes down onto mchold's Activ), mirror
+and tail fingers of 1.5 um, 14 fingers of M1, and RL 3.94 um long (shorter, the hold block runs
+into mp1's gate bar). They stand in kits.py (`least_finger_um`, `least_ng`, `least_l_um`) and
+sizes.py refuses a file under them. The same probe found five places where the script drew a
+violation without refusing, each now mended and checked on the committed layout, which is
+unchanged by all five (KLayout's LayoutDiff): the PMOS row lifts when the hold block is taller
+than the room under it; the resistor band rises above an NMOS item under its SalBlock (Sal.d);
+a REF bar under 180 nm above mchold's gate strap is joined to it (M1.b); a hold drain track or
+rf2's drop under 210 nm from the OUT bus is joined to it (M2.b); a terminal of the shorter of
+Rf1 and Rf2 under 180 nm from the MID bar is joined to it (M1.b). With those, the 18 ends of
+the space (each size alone at each end, all low, all high) and 40 points drawn at random after
+the mends (seed 99) are clean, but one: rl 15.88 um, 26 fingers of M1 and a wide header leave
+the hold block's PMOS more than 20 um from an n-well tie (LU.a). The script does not refuse
+that case; the search may in principle pick such a design, and signoff's drc would then fail it.
 
 ## Not done here
 
-No trim of gm2. Mismatch was not part of the sizing search;
-the 30 samples at tt are simulated by signoff on the extracted netlist.
+No trim of gm2. Mismatch is not part of the sizing search; the 30 samples at tt are simulated by
+signoff on the extracted netlist. The search runs on the schematic; its margins stand in for
+extraction. The hold figures above were not measured again on the searched design (OUT's dark
+level moved from 0.673 V to 0.659 V at tt).

@@ -27,3 +27,22 @@ are far quicker to read than the 4.4 s that design review R13 budgets for SKY130
 one load per corner grows with the load time and the number of lengths; on these grids the dc
 sweeps themselves take a large share. Not measured: the full `sky130.lib.spice` with every
 device, and grids finer than the default.
+
+## `saunter size tia`: the search's batches against one trial a process
+
+Command: `make bench-search` on the work tree that became the commit adding src/saunter/search.py
+(one run, pinned to two cores with `taskset -c 0,1`, two workers, one ngspice thread each). The
+same 20 trials, drawn at random in the SG13G2 search space with seed 20261221, at the seven
+corners: 140 evaluations (trial x corner), each the sat, ac and op benches' measure blocks.
+
+| mode | ngspice processes | trials scored | wall, s |
+|---|---|---|---|
+| batches of 10 (the search's way) | 14 | 18 | 25.77 |
+| one trial a process | 140 | 18 | 30.71 |
+
+Ratio 1.19. On SG13G2 a process reads its models in about 0.1 s, and in a batch every trial
+still pays three resets (one before each bench's block), so batching saves little here; the
+saving grows with the kit's load time. The default search, 60 trials at seven corners, is 420
+evaluations in 42 processes; the committed design's 150 trials were 1050 evaluations in 105
+processes and about 3.6 minutes with two workers on an 8-core machine (not pinned). Not
+measured: SKY130, which has no search space yet.
