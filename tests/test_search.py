@@ -219,3 +219,15 @@ def test_gm2_quarter_builds(request, tmp_path):
     except size_tia.sizes.SizeError as error:
         raise AssertionError(str(error)) from None
     assert layout(tmp_path, edited, "gm2_quarter").returncode == 0
+
+
+def test_start_outside_the_space_is_clamped_and_said(tmp_path):
+    start = json.loads(json.dumps(DESIGN))
+    start["devices"]["rl"]["l_um"] = 20.0          # past the search's 16 um
+    path = tmp_path / "start.json"
+    path.write_text(json.dumps(start))
+    done = subprocess.run([sys.executable, "-m", "saunter.cli", "size", "tia", "--kit", "sg13g2", "--start", str(path),
+                           "--trials", "1", "--batch", "1", "--corners", "tt", "--out", str(tmp_path / "out")],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert "the start's rl l_um 20 lies outside the search's 3.94 to 16; its first trial takes 16" in done.stderr
+    assert done.returncode in (0, 1), done.stderr

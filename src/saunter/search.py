@@ -35,6 +35,8 @@ MARGINS = {"zt_dbohm": ("min", 54.0, 0.5), "bw_ghz": ("min", 2.5, 0.25), "in_rms
            "sat_margin_mv": ("min", 50.0, 0.0)}
 NEEDED = tuple(MARGINS)
 OVERSHOOT_LIMIT = 25.0
+# A guard against a hung ngspice, far above a batch's time (10 trials take seconds).
+BATCH_TIMEOUT_S = 1800
 
 # The searched sizes of the committed topology: (device, key, low, high, step), lengths at the
 # kit's least. Steps put every drawn size on the 5 nm grid. bounds() raises each low to the
@@ -203,7 +205,12 @@ class Runner:
             where.mkdir()
             (where / ".spiceinit").write_text(kits.spiceinit(self.kit.name))
             (where / "deck.sp").write_text(text)
-            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=where, capture_output=True, text=True)
+            try:
+                done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=where, capture_output=True, text=True,
+                                      timeout=BATCH_TIMEOUT_S)
+            except subprocess.TimeoutExpired:
+                # a hung batch fails all its trials at this corner; none is scored
+                return corner, [f"ngspice ran past {BATCH_TIMEOUT_S} s"] * len(designs)
             log = done.stdout + done.stderr
             (where / "run.log").write_text(log)
             with self.lock:
@@ -307,9 +314,12 @@ def run_search(kit, start, corners, trials, batch, seed, jobs, folder):
     sampler = optuna.samplers.TPESampler(seed=seed)
     study = optuna.create_study(direction="maximize", sampler=sampler)
     first = point_of(start, kit)
-    for (name, key, low, high, _), value in zip(space, first):
-        if not low <= value <= high:
-            raise BadInput(f"the start's {name} {key} {value:g} lies outside the search's {low:g} to {high:g}")
+    for i, (name, key, low, high, _) in enumerate(space):
+        if not low <= first[i] <= high:
+            clamped = min(max(first[i], low), high)
+            print(f"size tia: the start's {name} {key} {first[i]:g} lies outside the search's {low:g} to {high:g}; "
+                  f"its first trial takes {clamped:g}", file=sys.stderr)
+            first[i] = clamped
     study.enqueue_trial({f"{n}_{k}": v for (n, k, *_), v in zip(space, first)})
     _, template_text = netlist.render_data(start)
     runner = Runner(kit, corners, folder, jobs)
@@ -322,7 +332,10 @@ def run_search(kit, start, corners, trials, batch, seed, jobs, folder):
                      for n, k, lo, hi, st in space]
             designs.append(apply(start, point, kit))
         for d in designs:
-            sizes.check(d, "a search trial")
+            try:
+                sizes.check(d, "a search trial")
+            except sizes.SizeError as error:
+                raise BadInput(str(error)) from None
         results = runner.run(designs, template_text)
         for i, (t, d) in enumerate(zip(asked, designs)):
             per_corner = {c: results[c][i] for c in corners}

@@ -503,7 +503,8 @@ def run(args):
         record["size_tia"].update({k: v for k, v in searched.items() if k != "best"})
         record["size_tia"]["ngspice_processes"] = searched["ngspice_processes"] + 2   # and the op and ac runs at tt
     if status:
-        print("size tia: no trial met every row with its margin; nothing written", file=sys.stderr)
+        print("size tia: no trial met every row with its margin, or the best one missed the settle row; "
+              "nothing written", file=sys.stderr)
         return status
     out.mkdir(parents=True, exist_ok=True)
     if not into_designs:

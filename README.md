@@ -12,8 +12,8 @@ is missing or at another version (apt does not serve them at these versions):
 
 - ngspice 45, with OSDI and d_cosim
 - KLayout 0.30.8, with the IHP SG13G2 (`ihp-sg13g2`) and SKY130 (`sky130A`) kits under
-  `PDK_ROOT`; the Makefile sets `/opt/pdk` where it is unset, while `saunter` run by hand needs
-  it set
+  `PDK_ROOT`; the Makefile sets `/opt/pdk` where it is unset, while `saunter` run outside make
+  needs it set
 - Magic 8.3.629 and Netgen 1.5.321, which `signoff` runs for extraction and LVS
 - `signoff` 1.6c
 

@@ -300,36 +300,38 @@ parasitics on IN and OUT take bandwidth directly; the extracted figures decide.
 
 ## After extraction
 
-`signoff run signoff/tia_sg13g2.toml` in the CI run of commit d1eed61 (doc/ci-budget.md; layout
-37.65 um x 20.22 um, 761 um2; R/C extraction, `parasitics = "rc"`: 75.6 fF and 479 resistors of
-wiring): drc, lvs and pex pass, and the fault `sequencer_skip_fs` is caught by the settle row.
-Worst value of each row over the seven corners, or over the 30 mismatch samples at tt:
+`signoff run signoff/tia_sg13g2.toml` in the CI run of commit 4b1d3f7 (doc/ci-budget.md; layout
+35.10 um x 21.85 um, 767 um2; R/C extraction, `parasitics = "rc"`: 62.5 fF and 369 resistors of
+wiring): drc, lvs and pex pass; the faults `rf1_half` and `sequencer_skip_fs` are caught, and
+`gm2_quarter`'s build is refused (signoff/pending). Worst value of each row over the seven
+corners, or over the 30 mismatch samples at tt, with the hand sizing's from the CI run of
+commit d1eed61 beside it:
 
-| row | worst | where | limit |
-|---|---|---|---|
-| zt | 55.48 dBohm | ss_hot_rlow | >= 54 |
-| bw | 2.705 GHz | ss_hot_rhigh | >= 2.5 |
-| noise | 0.402 uA | ss_hot_rlow | <= 1.0 |
-| idd | 3.45 mA | ff_cold_rlow | <= 8 |
-| idd_off | 0.019 uA | sf | <= 10 |
-| peaking | 0.47 dB | ff_cold_rhigh | <= 1.5 |
-| overshoot | 9.8 % | ff_cold_rhigh | <= 25 |
-| settle | 17.145 ns | ss_hot_rhigh | <= 30 |
-| zt_mismatch | 57.01 dBohm | tt sample 14 | >= 54 |
-| bw_mismatch | 3.34 GHz | tt sample 18 | >= 2.5 |
-| peaking_mismatch | 0.11 dB | tt sample 30 | <= 1.5 |
-| overshoot_mismatch | 6.3 % | tt sample 30 | <= 25 |
-| bw_ratio (stretch) | 1.18 | ss_hot_rlow | >= 1.5, missed |
+| row | worst | where | hand sizing (d1eed61) | limit |
+|---|---|---|---|---|
+| zt | 54.62 dBohm | ss_hot_rlow | 55.48 dBohm, ss_hot_rlow | >= 54 |
+| bw | 2.791 GHz | ss_hot_rhigh | 2.705 GHz, ss_hot_rhigh | >= 2.5 |
+| noise | 0.490 uA | ss_hot_rlow | 0.402 uA, ss_hot_rlow | <= 1.0 |
+| idd | 2.40 mA | ff_cold_rlow | 3.45 mA, ff_cold_rlow | <= 8 |
+| idd_off | 0.0092 uA | sf | 0.019 uA, sf | <= 10 |
+| peaking | 0.77 dB | ff_cold_rhigh | 0.47 dB, ff_cold_rhigh | <= 1.5 |
+| overshoot | 12.3 % | ff_cold_rhigh | 9.8 %, ff_cold_rhigh | <= 25 |
+| settle | 17.165 ns | ss_hot_rhigh | 17.145 ns, ss_hot_rhigh | <= 30 |
+| zt_mismatch | 56.27 dBohm | tt sample 20 | 57.01 dBohm | >= 54 |
+| bw_mismatch | 3.46 GHz | tt sample 27 | 3.34 GHz | >= 2.5 |
+| peaking_mismatch | 0.26 dB | tt sample 29 | 0.11 dB | <= 1.5 |
+| overshoot_mismatch | 8.1 % | tt sample 29 | 6.3 % | <= 25 |
+| bw_ratio (stretch) | 1.09 | ss_hot_rlow | 1.18 | >= 1.5, missed |
 
-settle_ns per corner: tt 17.115, ss_hot_rhigh 17.145, ss_hot_rlow 17.145, ff_cold_rlow 17.095,
-ff_cold_rhigh 17.095, sf 17.115, fs 17.125 ns. With FS skipped, REF charges only through
-mrhold and is still far from its final value when the run ends, 140 ns after the request:
-settle_ns prints failed at all seven corners.
+settle_ns runs from 17.105 to 17.165 ns over the corners. With FS skipped, REF charges only
+through mrhold and is still far from its final value when the run ends, 140 ns after the
+request: settle_ns prints failed at all seven corners. With Rf1 at half its resistance, zt
+falls to 53.08 dBohm at ss_hot_rlow.
 
-Extraction takes 8 % of the bandwidth at ss_hot_rhigh (2.94 to 2.705 GHz on the schematic with
-the hold). OUT carries 18.6 fF of wiring, 1.3 fF more than the core alone: the transmission
-gate sits at the right end of the OUT bus, and one M2 riser takes OUT through its shared drains
-to mrhold. The core's earlier run with capacitance only, commit 219dc4d, read 2.78 GHz.
+Extraction takes 7.4 % of the bandwidth at ss_hot_rhigh (3.015 GHz on the schematic, 2.791 GHz
+extracted), within the 0.25 GHz that the search keeps; zt did not fall (54.52 dBohm on the
+schematic, 54.62 extracted). The worst-corner bandwidth after extraction rises 3.2 % over the
+hand sizing's 2.705 GHz; the transimpedance margin at ss_hot_rlow falls from 1.48 dB to 0.62 dB.
 
 ## Kit and tools behind the figures
 
