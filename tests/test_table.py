@@ -213,7 +213,6 @@ def test_bad_input_is_one_line_and_exit_2(tmp_path, args, words):
 
 
 def test_limits_themselves_are_accepted(tmp_path):
-    k = kits.kit("sg13g2")
     small("sg13g2", tmp_path, vgs="0:1.32:0.33", vds="0.02:1.32:0.65", lengths="0.13,10")
     assert (tmp_path / "tt.npz").exists()
 

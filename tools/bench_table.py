@@ -8,7 +8,6 @@ thread each. `make bench-table` times each mode with /usr/bin/time; this prints 
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 from saunter import kits, table
 

@@ -139,16 +139,22 @@ def write(design, out, templates=TEMPLATES):
         raise BadInput(f"{out}: is not a folder")
     out.mkdir(parents=True, exist_ok=True)
     target = out / f"{cell}.spice"
-    handle = tempfile.NamedTemporaryFile("w", dir=out, prefix=f".{cell}.", suffix=".tmp", delete=False)
+    write_atomic(target, text)
+    return target
+
+
+def write_atomic(path, text):
+    """Write text to path under a temporary name in the same folder and rename it when whole."""
+    path = Path(path)
+    handle = tempfile.NamedTemporaryFile("w", dir=path.parent, prefix=f".{path.name}.", suffix=".tmp", delete=False)
     try:
         with handle:
             handle.write(text)
         os.chmod(handle.name, 0o644)
-        os.replace(handle.name, target)
+        os.replace(handle.name, path)
     except BaseException:
         os.unlink(handle.name)
         raise
-    return target
 
 
 def add_parser(commands):

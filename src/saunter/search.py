@@ -187,7 +187,6 @@ class Runner:
         self.folder = Path(folder)
         self.processes = 0
         self.lock = threading.Lock()
-        self.logs = []
 
     def run(self, designs, template_text):
         """{corner: [figures dict or an error text, per design]}."""
@@ -213,8 +212,6 @@ class Runner:
                 return corner, [f"ngspice ran past {BATCH_TIMEOUT_S} s"] * len(designs)
             log = done.stdout + done.stderr
             (where / "run.log").write_text(log)
-            with self.lock:
-                self.logs.append(where / "run.log")
             return corner, judge_segments(log, len(designs), done.returncode)
 
         with ThreadPoolExecutor(max_workers=self.jobs) as pool:

@@ -29,7 +29,6 @@ that the faults rf1_half and gm2_quarter would leave.
 import copy
 import json
 import math
-import os
 import re
 import sys
 import tempfile
@@ -382,18 +381,6 @@ def _inside(path, folder):
         return False
 
 
-def _write(path, text):
-    handle = tempfile.NamedTemporaryFile("w", dir=path.parent, prefix=f".{path.name}.", suffix=".tmp", delete=False)
-    try:
-        with handle:
-            handle.write(text)
-        os.chmod(handle.name, 0o644)
-        os.replace(handle.name, path)
-    except BaseException:
-        os.unlink(handle.name)
-        raise
-
-
 def add_parser(commands):
     size = commands.add_parser("size", help="size a block", description="Size a block: tia (ctle comes later).")
     blocks = size.add_subparsers(dest="block", metavar="BLOCK", required=True)
@@ -480,12 +467,13 @@ def run(args):
     cell_file = work / f"{cell}.spice"
     cell_file.write_text(text)
     c = kits.corner(kit.name, "tt")
-    cpd_tt = dict(c.params).get("cpd", cpd)
-    if abs(cpd_tt - cpd) > 1e-18 or abs(dict(c.params).get("cload", cload) - cload) > 1e-18:
-        print(f"size tia: the benches run at the specification's cpd and cload; --cpd and --cload set the "
-              f"pre-design only", file=sys.stderr)
+    # the benches take cpd and cload from the specification's corner, so the closed forms do too
+    cpd_tt, cload_tt = dict(c.params).get("cpd", cpd), dict(c.params).get("cload", cload)
+    if abs(cpd_tt - cpd) > 1e-18 or abs(cload_tt - cload) > 1e-18:
+        print("size tia: the benches run at the specification's cpd and cload; --cpd and --cload set the "
+              "pre-design only", file=sys.stderr)
     op, ac = simulate(kit, design, cell_file, work)
-    forms = closed_forms(op, ac, dict(c.params).get("cpd", cpd), dict(c.params).get("cload", cload), c.temp)
+    forms = closed_forms(op, ac, cpd_tt, cload_tt, c.temp)
     print_table(f"{kit.name} {origin} at tt: closed forms from the operating point of {cell}.spice against ngspice", forms)
 
     record = dict(design)
@@ -508,8 +496,8 @@ def run(args):
         return status
     out.mkdir(parents=True, exist_ok=True)
     if not into_designs:
-        _write(out / cell_file.name, text)
-    _write(target, json.dumps(record, indent=2) + "\n")
+        netlist.write_atomic(out / cell_file.name, text)
+    netlist.write_atomic(target, json.dumps(record, indent=2) + "\n")
     print(f"wrote {target}" + ("" if into_designs else f" and {out / cell_file.name}"))
     return 0
 
