@@ -14,7 +14,7 @@ SAUNTER = $(PYTHON) -m saunter.cli
 # The venv is made only when PYTHON is the default one inside it.
 PYDEPS := $(if $(filter .venv/bin/python,$(PYTHON)),venv)
 
-.PHONY: venv netlists gds pytest signoff test demo clean rtl rtl-test tables bench-table bench-search
+.PHONY: venv netlists gds pytest signoff test demo clean rtl rtl-test tables bench-table bench-search study
 
 venv: .venv/.installed
 .venv/.installed:
@@ -58,6 +58,13 @@ bench-search: $(PYDEPS)
 	    taskset -c 0,1 $(PYTHON) tools/bench_search.py $$mode | tee -a build/bench/search.txt; \
 	done
 	cat build/bench/search.txt
+
+# The bandwidth-extension study of the committed design at every corner, on the schematic and on
+# the extraction of the last `signoff run` (doc/design-notes-sg13g2.md, Bandwidth extension).
+study: $(PYDEPS)
+	test -f build/signoff/tia_sg13g2/netlists/tia_sg13g2.spice || { echo "run make signoff first: no extraction" >&2; exit 1; }
+	$(PYTHON) -m saunter.study --design designs/sg13g2/tia.json --stamp build/gds/tia_sg13g2.stamp \
+	  --extracted build/signoff/tia_sg13g2/netlists/tia_sg13g2.spice --out build/study/bw
 
 pytest: $(PYDEPS)
 	$(PYTHON) -m pytest -q tests

@@ -7,6 +7,7 @@ The layout is built at the corners of the search space.
 """
 
 import json
+import math
 import os
 import subprocess
 import sys
@@ -38,9 +39,18 @@ def test_bounds_take_the_layout_s_least_sizes():
     least = KIT.layout
     assert space["m1"][0] == least["least_ng"]["m1"]
     assert space["rl"][0] == least["least_l_um"]["rl"]
-    assert space["m2"][0] == least["least_finger_um"]["m2a"]
+    assert space["m2"][0] == least["search_least_finger_um"]["m2a"]
     assert space["rf1"][0] == least["res_l_min_um"]
     assert all(lo < hi for lo, hi in space.values())
+
+
+def test_search_low_of_the_pair_is_four_least_drawable_fingers():
+    """R25: the search's low for the pair finger is four times the layout's least, rounded up to
+    the grid, so that a quarter of any searched pair can be drawn."""
+    least = KIT.layout
+    for name in ("m2a", "m2b"):
+        drawable, low = least["least_finger_um"][name], least["search_least_finger_um"][name]
+        assert low == pytest.approx(math.ceil(4 * drawable / KIT.grid_um - 1e-9) * KIT.grid_um)
 
 
 @pytest.mark.parametrize("end", ["low", "high"])
@@ -93,14 +103,51 @@ def test_missing_figure_is_never_zero():
 
 
 def test_scored_trial_takes_the_least_bandwidth_and_its_constraints():
-    state, value, constraints, _ = search.judge({"x": dict(GOOD, bw_ghz=3.4), "y": dict(GOOD, bw_ghz=2.9)})
-    assert state == "scored" and value == 2.9
+    state, values, constraints, _ = search.judge({"x": dict(GOOD, bw_ghz=3.4), "y": dict(GOOD, bw_ghz=2.9)})
+    assert state == "scored" and values == (2.9,)
     assert len(constraints) == 2 * len(search.MARGINS) and all(c <= 0 for c in constraints)
-    # just past the margin of a row: zt 54.49 dBohm against 54 + 0.5
+    # just past the margin of a row: zt 54.49 dBohm against 54 + 0.5, as a share of 54
     _, _, constraints, _ = search.judge({"x": dict(GOOD, zt_dbohm=54.49), "y": GOOD})
-    assert max(constraints) == pytest.approx(0.01, abs=1e-9)
+    assert max(constraints) == pytest.approx(0.01 / 54, abs=1e-9)
     _, _, constraints, _ = search.judge({"x": dict(GOOD, zt_dbohm=54.51), "y": GOOD})
     assert max(constraints) <= 0
+
+
+def test_constraints_are_shares_of_their_limits():
+    """A row missed by a tenth of its limit weighs the same whatever its unit."""
+    _, _, zt, _ = search.judge({"x": dict(GOOD, zt_dbohm=54.5 - 5.4)})
+    _, _, idd, _ = search.judge({"x": dict(GOOD, idd_ma=7.6 + 0.8)})
+    assert max(zt) == pytest.approx(0.1) and max(idd) == pytest.approx(0.1)
+
+
+def test_score_on_the_least_bandwidth_ratio_in_both_orders():
+    a, b = dict(GOOD, bw_ratio=1.3, bw_ghz=2.9), dict(GOOD, bw_ratio=1.1, bw_ghz=3.2)
+    for pair in ({"x": a, "y": b}, {"y": b, "x": a}):
+        assert search.judge(pair, ("bw_ratio",))[1] == (1.1,)
+        assert search.judge(pair, ("bw_ghz", "bw_ratio"))[1] == (2.9, 1.1)
+
+
+def test_floor_just_past_and_just_met():
+    pair = {"x": dict(GOOD, bw_ratio=1.19), "y": dict(GOOD, bw_ratio=1.4)}
+    _, _, constraints, _ = search.judge(pair, floors={"bw_ratio": 1.2})
+    assert len(constraints) == 2 * len(search.MARGINS) + 1 and constraints[-1] == pytest.approx(0.01 / 1.2)
+    pair["x"]["bw_ratio"] = 1.21
+    _, _, constraints, _ = search.judge(pair, floors={"bw_ratio": 1.2})
+    assert max(constraints) <= 0
+
+
+def test_a_missing_score_figure_fails_the_trial():
+    state, *_ = search.judge({"x": GOOD}, ("bw_ratio",))
+    assert state == "failed"
+    state, *_ = search.judge({"x": dict(GOOD, bw_ratio=None)}, floors={"bw_ratio": 1.2})
+    assert state == "failed"
+
+
+def test_pareto_front_in_both_orders():
+    rows = [{"id": 1, "bw_ghz": 3.0, "bw_ratio": 1.10}, {"id": 2, "bw_ghz": 2.9, "bw_ratio": 1.20},
+            {"id": 3, "bw_ghz": 2.8, "bw_ratio": 1.15}, {"id": 4, "bw_ghz": 3.0, "bw_ratio": 1.05}]
+    for order in (rows, rows[::-1]):
+        assert [r["id"] for r in search.pareto(order)] == [1, 2]
 
 
 def test_ringing_or_overshoot_past_the_limit_is_rejected():
@@ -151,7 +198,10 @@ def test_twenty_trials_in_two_batches_over_two_corners(tmp_path):
     for log in logs:
         assert table.model_loads(log.read_text()) == 1
     assert record["worst_bw_ghz"] >= 2.9     # the start, the committed design, is a trial
-    assert {"rf1_half", "gm2_quarter", "settle_ns", "figures_per_corner", "ngspice_processes"} <= set(record)
+    assert {"rf1_half", "gm2_quarter", "settle_ns", "figures_per_corner", "ngspice_processes", "pareto"} <= set(record)
+    assert record["score"] == ["bw_ghz"] and record["floors"] == {}
+    for row in record["pareto"]:
+        assert {"bw_ghz", "bw_ratio", "zt_dbohm", "rf1_half", "gm2_quarter", "sizes"} <= set(row)
 
 
 # --- R3: the fault scripts ---------------------------------------------------------------------------
@@ -207,18 +257,22 @@ def test_rf1_half_builds(tmp_path):
     assert layout(tmp_path, edited, "rf1_half").returncode == 0
 
 
-def test_gm2_quarter_builds(request, tmp_path):
-    """Listed miss: a quarter of the committed pair's fingers (2.99 um) is 0.745 um, under the
-    layout's least pair finger (kits.py, 2.5 um): both builds refuse the edit, so the fault
-    stands in signoff/pending and cannot be caught."""
-    request.applymarker(pytest.mark.xfail(strict=False, raises=AssertionError,
-                                          reason="a quarter of the pair's fingers is under the layout's least 2.5 um"))
-    edited = search.gm2_quarter(DESIGN, 0.005)
-    try:
-        size_tia.sizes.check(edited, "gm2_quarter")
-    except size_tia.sizes.SizeError as error:
-        raise AssertionError(str(error)) from None
-    assert layout(tmp_path, edited, "gm2_quarter").returncode == 0
+@pytest.mark.parametrize("where", ["committed", "search low"])
+def test_gm2_quarter_builds(tmp_path, where):
+    """R25: gm2_quarter is accepted by the size check, the netlist and the layout, on the
+    committed design and on a design whose pair sits at the search's low."""
+    design = DESIGN
+    if where == "search low":
+        point = search.point_of(DESIGN, KIT)
+        space = search.bounds(KIT)
+        index = [name for name, *_ in space].index("m2")
+        point[index] = space[index][2]
+        design = search.apply(DESIGN, point, KIT)
+    edited = search.gm2_quarter(design, KIT.grid_um)
+    size_tia.sizes.check(edited, "gm2_quarter")
+    netlist.render_data(edited)
+    done = layout(tmp_path, edited, "gm2_quarter")
+    assert done.returncode == 0, done.stderr
 
 
 def test_start_outside_the_space_is_clamped_and_said(tmp_path):

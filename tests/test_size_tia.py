@@ -20,10 +20,13 @@ DESIGN = ROOT / "designs" / "sg13g2" / "tia.json"
 BOUNDS = {"zt_ohm": (0.9, 1.1), "zin_ohm": (0.8, 1.25), "input_pole_ghz": (0.7, 1.4),
           "two_pole_bw_ghz": (0.7, 1.4), "noise_ua": (0.7, 1.4), "peak_db": (0.7, 1.4)}
 KNOWN_MISSES = {
-    # The committed design: Q is 0.78 by the two-pole model, which gives 0.14 dB; ngspice peaks
-    # 0.29 dB: the mirror node a and MID add phase that the model leaves out (design notes,
-    # closed forms against ngspice). The pre-design's peaking (0.51 against 0.59 dB) holds.
-    "start:peak_db": "two-pole peaking 0.14 dB against 0.29 dB simulated (ratio 0.49)",
+    # Q is 0.72 by the two-pole model, which gives 0.002 dB; ngspice peaks 0.063 dB: the cell's
+    # imbalance and the mirror node a add phase that the model leaves out (design notes,
+    # sections 5 and 6.4).
+    "start:peak_db": "two-pole peaking 0.002 dB against 0.063 dB simulated (ratio 0.036)",
+    # The pre-design's pair at the search's low of 2.0 um fingers: Q 0.80 gives 0.22 dB against
+    # 0.37 dB simulated. With the pair at the old least of 2.5 um it held (0.51 against 0.59 dB).
+    "predesign:peak_db": "two-pole peaking 0.22 dB against 0.37 dB simulated (ratio 0.59)",
 }
 
 
@@ -171,3 +174,29 @@ def test_unit_parsers_refuse_directly():
     for text in ("54", "54 dBx", "ohm", "-5ohm"):
         with pytest.raises(BadInput):
             size_tia.ohm(text, "--zt")
+
+
+# --- score, floors and more sizes of the search ---------------------------------------------
+
+def test_score_and_floor_parse():
+    assert size_tia.parse_score("bw") == ("bw_ghz",)
+    assert size_tia.parse_score("bw_ratio,bw") == ("bw_ratio", "bw_ghz")
+    assert size_tia.parse_floors(["bw_ratio=1.2", "bw=2.9"]) == {"bw_ratio": 1.2, "bw_ghz": 2.9}
+    for text in ("", "zt", "bw,bw", "bw,bw_ratio,bw"):
+        with pytest.raises(BadInput, match="--score"):
+            size_tia.parse_score(text)
+    for items in (["bw_ratio"], ["zt=54"], ["bw_ratio=-1"], ["bw_ratio=1.2", "bw_ratio=1.3"], ["bw_ratio=x"]):
+        with pytest.raises(BadInput, match="--floor"):
+            size_tia.parse_floors(items)
+
+
+def test_vary_parses_on_the_grid():
+    design = json.loads(DESIGN.read_text())
+    kit = size_tia.kits.kit("sg13g2")
+    assert size_tia.parse_vary(["mp.l_um=0.13:0.5", "rl.w_um=4:8"], design, kit) == [
+        ("mp", "l_um", 0.13, 0.5, 0.005), ("rl", "w_um", 4.0, 8.0, 0.005)]
+    for item, words in (("rt.l_um=0.5:4", "no device rt"), ("rl.finger_um=1:2", "finger_um is for a MOS"),
+                        ("m1.w_um=1:2", "w_um for a resistor"), ("rl.l_um=4:2", "LOW under HIGH"),
+                        ("rl.l_um=4.001:8", "grid"), ("rl.q_um=1:2", "KEY must be"), ("rl.l_um", "DEVICE.KEY")):
+        with pytest.raises(BadInput, match=words):
+            size_tia.parse_vary([item], design, kit)

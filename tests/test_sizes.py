@@ -112,7 +112,7 @@ def test_five_nm_finger_is_on_the_grid(tmp_path):
     (dict(m2a__w_um=13.2), ["m2a and m2b differ"]),
     (dict(m2b__ng=8, m2b__w_um=23.92), ["m2a and m2b differ"]),
     # the layout's least sizes of single devices (kits.py, least_*)
-    (dict(m2a__w_um=9.98, m2b__w_um=9.98), ["m2a finger width 2.495 um", "least 2.5 um"]),
+    (dict(m2a__w_um=1.98, m2b__w_um=1.98), ["m2a finger width 0.495 um", "least 0.5 um"]),
     (dict(mp1__w_um=11.96), ["mp1 finger width 1.495 um", "least 1.5 um"]),
     (dict(mtail__w_um=5.98), ["mtail finger width 1.495 um", "least 1.5 um"]),
     (dict(m1__ng=13, m1__w_um=26.0), ["m1 ng 13", "least 14"]),
@@ -129,7 +129,7 @@ def test_just_past_a_limit_is_refused(changes, words):
 
 @pytest.mark.parametrize("changes", [
     dict(m1__l_um=0.13), dict(minv_n__w_um=0.3), dict(rf1__w_um=0.5), dict(rf1__l_um=0.5),
-    dict(m2a__w_um=10.0, m2b__w_um=10.0), dict(mp1__w_um=12.0), dict(mtail__w_um=6.0),
+    dict(m2a__w_um=2.0, m2b__w_um=2.0), dict(mp1__w_um=12.0), dict(mtail__w_um=6.0),
     dict(m1__ng=14, m1__w_um=28.0), dict(rl__l_um=3.94),
     dict(m2a__units=2, m2b__units=2, m2a__ng=6, m2b__ng=6, m2a__w_um=20.1, m2b__w_um=20.1),
 ])

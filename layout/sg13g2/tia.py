@@ -9,6 +9,7 @@
 # Floorplan, bottom to top, inside a p+ guard ring (VSS):
 #   NMOS row   minv_n | dummy m1 dummy | dummy A B B A dummy | mtail | mchold | minvfs_n
 #              (gates up, sources down; mchold's source and drain both run into the VSS rail)
+#              pair fingers under 1.18 um take their OUT drain track under the Activ, over the tail rail
 #   band       rl, rf1, rf2 over m1 (straight, drops onto m1's drain track and gate strap);
 #              OUT bus (M2) over the pair; MID bar (M1) from the rf tops to the pair's B gates
 #   hold       at the OUT bus's right end: mfs_n (gates down), the REF bar (M1), then mfs_p
@@ -61,11 +62,14 @@ RAIL_TOP = -600                          # source rails end here (below the Acti
 RING_IN = -1700                          # inner edge of the guard ring's M1, NMOS sense
 VSS_RAIL = RING_IN - 200                 # VSS rails run into the ring
 TAIL_RAIL = -1300                        # bottom of the pair's tail rail (400 above the ring)
+OUT_LOW_V0, OUT_LOW_V1 = -700, -400      # the pair's OUT track under narrow fingers
+LOW_RAIL_TOP, LOW_TAIL_RAIL = -940, -1500   # the pair's tail rail under that track (M2.e)
 ISLAND_GAP = 250                         # Activ gap between a device and its dummies
 GROUP_GAP = 600                          # Activ gap between device groups in the NMOS row
 PMOS_GAP = 1000                          # Activ gap in the PMOS row (pSD.b between PCells' pSD)
 RING_W, RING_ACT_INSET = 1000, 150       # guard ring M1 width, Activ inset from the M1 edges
 RING_MARGIN = 600                        # ring's inner M1 edge beyond everything else
+LU_REACH = 19500                         # LU.a (20 um), with room for the deck's stepwise growth
 
 MOS_NAMES = ["minv_p", "minv_n", "mhdr", "m1", "m2a", "m2b", "mp1", "mp2", "mpu", "mtail",
              "minvfs_p", "minvfs_n", "mfs_n", "mfs_p", "mrhold", "mchold"]
@@ -134,6 +138,9 @@ def read_sizing(path):
             raise SizingError(f"{path}: {name}.{key} = {v} is below {minimum}")
         return int(v) if integer else float(v)
 
+    undrawn = sorted(set(devices) - set(MOS_NAMES + RES_NAMES))
+    if undrawn:
+        raise SizingError(f"{path}: the layout draws no {', '.join(undrawn)}")
     size = {}
     for name in MOS_NAMES + RES_NAMES:
         kind = devices.get(name, {}).get("kind") if isinstance(devices.get(name), dict) else None
@@ -244,6 +251,7 @@ class Item:
         self.name, self.kind, self.w, self.l, self.ng = name, kind, w, l, ng
         self.nets, self.rail, self.tracks, self.span = nets, rail, tracks or {}, span
         self.dummy, self.gap, self.x, self.share = dummy, gap, x, share
+        self.rail_top = RAIL_TOP
 
     def term(self, i):
         return "S" if i % 2 == 0 else "D"
@@ -305,10 +313,10 @@ class Row:
             rail_strips = [s for i, s in enumerate(it.strips) if it.nets[it.term(i)] == it.nets[it.rail]]
             for x0, x1 in rail_strips:
                 cx = (x0 + x1) // 2
-                self.box(M1, cx - 120, 100, cx + 120, RAIL_TOP - 50)
+                self.box(M1, cx - 120, 100, cx + 120, it.rail_top - 50)
             if rail_bottom.get(it.nets[it.rail]) is not None:
                 self.box(M1, rail_strips[0][0] - 40, rail_bottom[it.nets[it.rail]],
-                         rail_strips[-1][1] + 40, RAIL_TOP)
+                         rail_strips[-1][1] + 40, it.rail_top)
             for i, (x0, x1) in enumerate(it.strips):
                 name = it.tracks.get(it.term(i))
                 if name:
@@ -324,8 +332,12 @@ class Row:
                 n = cv.via1(cx - 95, min(self.y(lo), self.y(hi)), cx + 95, max(self.y(lo), self.y(hi)))
                 if n == 0:
                     raise SizingError(f"no Via1 fits track {name}")
-                # M1.d: a short finger's strip and patch stay under 0.09 um2; grow towards the rail
-                self.box(M1, cx - 105, min(lo - ENDCAP, hi + ENDCAP - 450), cx + 105, hi + ENDCAP)
+                if t["v1"] <= 0:
+                    # a track under the Activ: the patch runs up onto the drain strip
+                    self.box(M1, cx - 105, lo - ENDCAP, cx + 105, 100)
+                else:
+                    # M1.d: a short finger's strip and patch stay under 0.09 um2; grow towards the rail
+                    self.box(M1, cx - 105, min(lo - ENDCAP, hi + ENDCAP - 450), cx + 105, hi + ENDCAP)
             if t["x0"] is not None:
                 grow = max(0, 144000 // (t["v1"] - t["v0"]) + 10 - (t["x1"] - t["x0"])) // 2   # M2.d
                 t["box"] = self.box(M2, t["x0"] - grow, t["v0"], t["x1"] + grow, t["v1"])
@@ -461,7 +473,6 @@ def build(size, shift=0, lift=0):
     wf_m1 = nrow.item("m1").wf
     # Drain tracks are as narrow as their current allows: IN and OUT pay for every square um.
     # m1's carries rl's current (about 4 mA) spread over its fingers, so it is wider.
-    h_pair = track_h(wf_pair, 2)
     wf_t = nrow.item("mtail").wf
     def single(name, wf, net, h=None):
         m = track_margin(wf, 1)
@@ -469,27 +480,53 @@ def build(size, shift=0, lift=0):
 
     single("enb_n", inv_n_item.wf, "enb")
     single("m1_out", wf_m1, "OUT", max(track_h(wf_m1, 1), min(1000, wf_m1 - 2 * track_margin(wf_m1, 1))))
+
+    # Both pair drain tracks sit in the Activ while each keeps 390 nm (room for the a track's
+    # Via2), if need be 50 nm from the Activ's edges. Narrower fingers take the OUT track under
+    # the Activ, between the source stubs, and the tail rail moves down under it.
     m_pair = track_margin(wf_pair, 2)
-    nrow.track("pair_out", m_pair, m_pair + h_pair, "OUT")
-    nrow.track("pair_a", wf_pair - m_pair - h_pair, wf_pair - m_pair, "a")
+    h_pair = min(500, (wf_pair - 2 * m_pair - 300) // 2)
+    if h_pair < 390:
+        m_pair = 50
+        h_pair = min(500, (wf_pair - 400) // 2)
+    out_low = h_pair < 390
+    tail_v0, tail_v1 = (LOW_TAIL_RAIL, LOW_RAIL_TOP) if out_low else (TAIL_RAIL, RAIL_TOP)
+    if out_low:
+        h_a = min(500, wf_pair - 100)
+        if h_a < 390:
+            raise SizingError(f"pair fingers of {wf_pair / 1000:.3f} um leave no room for the a track's Via2")
+        v_a = snap((wf_pair - h_a) / 2)
+        nrow.track("pair_a", v_a, v_a + h_a, "a")
+        nrow.track("pair_out", OUT_LOW_V0, OUT_LOW_V1, "OUT")
+        for it in units:
+            it.rail_top = tail_v1
+    else:
+        nrow.track("pair_out", m_pair, m_pair + h_pair, "OUT")
+        nrow.track("pair_a", wf_pair - m_pair - h_pair, wf_pair - m_pair, "a")
     single("tail", wf_t, "tail")
     single("fsb_n", invfs_n_item.wf, "fsb")
-    nrow.draw({"VSS": VSS_RAIL, "tail": TAIL_RAIL})
+    nrow.draw({"VSS": VSS_RAIL, "tail": tail_v0})
 
     # tail: the pair's rail (M1) and mtail's drain track (M2) joined by an M2 bridge under the pair
-    tail_rail = cv.box(M1, units[0].strips[0][0] - 40, TAIL_RAIL, units[-1].strips[-1][1] + 40, RAIL_TOP)
+    tail_rail = cv.box(M1, units[0].strips[0][0] - 40, tail_v0, units[-1].strips[-1][1] + 40, tail_v1)
     t_tail = nrow.tracks["tail"]
     conn_x0 = t_tail["x0"]
-    cv.via1(tail_rail[0] + ENDCAP, TAIL_RAIL + ENDCAP, tail_rail[2] - ENDCAP, RAIL_TOP - ENDCAP)
-    cv.box(M2, tail_rail[0], TAIL_RAIL, conn_x0 + 500, RAIL_TOP)
-    cv.box(M2, conn_x0, TAIL_RAIL, conn_x0 + 500, t_tail["v1"])
+    cv.via1(tail_rail[0] + ENDCAP, tail_v0 + ENDCAP, tail_rail[2] - ENDCAP, tail_v1 - ENDCAP)
+    cv.box(M2, tail_rail[0], tail_v0, conn_x0 + 500, tail_v1)
+    cv.box(M2, conn_x0, tail_v0, conn_x0 + 500, t_tail["v1"])
 
     # OUT: m1's drain track continues into the pair's OUT track
     t_m1, t_po, t_pa = nrow.tracks["m1_out"], nrow.tracks["pair_out"], nrow.tracks["pair_a"]
-    cv.box(M2, t_m1["x1"] - 200, max(t_m1["v0"], t_po["v0"]), t_po["x0"] + 200, min(t_m1["v1"], t_po["v1"]))
     x_link = t_po["x0"] - 260 - 600
     if x_link < t_m1["x1"] - 200:
         raise SizingError("no room for the OUT link between m1 and the pair")
+    if out_low:
+        # m1's track ends on the OUT link; the low track runs left under the dummy into it
+        cv.box(M2, t_m1["x1"] - 200, t_m1["v0"], x_link + 600, t_m1["v1"])
+        cv.box(M2, x_link, t_po["v0"], t_po["x0"] + 200, t_po["v1"])
+    else:
+        cv.box(M2, t_m1["x1"] - 200, max(t_m1["v0"], t_po["v0"]), t_po["x0"] + 200,
+               min(t_m1["v1"], t_po["v1"]))
 
     # OUT bus over the pair: joins the A gates, the link down to the drain tracks, and mp2 above
     a_straps = [s for s in nrow.straps if s["net"] == "OUT"]
@@ -646,10 +683,17 @@ def build(size, shift=0, lift=0):
     x_o = snap(min(max((po[0] + po[2]) / 2, po[0] + 300), po[2] - 300))
     cv.box(M2, x_o - 300, bus_y0, x_o + 300, po[3])
     out_bus = cv.box(M2, min(x_link, x_o - 300), bus_y0, max(bus_x1, x_o + 300), bus_y1)
-    # rf2's bottom drop, also OUT, ending under 210 nm (M2.b) below the bus runs up into it
+    # rf2's bottom drop (OUT) near the bus's left end, which mp2's drop may set, is merged with
+    # both: it runs up to the bus's top, so that no step of a few nm is left (M2.a), and a gap
+    # under 240 nm beside mp2's drop or the bus's end (M2.b, M2.e) is filled
     b = term_bot["rf2"]
-    if 0 < bus_y0 - b[3] < 210 and b[0] < out_bus[2] and b[2] > out_bus[0]:
-        cv.box(M2, b[0], b[3] - 10, b[2], bus_y0 + 10)
+    if b[0] < out_bus[2] and out_bus[0] < b[2] + 240 and b[3] > bus_y0 - 210:
+        top = max(b[3], bus_y1)
+        if b[3] < bus_y1:
+            cv.box(M2, b[0], b[3] - 10, b[2], bus_y1)
+        for gap_x0, gap_x1 in ((b[2], x_o - 300), (x_o + 300, b[0])):
+            if 0 < gap_x1 - gap_x0 < 240:
+                cv.box(M2, gap_x0 - 10, bus_y0, gap_x1 + 10, min(top, po[3]))
 
     # a: mp1's drain track on to mpu's, on M2 where the two overlap in height
     pa, ppu = prow.tracks["p_a"]["box"], prow.tracks["p_pu"]["box"]
@@ -719,6 +763,13 @@ def build(size, shift=0, lift=0):
              if it.act[0] < x_h + w_h + 1000 and it.act[1] > x_h - 300]
     y_hn = max(below, default=0) + 180 + BAR_V1
     wf_hn = snap(fs_n["w"] / fs_n["ng"] * 1000)
+    # The REF bar (550 nm above mfs_n) crosses mchold and must not sink below its gate strap,
+    # where it would run into mchold's strips. A short pair would otherwise bring it down there.
+    y_hn = max(y_hn, nrow.strap("mchold")["boxes"][0][3] - 550 - wf_hn)
+    # LU.a: mfs_p's Activ, the pocket's lowest PMOS, stays within 20 um of the VDD tap strip,
+    # counted through the n-well. A tall band lifts the tap strip out of reach of a low block.
+    reach = max(0, px0 - 100 - x_h, x_h + w_h - px1 - 100)
+    y_hn = max(y_hn, y_p + 800 - (LU_REACH - reach) - 1400 - wf_hn)
     hn = Row(cv, y_hn + wf_hn, -1)
     fsn_item = hn.add(Item("mfs_n", "nmos", fs_n["w"], fs_n["l"], 2, {"S": "REF", "D": "OUT", "G": "FS"},
                            rail="S", tracks={"D": "h_out_n"}, x=x_h))

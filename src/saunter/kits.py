@@ -82,9 +82,12 @@ KITS = {
                 "pairs": (("m2a", "m2b"),), "units": ("m2a", "m2b"), "dummies": ("m1", "m2a", "m2b"),
                 # least sizes of single devices below which layout/sg13g2/tia.py is not clean in
                 # DRC and LVS at every corner of the search space (doc/design-notes-sg13g2.md):
-                # narrower pair fingers leave no room for the pair's two drain tracks or bring
-                # the hold block down onto mchold; a shorter RL brings it up against mp1
-                "least_finger_um": {"m2a": 2.5, "m2b": 2.5, "mp1": 1.5, "mp2": 1.5, "mtail": 1.5},
+                # pair fingers under 0.49 um leave no room for the a track's Via2, and a
+                # shorter RL brings the hold block up against mp1
+                "least_finger_um": {"m2a": 0.5, "m2b": 0.5, "mp1": 1.5, "mp2": 1.5, "mtail": 1.5},
+                # The search keeps the pair's fingers at four times the least drawable one, rounded
+                # up to the grid, so that gm2_quarter can always be drawn (design review R25).
+                "search_least_finger_um": {"m2a": 2.0, "m2b": 2.0},
                 "least_ng": {"m1": 14},
                 "least_l_um": {"rl": 3.94}},
         # rppd at tt (design notes of the SG13G2 core, Circuit)

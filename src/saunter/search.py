@@ -1,19 +1,18 @@
-"""The search of `saunter size tia`: optuna TPE over the committed topology, ngspice in the loop.
+# ---------------------------------------------------------------------------
+# search.py: batched optuna search of the TIA's sizes
+# ---------------------------------------------------------------------------
+"""The search of `saunter size tia`: multivariate TPE over the committed topology, ngspice in the loop.
 
-Trials are asked in batches. Each batch runs as one ngspice process per corner: the deck holds
-the cell with its searched sizes as parameters, and for each trial the control script sets
-them by alterparam and reset (the models are read once per process), then runs the measure
-blocks of the kit's sat, ac and op benches as they stand in benches/KIT/, so the search judges
-each trial by the figures that signoff judges. Corners run in parallel, one ngspice thread and
-one run folder each.
+Each batch of trials runs as one ngspice process per corner. The cell's searched sizes are
+parameters, set for each trial by alterparam and reset, so the models are read once a process;
+each trial runs the measure blocks of the kit's sat, ac and op benches as they stand in
+benches/KIT/, so the search judges a trial by the figures that signoff judges.
 
-A trial is
-- failed (never scored) when a figure is missing or garbled at any corner, or its segment of
-  the log holds an ngspice error;
-- rejected before it is scored when its 10 uA step rings on or diverges (overshoot_pct failed)
-  or overshoots past the limit at any corner (design review R2);
-- otherwise scored: the value is the least bw_ghz over the corners, and each binding row of
-  the op and ac benches is a constraint held with a margin for extraction (MARGINS).
+A trial fails (never scored) when a figure is missing or garbled at any corner or its segment of
+the log holds an ngspice error. It is rejected before scoring when its 10 uA step rings on,
+diverges or overshoots past the limit at any corner (design review R2). Otherwise its values are
+the least of each score figure over the corners, and every binding row of the op and ac benches
+is a constraint held with a margin for extraction (MARGINS), as is each floor the command names.
 """
 
 import math
@@ -35,6 +34,9 @@ MARGINS = {"zt_dbohm": ("min", 54.0, 0.5), "bw_ghz": ("min", 2.5, 0.25), "in_rms
            "sat_margin_mv": ("min", 50.0, 0.0)}
 NEEDED = tuple(MARGINS)
 OVERSHOOT_LIMIT = 25.0
+# What a search can maximise: the least over the corners of a figure of the ac bench.
+SCORES = ("bw_ghz", "bw_ratio")
+DEFAULT_SCORE = ("bw_ghz",)
 # A guard against a hung ngspice, far above a batch's time (10 trials take seconds).
 BATCH_TIMEOUT_S = 1800
 
@@ -58,60 +60,87 @@ FINGER_UM = {"m1": 2.0, "mhdr": 3.97}
 GROUPS = {"m2": ("m2a", "m2b"), "mp": ("mp1", "mp2"), "mtail": ("mtail",)}
 # devices whose sizes the parametric netlist takes from .param lines
 PARAM_DEVICES = ("m1", "rl", "mhdr", "rf1", "rf2", "m2a", "m2b", "mp1", "mp2", "mtail")
+# devices that a sizing file may add to the committed topology (rt: the tail resistor)
+OPTIONAL_DEVICES = ("rt",)
+RESISTORS = ("rl", "rf1", "rf2", "rt")
+VARY_KEYS = ("l_um", "w_um", "finger_um")
 
 
-def bounds(kit):
-    """SPACE of the kit with each low raised to the layout's least size (kits.py, layout)."""
+def entries(kit, extra=()):
+    """SPACE of the kit with extra (name, key, low, high, step) entries: an entry of the same name
+    and key takes the place of SPACE's, a new one is added at the end."""
+    out = list(SPACE[kit.name])
+    for entry in extra:
+        found = [i for i, e in enumerate(out) if e[:2] == tuple(entry[:2])]
+        if found:
+            out[found[0]] = tuple(entry)
+        else:
+            out.append(tuple(entry))
+    return out
+
+
+def bounds(kit, extra=()):
+    """The search's entries with each low raised to the layout's least size (kits.py, layout)."""
     rules = kit.layout
     out = []
-    for name, key, low, high, step in SPACE[kit.name]:
+    for name, key, low, high, step in entries(kit, extra):
         member = GROUPS.get(name, (name,))[0]
         if key == "ng":
             low = max(low, rules.get("least_ng", {}).get(member, 1))
         elif key == "l_um":
-            low = max(low, rules.get("least_l_um", {}).get(member, 0), rules.get("res_l_min_um", 0))
+            least = rules.get("res_l_min_um", 0) if member in RESISTORS else rules.get("mos_l_min_um", 0)
+            low = max(low, rules.get("least_l_um", {}).get(member, 0), least)
+        elif key == "w_um":
+            low = max(low, rules.get("res_w_min_um", 0))
         else:
-            low = max(low, rules.get("least_finger_um", {}).get(member, 0), rules.get("finger_w_min_um", 0))
+            low = max(low, rules.get("least_finger_um", {}).get(member, 0), rules.get("finger_w_min_um", 0),
+                      rules.get("search_least_finger_um", {}).get(member, 0))
         out.append((name, key, low, high, step))
     return out
 
 
-def apply(design, point, kit):
-    """A copy of design with the searched sizes of point ({name: value}) written in."""
+def apply(design, point, kit, extra=()):
+    """A copy of design with the searched sizes of point (in the entries' order) written in."""
     d = {k: (dict(v) if isinstance(v, dict) else v) for k, v in design.items()}
     dev = {name: dict(v) for name, v in design["devices"].items()}
-    for (name, key, *_), value in zip(SPACE[kit.name], point):
-        if name in FINGER_UM:
+    for (name, key, *_), value in zip(entries(kit, extra), point):
+        if name in FINGER_UM and key == "ng":
             dev[name]["ng"] = int(value)
             dev[name]["w_um"] = round(FINGER_UM[name] * int(value), 6)
-        elif key == "l_um":
-            dev[name]["l_um"] = round(value, 6)
+        elif key in ("l_um", "w_um"):
+            for member in GROUPS.get(name, (name,)):
+                dev[member][key] = round(value, 6)
         else:
-            for member in GROUPS[name]:
+            for member in GROUPS.get(name, (name,)):
                 dev[member]["w_um"] = round(value * dev[member]["ng"], 6)
     d["devices"] = dev
     return d
 
 
-def point_of(design, kit):
-    """The searched sizes of a design, in SPACE's order (the start of the search)."""
+def point_of(design, kit, extra=()):
+    """The searched sizes of a design, in the entries' order (the start of the search)."""
     dev = design["devices"]
     out = []
-    for name, key, *_ in SPACE[kit.name]:
-        if name in FINGER_UM:
+    for name, key, *_ in entries(kit, extra):
+        if name in FINGER_UM and key == "ng":
             out.append(dev[name]["ng"])
-        elif key == "l_um":
-            out.append(dev[name]["l_um"])
+        elif key in ("l_um", "w_um"):
+            out.append(dev[GROUPS.get(name, (name,))[0]][key])
         else:
-            first = dev[GROUPS[name][0]]
+            first = dev[GROUPS.get(name, (name,))[0]]
             out.append(round(first["w_um"] / first["ng"], 6))
     return out
+
+
+def param_devices(design):
+    """The devices of design that the parametric netlist sizes by .param lines."""
+    return PARAM_DEVICES + tuple(name for name in OPTIONAL_DEVICES if name in design["devices"])
 
 
 def params_of(design):
     """{.param name: value in SI} for the parametric netlist."""
     out = {}
-    for name in PARAM_DEVICES:
+    for name in param_devices(design):
         d = design["devices"][name]
         out[f"{name}_w"] = d["w_um"] * 1e-6
         out[f"{name}_l"] = d["l_um"] * 1e-6
@@ -120,12 +149,13 @@ def params_of(design):
     return out
 
 
-def parametric_cell(text):
-    """The rendered cell netlist with the sizes of PARAM_DEVICES replaced by {NAME_w}, {NAME_l}, {NAME_ng}."""
+def parametric_cell(text, names=PARAM_DEVICES):
+    """The rendered cell netlist with the sizes of the devices names replaced by {NAME_w},
+    {NAME_l}, {NAME_ng}."""
     lines = []
     for line in text.splitlines():
         m = re.match(r"(?i)^x(\w+)\s", line)
-        if m and m[1].lower() in PARAM_DEVICES:
+        if m and m[1].lower() in names:
             name = m[1].lower()
             line, n_w = re.subn(r"\bw=\S+", f"w={{{name}_w}}", line)
             line, n_l = re.subn(r"\bl=\S+", f"l={{{name}_l}}", line)
@@ -189,8 +219,9 @@ class Runner:
         self.lock = threading.Lock()
 
     def run(self, designs, template_text):
-        """{corner: [figures dict or an error text, per design]}."""
-        cell = parametric_cell(template_text)
+        """{corner: [figures dict or an error text, per design]}. Every design of a batch has the
+        devices of the one template_text was rendered from."""
+        cell = parametric_cell(template_text, param_devices(designs[0]))
         work = Path(tempfile.mkdtemp(prefix="batch_", dir=self.folder))
         cell_file = work / f"tia_{self.kit.name}.spice"
         cell_file.write_text(cell)
@@ -231,14 +262,25 @@ def judge_segments(log, count, returncode=0):
     return out
 
 
-def judge(per_corner):
-    """(state, value, constraints, reason) of one trial from {corner: figures or error text}.
+def least(per_corner, figure):
+    """The least value of figure over the corners; None where a corner lacks it."""
+    values = [got.get(figure) for got in per_corner.values()]
+    if any(v is None or not math.isfinite(v) for v in values):
+        return None
+    return min(values)
+
+
+def judge(per_corner, score=DEFAULT_SCORE, floors=None):
+    """(state, values, constraints, reason) of one trial from {corner: figures or error text}.
 
     state: 'failed' (a figure missing or garbled, or an ngspice error: never scored),
     'rejected' (rings on, diverges or overshoots past the limit: not scored), or 'scored'.
-    value: the least bw_ghz over the corners. constraints: one number per row and corner,
-    <= 0 where the row holds with its margin.
+    values: the least of each score figure over the corners, in score's order.
+    constraints: one number per row and corner, then one per floor, each <= 0 where it holds;
+    each is a share of its limit, so that rows in dB, mA and mV weigh alike when the sampler
+    ranks trials that miss.
     """
+    floors = floors or {}
     for corner, got in per_corner.items():
         if isinstance(got, str):
             return "failed", None, None, f"{corner}: {got}"
@@ -248,16 +290,29 @@ def judge(per_corner):
         if got["overshoot_pct"] > OVERSHOOT_LIMIT:
             return "rejected", None, None, f"{corner}: overshoot {got['overshoot_pct']:.1f} % past {OVERSHOOT_LIMIT:g} %"
     for corner, got in per_corner.items():
-        for name in NEEDED:
+        for name in (*NEEDED, *score, *floors):
             if got.get(name) is None or not math.isfinite(got[name]):
                 return "failed", None, None, f"{corner}: {name} missing or failed"
     constraints = []
     for name, (sense, limit, margin) in MARGINS.items():
         for got in per_corner.values():
             v = got[name]
-            constraints.append((limit + margin - v) if sense == "min" else (v - (limit - margin)))
-    worst = min(got["bw_ghz"] for got in per_corner.values())
-    return "scored", worst, constraints, ""
+            excess = (limit + margin - v) if sense == "min" else (v - (limit - margin))
+            constraints.append(excess / abs(limit))
+    for name, floor in floors.items():
+        constraints.append((floor - least(per_corner, name)) / abs(floor))
+    return "scored", tuple(least(per_corner, name) for name in score), constraints, ""
+
+
+def pareto(rows, keys=("bw_ghz", "bw_ratio")):
+    """The rows (dicts holding keys) that no other row beats in every key and passes in one,
+    in falling order of the first key."""
+    front = []
+    for row in rows:
+        beaten = any(all(o[k] >= row[k] for k in keys) and any(o[k] > row[k] for k in keys) for o in rows)
+        if not beaten:
+            front.append(row)
+    return sorted(front, key=lambda r: [-r[k] for k in keys])
 
 
 def worst(per_corner, figure, sense):
@@ -293,24 +348,36 @@ def gm2_quarter(design, grid_um):
 
 # --- the search -------------------------------------------------------------------------------
 
-def _progress(done, total, best):
+def _progress(done, total, best, score):
     text = f"search [{'#' * (20 * done // total):<20}] {done}/{total} trials"
-    text += f", best worst-corner bw {best:.3f} GHz" if best is not None else ", no trial meets every row yet"
+    text += f", best least {score[0]} {best:.3f}" if best is not None else ", no trial meets every row yet"
     if sys.stderr.isatty():
         print("\r" + text, end="\n" if done == total else "", file=sys.stderr, flush=True)
 
 
-def run_search(kit, start, corners, trials, batch, seed, jobs, folder):
-    """Search from the design start; return (best design, its figures per corner, a record)."""
+def run_search(kit, start, corners, trials, batch, seed, jobs, folder, score=DEFAULT_SCORE, floors=None, extra=()):
+    """Search from the design start.
+
+    Returns (best, record, runner, feasible): best is (design, figures per corner) of the
+    feasible trial with the greatest first score figure, or None; record has one entry a trial;
+    feasible lists (design, figures per corner, entry) of every trial that meets every row with
+    its margin and every floor. Two score figures make the search multi-objective.
+    """
+    import warnings
+
     import optuna
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     if kit.name not in SPACE:
         raise BadInput(f"kit {kit.name}: no search space yet")
-    space = bounds(kit)
-    sampler = optuna.samplers.TPESampler(seed=seed)
-    study = optuna.create_study(direction="maximize", sampler=sampler)
-    first = point_of(start, kit)
+    floors = dict(floors or {})
+    space = bounds(kit, extra)
+    with warnings.catch_warnings():
+        # multivariate TPE is marked experimental; it models the sizes jointly, which they are
+        warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
+        sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True)
+    study = optuna.create_study(directions=["maximize"] * len(score), sampler=sampler)
+    first = point_of(start, kit, extra)
     for i, (name, key, low, high, _) in enumerate(space):
         if not low <= first[i] <= high:
             clamped = min(max(first[i], low), high)
@@ -320,14 +387,15 @@ def run_search(kit, start, corners, trials, batch, seed, jobs, folder):
     study.enqueue_trial({f"{n}_{k}": v for (n, k, *_), v in zip(space, first)})
     _, template_text = netlist.render_data(start)
     runner = Runner(kit, corners, folder, jobs)
-    done, best, best_value, record = 0, None, None, []
+    keys = [f"{name}@{c}" for name in MARGINS for c in corners] + [f"floor_{name}" for name in floors]
+    done, best, best_values, record, feasible = 0, None, None, [], []
     while done < trials:
         asked = [study.ask() for _ in range(min(batch, trials - done))]
         designs = []
         for t in asked:
             point = [t.suggest_int(f"{n}_{k}", lo, hi) if k == "ng" else t.suggest_float(f"{n}_{k}", lo, hi, step=st)
                      for n, k, lo, hi, st in space]
-            designs.append(apply(start, point, kit))
+            designs.append(apply(start, point, kit, extra))
         for d in designs:
             try:
                 sizes.check(d, "a search trial")
@@ -336,18 +404,22 @@ def run_search(kit, start, corners, trials, batch, seed, jobs, folder):
         results = runner.run(designs, template_text)
         for i, (t, d) in enumerate(zip(asked, designs)):
             per_corner = {c: results[c][i] for c in corners}
-            state, value, constraints, reason = judge(per_corner)
+            state, values, constraints, reason = judge(per_corner, score, floors)
             t.set_user_attr("reason", reason)
-            keys = [f"{name}@{c}" for name in MARGINS for c in corners]
             for key, v in zip(keys, constraints if state == "scored" else [1.0] * len(keys)):
                 t.set_constraint(key, v)
+            entry = {"trial": t.number, "state": state, "value": list(values) if values else None, "reason": reason,
+                     "feasible": state == "scored" and all(c <= 0 for c in constraints)}
             if state == "scored":
-                study.tell(t, value)
-                if all(c <= 0 for c in constraints) and (best_value is None or value > best_value):
-                    best, best_value = (d, per_corner), value
+                study.tell(t, list(values))
+                entry.update({f"least_{name}": least(per_corner, name) for name in SCORES})
+                if entry["feasible"]:
+                    feasible.append((d, per_corner, entry))
+                    if best_values is None or values > best_values:
+                        best, best_values = (d, per_corner), values
             else:
                 study.tell(t, state=optuna.trial.TrialState.FAIL if state == "failed" else optuna.trial.TrialState.PRUNED)
-            record.append({"trial": t.number, "state": state, "value": value, "reason": reason})
+            record.append(entry)
         done += len(asked)
-        _progress(done, trials, best_value)
-    return best, record, runner
+        _progress(done, trials, best_values[0] if best_values else None, score)
+    return best, record, runner, feasible

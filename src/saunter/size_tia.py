@@ -279,8 +279,11 @@ def predesign(kit, cpd, cload, zt_target, committed):
     dev["rf1"] = {"kind": kit.resistor, "w_um": rf_w, "l_um": round(rf1_l, 6)}
     dev["rf2"] = {"kind": kit.resistor, "w_um": rf_w, "l_um": round(rf2_l, 6)}
     lf = least.get("least_finger_um", {})
+    # the pair no narrower than the search's low, so that its gm2_quarter can be drawn
+    pair_least = {name: max(least_finger, lf.get(name, 0), least.get("search_least_finger_um", {}).get(name, 0))
+                  for name in ("m2a", "m2b")}
     for name in ("m2a", "m2b"):
-        dev[name] = _mos("nmos", w2 / NG["m2"], NG["m2"], l_min, grid, max(least_finger, lf.get(name, 0)), units=2,
+        dev[name] = _mos("nmos", w2 / NG["m2"], NG["m2"], l_min, grid, pair_least[name], units=2,
                          dummies=dev[name].get("dummies", 1))
     for name in ("mp1", "mp2"):
         dev[name] = _mos("pmos", w_mp / NG["mp"], NG["mp"], l_min, grid, max(least_finger, lf.get(name, 0)))
@@ -302,11 +305,15 @@ def predesign(kit, cpd, cload, zt_target, committed):
 
 # --- closed forms against ngspice on one netlist ------------------------------------------------
 
+def resistor_params(design, names=("rl", "rf1", "rf2")):
+    """{NAME_w, NAME_l: size} of the resistors, for the op decks' copies of them."""
+    d = design["devices"]
+    return {f"{name}_{key}": f"{d[name][key + '_um']}u" for name in names for key in ("w", "l")}
+
+
 def simulate(kit, design, cell_file, folder, corner="tt"):
     """(operating-point figures, ac-bench figures) of the netlist cell_file at corner."""
-    d = design["devices"]
-    params = {"rf1_w": f"{d['rf1']['w_um']}u", "rf1_l": f"{d['rf1']['l_um']}u",
-              "rf2_w": f"{d['rf2']['w_um']}u", "rf2_l": f"{d['rf2']['l_um']}u"}
+    params = resistor_params(design)
     try:
         op = sim.run(DECKS / f"smallsig_{kit.name}.sp", corner, kit=kit.name, cells=[cell_file], folder=folder,
                      params=params)
@@ -330,6 +337,20 @@ def small_signal(op):
     return r_load, ro, op["m1_gm"], gm2, op["rf1_ohm"], op["rf2_ohm"], mirror
 
 
+def lumps(op, cpd, cload):
+    """(Cin, Cl, Cf) of the two-pole model (section 4.2.1) from the op deck's device figures."""
+    cin = cpd + op["m1_cgs"]
+    cl = cload + op["m1_cdd"] + op["m2b_cdd"] + op["mp2_cdd"] + op["m2a_cgg"] + op["hold_cdd"]
+    return cin, cl, op["m1_cgd"]
+
+
+def second_order(op, cpd, cload):
+    """w0 (rad/s) and Q by (4.28) and (4.29) from the op deck's small-signal figures."""
+    _, ro, gm1, gm2, rf1, rf2, _ = small_signal(op)
+    cin, cl, cf = lumps(op, cpd, cload)
+    return theory.second_order(gm1, ro, rf1 + rf2, cin, cl, cf, gm2, rf2)
+
+
 def closed_forms(op, ac, cpd, cload, temp_c=27.0):
     """{figure: (closed form, ngspice value or None)} for one netlist's operating point."""
     r_load, ro, gm1, gm2, rf1, rf2, mirror = small_signal(op)
@@ -337,10 +358,8 @@ def closed_forms(op, ac, cpd, cload, temp_c=27.0):
     zt = theory.zt_ohm(gm1, ro, rf1, rf2, gm2)
     zin = theory.zin_ohm(gm1, ro, rf1, rf2, gm2)
     cin_pole = theory.miller_cin_f(cpd, op["m1_cgs"], op["m1_cgd"], zt / zin)
-    cin = cpd + op["m1_cgs"]
-    cf = op["m1_cgd"]
-    cl = cload + op["m1_cdd"] + op["m2b_cdd"] + op["mp2_cdd"] + op["m2a_cgg"] + op["hold_cdd"]
-    w0, q = theory.second_order(gm1, ro, rf, cin, cl, cf, gm2, rf2)
+    w0, q = second_order(op, cpd, cload)
+    cin, cl, cf = lumps(op, cpd, cload)
     bw_hz = ac["bw_ghz"] * 1e9
     noise = theory.input_noise_a_rms(rf, gm1, op["m1_sid"], r_load, cpd + op["m1_cgs"] + op["m1_cgd"], bw_hz, temp_c)
     return {
@@ -381,6 +400,54 @@ def _inside(path, folder):
         return False
 
 
+SCORE_NAMES = {"bw": "bw_ghz", "bw_ratio": "bw_ratio"}
+
+
+def parse_score(text):
+    """'bw', 'bw_ratio' or 'bw,bw_ratio' -> the figures of search.SCORES."""
+    names = [word.strip() for word in text.split(",")]
+    if not names or len(names) > 2 or len(set(names)) != len(names) or any(n not in SCORE_NAMES for n in names):
+        raise BadInput(f"--score {text!r}: give bw, bw_ratio, or two of them separated by a comma")
+    return tuple(SCORE_NAMES[n] for n in names)
+
+
+def parse_floors(items):
+    """['bw_ratio=1.2', ...] -> {figure: least value}; each figure once, a positive number."""
+    floors = {}
+    for item in items:
+        m = re.fullmatch(r"\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*", item, re.I)
+        if not m or m[1] not in SCORE_NAMES or float(m[2]) <= 0:
+            raise BadInput(f"--floor {item!r}: give FIGURE=VALUE with FIGURE bw or bw_ratio and VALUE positive, "
+                           f"e.g. bw_ratio=1.2")
+        figure = SCORE_NAMES[m[1]]
+        if figure in floors:
+            raise BadInput(f"--floor {item!r}: {m[1]} has a floor already")
+        floors[figure] = float(m[2])
+    return floors
+
+
+def parse_vary(items, design, kit):
+    """['rt.l_um=0.5:4', ...] -> search entries (name, key, low, high, step) on the kit's grid."""
+    out = []
+    for item in items:
+        m = re.fullmatch(r"\s*(\w+)\.(\w+)\s*=\s*([\d.]+)\s*:\s*([\d.]+)\s*", item)
+        if not m:
+            raise BadInput(f"--vary {item!r}: give DEVICE.KEY=LOW:HIGH, e.g. rt.l_um=0.5:4")
+        name, key, low, high = m[1], m[2], float(m[3]), float(m[4])
+        members = search.GROUPS.get(name, (name,))
+        if key not in search.VARY_KEYS:
+            raise BadInput(f"--vary {item!r}: KEY must be one of {', '.join(search.VARY_KEYS)}")
+        if any(member not in design["devices"] for member in members):
+            raise BadInput(f"--vary {item!r}: the design has no device {name}")
+        mos = design["devices"][members[0]].get("kind") in sizes.MOS_KINDS
+        if (key == "finger_um" and not mos) or (key == "w_um" and mos):
+            raise BadInput(f"--vary {item!r}: finger_um is for a MOS device, w_um for a resistor")
+        if not 0 < low < high or not all(sizes.on_grid(v, kit.grid_um) for v in (low, high)):
+            raise BadInput(f"--vary {item!r}: LOW under HIGH, both positive and on the {kit.grid_um * 1000:g} nm grid")
+        out.append((name, key, low, high, kit.grid_um))
+    return out
+
+
 def add_parser(commands):
     size = commands.add_parser("size", help="size a block", description="Size a block: tia (ctle comes later).")
     blocks = size.add_subparsers(dest="block", metavar="BLOCK", required=True)
@@ -398,6 +465,18 @@ def add_parser(commands):
     p.add_argument("--seed", type=int, default=1, help="the sampler's seed (default 1)")
     p.add_argument("--jobs", type=int, default=2, help="corners run at once (default 2)")
     p.add_argument("--corners", metavar="NAMES", help="corners of the search (default: every corner of the specification)")
+    p.add_argument("--score", default="bw", metavar="FIGURES",
+                   help="what the search maximises, the least over the corners of: bw, bw_ratio, or both as "
+                        "bw,bw_ratio (two objectives; the written design is the feasible trial with the greatest "
+                        "first one) (default bw)")
+    p.add_argument("--floor", action="append", default=[], metavar="FIGURE=VALUE",
+                   help="a constraint on the least over the corners, e.g. bw_ratio=1.2; may be repeated")
+    p.add_argument("--pick", type=int, metavar="TRIAL",
+                   help="write this trial of the search (it must meet every row with its margin and every floor) "
+                        "instead of the one with the greatest first score figure")
+    p.add_argument("--vary", action="append", default=[], metavar="DEVICE.KEY=LOW:HIGH",
+                   help="search one more size, or the same one over other bounds: KEY l_um, finger_um (MOS) or w_um (resistor) "
+                        "(m2, mp and mtail name the pair, the mirror and the tail), e.g. rt.l_um=0.5:4; may be repeated")
     p.add_argument("--out", default=".", metavar="DIR", help="folder for tia.json and tia_KIT.spice (default .)")
     p.add_argument("--force", action="store_true", help="replace DIR/tia.json; needed for designs/KIT")
     p.set_defaults(run=run)
@@ -409,9 +488,12 @@ def run(args):
     except kits.KitError as error:
         raise BadInput(str(error)) from None
     cpd, cload, zt = farad(args.cpd, "--cpd"), farad(args.cload, "--cload"), ohm(args.zt, "--zt")
+    if args.pick is not None and not 0 <= args.pick < args.trials:
+        raise BadInput(f"--pick {args.pick}: a trial of the search, 0 to {args.trials - 1}")
     if args.trials < 0 or args.batch < 1 or args.jobs < 1:
         raise BadInput(f"--trials {args.trials}, --batch {args.batch}, --jobs {args.jobs}: trials 0 or more, "
                        f"batch and jobs 1 or more")
+    score, floors = parse_score(args.score), parse_floors(args.floor)
     template = netlist.TEMPLATES / f"tia_{kit.name}.spice.j2"
     if not template.exists():
         raise BadInput(f"kit {kit.name}: no netlist template {template.name} yet; sizing needs one")
@@ -443,6 +525,7 @@ def run(args):
     except sizes.SizeError as error:
         raise BadInput(str(error)) from None
 
+    parse_vary(args.vary, design, kit)
     all_corners = kits.corners(kit.name)
     names = args.corners.split(",") if args.corners else list(all_corners)
     for name in names:
@@ -480,6 +563,7 @@ def run(args):
     record["size_tia"] = {
         "command": "saunter " + " ".join(sys.argv[1:]),
         "origin": origin, "trials": args.trials, "seed": args.seed, "batch": args.batch,
+        "score": list(score), "floors": floors, "vary": list(args.vary), "pick": args.pick,
         "targets": {"cpd_f": cpd, "cload_f": cload, "zt_ohm": zt},
         "predesign": estimates,
         "closed_form_tt": {k: v[0] for k, v in forms.items()},
@@ -502,34 +586,104 @@ def run(args):
     return 0
 
 
+FAULTS = (("rf1_half", "zt_dbohm"), ("gm2_quarter", "bw_ghz"))
+
+
+def fault_edits(design, kit):
+    """{fault: the design as its script edits it, or the one-line reason the builds refuse it}."""
+    out = {}
+    for name, edited in (("rf1_half", search.rf1_half(design)), ("gm2_quarter", search.gm2_quarter(design, kit.grid_um))):
+        try:
+            sizes.check(edited, name)
+            out[name] = edited
+        except sizes.SizeError as error:
+            out[name] = f"refused: {error}"
+    return out
+
+
+def fault_figures(runner, designs, kit, names):
+    """[{fault: (least figure, corner) or the refusal text}] for each design, in one batch."""
+    edits = [fault_edits(d, kit) for d in designs]
+    batch = [(i, name, e[name]) for i, e in enumerate(edits) for name, _ in FAULTS if not isinstance(e[name], str)]
+    _, text = netlist.render_data(designs[0])
+    results = runner.run([d for _, _, d in batch], text) if batch else {}
+    out = [{name: e[name] for name, _ in FAULTS if isinstance(e[name], str)} for e in edits]
+    for k, (i, name, _) in enumerate(batch):
+        figure = dict(FAULTS)[name]
+        try:
+            out[i][name] = search.worst({c: results[c][k] for c in names}, figure, "min")
+        except BadInput as error:
+            out[i][name] = f"failed: {error}"
+    return out
+
+
+def _fault_text(value, unit):
+    return value if isinstance(value, str) else f"{value[0]:.3f} {unit} at {value[1]}"
+
+
 def _search(kit, start, names, args, work):
-    """The search, then the enable bench and the two sizing faults on its best design."""
-    best, trials, runner = search.run_search(kit, start, names, args.trials, args.batch, args.seed, args.jobs, work)
+    """The search, its Pareto table with what the two sizing faults leave, and the enable bench
+    on the written design."""
+    score, floors, extra = parse_score(args.score), parse_floors(args.floor), parse_vary(args.vary, start, kit)
+    best, trials, runner, feasible = search.run_search(kit, start, names, args.trials, args.batch, args.seed,
+                                                       args.jobs, work, score, floors, extra)
     runs = work.resolve()
     out = {"corners": names, "trials_log": trials, "best": None, "search_processes": runner.processes,
            "runs": str(runs.relative_to(kits.ROOT)) if runs.is_relative_to(kits.ROOT) else str(runs)}
     states = [t["state"] for t in trials]
     print(f"search: {len(trials)} trials, {states.count('scored')} scored, {states.count('rejected')} rejected, "
-          f"{states.count('failed')} failed; {runner.processes} ngspice processes in batches of {args.batch}")
+          f"{states.count('failed')} failed, {len(feasible)} meet every row with its margin"
+          + (f" and the floors {', '.join(f'{k} {v:g}' for k, v in floors.items())}" if floors else "")
+          + f"; {runner.processes} ngspice processes in batches of {args.batch}")
+    if args.pick is not None:
+        picked = [(d, pc) for d, pc, entry in feasible if entry["trial"] == args.pick]
+        if not picked:
+            print(f"size tia: trial {args.pick} of the search is not one that meets every row with its margin "
+                  f"and every floor", file=sys.stderr)
+        best = picked[0] if picked else None
     if best is None:
         out["ngspice_processes"] = runner.processes
         return out
     design, per_corner = best
-    print(f"  {'corner':<14} " + " ".join(f"{name:>13}" for name in search.NEEDED))
+    shown = (*search.NEEDED, "bw_ratio")
+    print(f"  {'corner':<14} " + " ".join(f"{name:>13}" for name in shown))
     for corner in names:
-        print(f"  {corner:<14} " + " ".join(f"{per_corner[corner][name]:13.4g}" for name in search.NEEDED))
+        print(f"  {corner:<14} " + " ".join(f"{per_corner[corner][name]:13.4g}" for name in shown))
     bw, at = search.worst(per_corner, "bw_ghz", "min")
-    print(f"  worst-corner bandwidth {bw:.3f} GHz at {at}")
-    # the two sizing faults, edited as their scripts edit the sizing file
+    ratio, ratio_at = search.worst(per_corner, "bw_ratio", "min")
+    print(f"  worst-corner bandwidth {bw:.3f} GHz at {at}; least bw_ratio {ratio:.3f} at {ratio_at}")
+
+    # Pareto table of the feasible trials, each with what the two sizing faults would leave
+    rows = [dict(entry, design=d, per_corner=pc) for d, pc, entry in feasible]
+    front = search.pareto([dict(r, bw_ghz=r["least_bw_ghz"], bw_ratio=r["least_bw_ratio"]) for r in rows])
+    figures = fault_figures(runner, [r["design"] for r in front], kit, names)
+    print("  Pareto table of the feasible trials, worst-corner bw against worst-corner bw_ratio:")
+    print(f"  {'trial':>5} {'bw (GHz)':>9} {'bw_ratio':>8} {'zt (dBohm)':>10}  rf1_half leaves zt; gm2_quarter leaves bw")
+    pareto_record = []
+    for row, fault in zip(front, figures):
+        zt, zt_at = search.worst(row["per_corner"], "zt_dbohm", "min")
+        mark = "*" if row["design"] is design else " "
+        print(f" {mark}{row['trial']:>5} {row['bw_ghz']:9.3f} {row['bw_ratio']:8.3f} {zt:10.2f}  "
+              f"{_fault_text(fault['rf1_half'], 'dBohm')}; {_fault_text(fault['gm2_quarter'], 'GHz')}")
+        pareto_record.append({
+            "trial": row["trial"], "bw_ghz": row["bw_ghz"], "bw_ratio": row["bw_ratio"], "zt_dbohm": zt,
+            "zt_corner": zt_at, "written": row["design"] is design,
+            "sizes": dict(zip((f"{n}_{k}" for n, k, *_ in search.entries(kit, extra)),
+                              search.point_of(row["design"], kit, extra))),
+            **{name: (value if isinstance(value, str) else {dict(FAULTS)[name]: value[0], "corner": value[1]})
+               for name, value in fault.items()}})
+    written = next(r for r in pareto_record if r["written"]) if any(r["written"] for r in pareto_record) else None
+    if written is None:
+        # the written design ties a front member; its faults are taken alone
+        fault = fault_figures(runner, [design], kit, names)[0]
+        written = {name: (value if isinstance(value, str) else {dict(FAULTS)[name]: value[0], "corner": value[1]})
+                   for name, value in fault.items()}
+    print(f"  the written design (*): rf1_half would leave {_fault_text(_pair(written['rf1_half'], 'zt_dbohm'), 'dBohm')} "
+          f"(row: at least 54); gm2_quarter would leave {_fault_text(_pair(written['gm2_quarter'], 'bw_ghz'), 'GHz')} "
+          f"(row: at least 2.5)")
+
+    # the enable bench, once, on the written design
     _, text = netlist.render_data(design)
-    faults = runner.run([search.rf1_half(design), search.gm2_quarter(design, kit.grid_um)], text)
-    rf1 = {c: faults[c][0] for c in names}
-    gm2q = {c: faults[c][1] for c in names}
-    zt_f, zt_at = search.worst(rf1, "zt_dbohm", "min")
-    bw_f, bw_at = search.worst(gm2q, "bw_ghz", "min")
-    print(f"  rf1_half would leave zt {zt_f:.2f} dBohm at {zt_at} (row: at least 54); "
-          f"gm2_quarter would leave bw {bw_f:.3f} GHz at {bw_at} (row: at least 2.5)")
-    # the enable bench, once, on the chosen design
     cell_file = work / f"tia_{kit.name}_best.spice"
     cell_file.write_text(text)
     settle = {}
@@ -545,13 +699,18 @@ def _search(kit, start, names, args, work):
     print(f"  enable bench: settle {worst_settle[0]} ns at {worst_settle[1]} (row: at most 30)")
     out.update({
         "best": design if worst_settle[0] is not None and worst_settle[0] <= 30 else None,
-        "figures_per_corner": {c: {k: per_corner[c][k] for k in search.NEEDED} for c in names},
-        "worst_bw_ghz": bw, "worst_bw_corner": at,
-        "settle_ns": settle,
-        "rf1_half": {"zt_dbohm": zt_f, "corner": zt_at}, "gm2_quarter": {"bw_ghz": bw_f, "corner": bw_at},
+        "figures_per_corner": {c: {k: per_corner[c][k] for k in shown} for c in names},
+        "worst_bw_ghz": bw, "worst_bw_corner": at, "least_bw_ratio": ratio, "least_bw_ratio_corner": ratio_at,
+        "settle_ns": settle, "pareto": pareto_record,
+        "rf1_half": written["rf1_half"], "gm2_quarter": written["gm2_quarter"],
         "ngspice_processes": runner.processes,
     })
     return out
+
+
+def _pair(value, figure):
+    """A recorded fault figure back as (value, corner), or its refusal text."""
+    return value if isinstance(value, str) else (value[figure], value["corner"])
 
 
 def _build_sim():

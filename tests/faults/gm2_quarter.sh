@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
 # Deliberate test bug for signoff's faults check: the gm2 pair at a quarter of its width.
 # It edits the copy's sizing file by key and rebuilds netlist and layout; spec:bw must fail.
-# ng and units stay; each finger becomes a quarter, rounded to the 5 nm grid (13.4 um over 4
-# fingers: 0.835 um fingers, w 3.34 um, 0.249x).
+# ng and units stay; each finger becomes a quarter of its width, rounded to the 5 nm grid. The
+# search keeps the pair's fingers at 2.0 um or more (kits.py), so a quarter is at least 0.5 um,
+# the layout's least pair finger.
 set -euo pipefail
 design=${1:-designs/sg13g2/tia.json}
 python3 - "$design" <<'PY'

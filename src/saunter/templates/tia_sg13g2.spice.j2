@@ -24,8 +24,14 @@ x{{ name }} {{ a }} {{ b }} VSS rppd w={{ "%.3f"|format(d[name].w_um) }}u l={{ "
 {{ mos("mp2", "OUT", "a", "VDD", "VDD", "sg13_lv_pmos") }}
 * EN low holds the mirror off: with node a left floating, mp2 and m2a latch on and draw up to 48 uA
 {{ mos("mpu", "a", "EN", "VDD", "VDD", "sg13_lv_pmos") }}
+{%- if "rt" in d %}
+* tail resistor rt and the G2EN switch: the pair's current is about (VGS1 - VGS2) / rt
+{{ res("rt", "tail", "tsw") }}
+{{ mos("mtail", "tsw", "G2EN", "VSS", "VSS", "sg13_lv_nmos") }}
+{%- else %}
 * resistive tail: G2EN switch in deep triode
 {{ mos("mtail", "tail", "G2EN", "VSS", "VSS", "sg13_lv_nmos") }}
+{%- endif %}
 * offset hold: REF follows OUT through mrhold (long PMOS, gate at VSS) onto the MOS capacitor mchold
 {{ mos("mrhold", "OUT", "VSS", "REF", "VDD", "sg13_lv_pmos") }}
 {{ mos("mchold", "VSS", "REF", "VSS", "VSS", "sg13_lv_nmos") }}

@@ -56,18 +56,31 @@ its models once. It prints gm/ID and fT at 1, 10 and 100 uA/um for each device a
 closed-form pre-design from those tables (or takes `--start FILE`), writes `DIR/tia.json` and
 `DIR/tia_sg13g2.spice`, simulates them at tt and prints each closed form beside its ngspice
 value on the same netlist. With `--trials N` (default 60) it first searches from that design
-with optuna (TPE, `--seed`, batches of `--batch` 10 trials, one ngspice process per corner per
-batch, `--jobs` 2), then runs the enable bench on the best design and prints the zt that the
-fault `rf1_half` and the bw that `gm2_quarter` would leave. It writes into `designs/KIT` only
-with `--force`, and there only `tia.json`; an existing `DIR/tia.json` is replaced only with
-`--force`. The committed `designs/sg13g2/tia.json` records the command that wrote it.
+with optuna (multivariate TPE, `--seed`, batches of `--batch` 10 trials, one ngspice process per
+corner per batch, `--jobs` 2). The search maximises the least over the corners of `--score` (bw,
+bw_ratio, or both as two objectives), holds every binding row with a margin for extraction and
+each `--floor FIGURE=VALUE` (e.g. `bw_ratio=1.2`) as constraints that steer the sampler, and can
+search more sizes with `--vary DEVICE.KEY=LOW:HIGH` (e.g. `mp.l_um=0.13:0.5`). It prints the
+Pareto table of its feasible trials, worst-corner bw against worst-corner bw_ratio, with the zt
+that the fault `rf1_half` and the bw that `gm2_quarter` would leave for each, writes the trial
+with the greatest first score figure or the one `--pick TRIAL` names, and runs the enable bench
+on it. It writes into `designs/KIT` only with `--force`, and there only `tia.json`; an existing
+`DIR/tia.json` is replaced only with `--force`. The committed `designs/sg13g2/tia.json` records
+the command that wrote it; `designs/sg13g2/attempts/` holds the study's other sizing files.
 `saunter --help` lists the commands. Exit status: 0 success, 1 a binding row missed, 2 bad input.
+
+`make study` (after `make signoff`) runs `python -m saunter.study` on the committed design and
+its extraction: at every corner a two-pole fit of the ac response with G2EN high and low, (4.28)
+and (4.29) from the operating point, the capacitance at IN, OUT, MID and the mirror node, and the
+gm2 cell's transadmittances, into `build/study/bw/study.md` (doc/design-notes-sg13g2.md,
+section 6).
 
 ## Repository
 
 - `src/saunter/`: the Python package; `kits.py` holds each kit's devices and corner model lines,
   `table.py` the tables, `theory.py` the closed forms, `size_tia.py` the pre-design and its
-  comparison with ngspice, `search.py` the search (`decks/` its operating-point deck), `sizes.py` the drawn-size rules,
+  comparison with ngspice, `search.py` the search (`decks/` its operating-point decks), `fit.py` the two-pole fit,
+  `study.py` the bandwidth-extension study, `sizes.py` the drawn-size rules,
   `netlist.py` renders `templates/tia_KIT.spice.j2`
 - `designs/KIT/tia.json`: the committed sizing of each kit
 - `cells/`: netlists generated from `designs/` by `make netlists` (the header names the generator)
@@ -81,5 +94,5 @@ with `--force`, and there only `tia.json`; an existing `DIR/tia.json` is replace
 - `tests/`: pytest; `tests/cases/` holds the inputs the tests read; `tests/faults/` the
   deliberate-bug patches that signoff's faults check plants
 - `doc/`: the architecture (`architecture.md`: the block, the data flow, the order of work),
-  design notes, reports and the second review (`design_review.rst`)
+  design notes, reports and the review table (`design_review.rst`)
 - `build/`: everything built (GDS, signoff logs, `spec/values.csv`); never committed

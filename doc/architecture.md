@@ -37,9 +37,10 @@ extension and noise cancelling for TIAs", sections 3.3 and 4.2):
   it the loop rings while the AC figures still look good.
 - Bias of the pair on SG13G2: no constant-gm reference. The pair's gates sit at M1's gate
   voltage in the dark and its tail is a G2EN switch in deep triode, so the pair carries a
-  width-scaled copy of M1's current, which RL sets; gm2 Rf2 then tracks the resistor corners.
-  The design notes give the reason (a constant-gm tail with every device saturated reached
-  1.96 GHz at the worst corner).
+  width-scaled copy of M1's current, which RL sets; gm2 Rf2 then tracks the resistor corners,
+  but not supply and temperature (2.1 times from ss_hot_rlow to ff_cold_rhigh). The design notes
+  give the reason (a constant-gm tail with every device saturated reached 1.96 GHz at the worst
+  corner) and the bandwidth-extension study (why bw_ratio stops near 1.2 and what would reach 1.5).
 - Headroom: every saturated device keeps VDS - VDSAT >= 50 mV at all seven corners.
 - Current: at most 8 mA at the worst corner (ff_cold_rlow, about 1.4 times tt in a
   resistor-set design), so about 5.5 mA at tt for everything.
@@ -72,7 +73,7 @@ grid and within the layout's limits (section 10); the netlist and the layout ref
 | signoff/ | the configurations, the locked limits files, and pending |
 | tests/ | pytest; cases/ holds inputs the project writes, faults/ the deliberate-bug patches |
 | tools/ | signoff_all.sh (every limits file, then the pending list) and bench_table.py |
-| doc/ | this file, design notes, the review tables, performance and CI budget |
+| doc/ | this file, design notes, the review table (design_review.rst), performance and CI budget |
 
 Never committed: GDS, waveforms, raw files, extraction output, tables; all go under build/.
 
@@ -84,7 +85,12 @@ Never committed: GDS, waveforms, raw files, extraction output, tables; all go un
 - `saunter size tia --kit KIT --cpd 150f --cload 50f --zt 54dB [--trials 60] --out DIR`: the
   closed-form pre-design from the tables (or `--start FILE`), then an optuna search with
   ngspice at every corner in batches (one process per corner per batch), the enable bench on
-  the best design, its sizing file and netlist, and each closed form beside ngspice at tt.
+  the best design, its sizing file and netlist, and each closed form beside ngspice at tt. The
+  score (`--score bw|bw_ratio|bw,bw_ratio`), floors on it (`--floor`), more searched sizes
+  (`--vary`) and the trial written (`--pick`) are chosen on the command line and recorded; it
+  prints the Pareto table of worst-corner bw against bw_ratio with what the sizing faults leave.
+- `python -m saunter.study` (`make study`): the bandwidth-extension study at every corner, two-pole
+  fits with G2EN high and low, (4.28) and (4.29), node capacitances and the gm2 cell alone.
 - To come: `saunter size ctle`, `saunter verify` (corner and mismatch tables, worst values),
   `saunter datasheet`.
 - Every command: `--help`, one-line errors, exit 0 on success, 1 when a binding row is missed,
@@ -143,8 +149,9 @@ the enable bench through d_cosim with Verilator.
   an even number of pair units that divides ng; at least one dummy at each end. `saunter
   netlist` and the layout script refuse a sizing file that breaks one, with one line naming the
   device, the value and the nearest grid values, and write nothing. The search takes its
-  bounds from the same place. The layout script's own least sizes (pair fingers 2.5 um, mirror
-  and tail fingers 1.5 um, 14 fingers of M1, RL 3.94 um) stand there too.
+  bounds from the same place. The layout script's own least sizes (pair fingers 0.5 um, mirror
+  and tail fingers 1.5 um, 14 fingers of M1, RL 3.94 um) stand there too, with the search's low
+  for the pair finger, four times the least one, so that gm2_quarter can always be drawn.
 
 ## 11. Faults
 
@@ -173,7 +180,8 @@ process per corner per batch; the supply current 8 mA at the worst corner.
 | 1 | SG13G2 core through layout and sign-off; op and ac benches | built |
 | 2 | offset hold (REF, FS), sequencer, enable bench, sequencer_skip_fs | built |
 | 3 | `saunter table`, both kits, corner model lines checked against signoff | built |
-| 4 | `saunter size tia`: pre-design, closed forms against ngspice, batched search, rf1_half, gm2_quarter | built; gm2_quarter's build is refused (signoff/pending) |
+| 4 | `saunter size tia`: pre-design, closed forms against ngspice, batched search, rf1_half, gm2_quarter | built |
+| 4b | bandwidth-extension study on SG13G2, three attempts toward bw_ratio 1.5, the committed design from a Pareto table, gm2_quarter drawn and caught, the crossings, the review table | built; bw_ratio out of reach in this cell (signoff/pending) |
 | 5 | SKY130 block through layout and sign-off | to come |
 | 6 | `saunter verify`, verify_fast_corner, the layout structure check, rf_open | to come |
 | 7 | views: LEF, symbol, Verilog-A, datasheets | to come |

@@ -1,30 +1,31 @@
 # Design notes: tia_sg13g2
 
 The SG13G2 transimpedance amplifier core and its offset hold, as sized in
-`designs/sg13g2/tia.json`, which is the output of
+`designs/sg13g2/tia.json`. That file is the output of
 
-    saunter size tia --kit sg13g2 --cpd 150f --cload 50f --zt 54dB --trials 150 --seed 1 --out designs/sg13g2 --force
+    saunter size tia --kit sg13g2 --cpd 150f --cload 50f --zt 54dB --trials 300 --seed 7 --score bw_ratio --pick 246 --jobs 3 --out designs/sg13g2 --force
 
-(section "Sizing by saunter size tia"). The sections on the operating point, the closed-form
-estimates at tt and the offset hold measured the hand sizing that came before it (the design of
-commit 3ba5dc7); each says so. The cell has the pins IN OUT REF EN FS G2EN VDD VSS; the burst-mode
-sequencer (rtl/sequencer.v) drives EN and FS. Sources: Groeneveld, "Bandwidth extension and noise cancelling for TIAs", sections 3.3
-(common-source TIA and its 102 ohm pre-design), 4.1.3 (asymmetric resistance), 4.2 and 4.2.1
-(bandwidth extension with gm2, second-order w0 and Q), 4.2.2 (the gm2 cell as a differential
-pair with a mirror).
+and replaces the design of commit ef7fda7 (section 7). The cell has the pins IN OUT REF EN FS
+G2EN VDD VSS; the burst-mode sequencer (rtl/sequencer.v) drives EN and FS. Sources: Groeneveld,
+"Bandwidth extension and noise cancelling for TIAs", sections 3.3 (common-source TIA), 4.1.3
+(asymmetric resistance), 4.2 and 4.2.1 (bandwidth extension with gm2, second-order w0 and Q),
+4.2.2 (the gm2 cell as a differential pair with a mirror) and 5.2 (its simulated results).
+Sections 1.2, 2 and 5.1 measured the hand sizing of commit 3ba5dc7 and say so.
 
-## Circuit
+## 1. Circuit
+
+The devices and their sizes are listed below.
 
 | device | role | size (total W / L, fingers) |
 |---|---|---|
-| m1 | common-source input, gate IN, drain OUT | 30.0 um / 0.13 um, 15 fingers, one dummy finger each end |
-| rl | load, hd to OUT (rppd) | w 4.0 um, l 5.57 um: 379 ohm at tt |
-| mhdr | EN header, VDD to hd (PMOS, gate enb) | 23.82 um / 0.13 um, 6 fingers |
-| rf1 | feedback IN to MID (rppd) | w 1.0 um, l 0.785 um: 273 ohm at tt |
-| rf2 | feedback MID to OUT (rppd) | w 1.0 um, l 1.865 um: 552 ohm at tt |
-| m2a, m2b | gm2 pair: gates OUT and MID, drains a and OUT | 11.96 um / 0.13 um each, 4 fingers, common centroid ABBA |
-| mp1, mp2 | PMOS mirror, diode on a, output into OUT | 13.84 um / 0.13 um each, 8 fingers |
-| mtail | resistive tail and G2EN switch | 9.44 um / 0.13 um, 4 fingers, gate G2EN |
+| m1 | common-source input, gate IN, drain OUT | 28.0 um / 0.13 um, 14 fingers, one dummy finger each end |
+| rl | load, hd to OUT (rppd) | w 4.0 um, l 4.225 um: 291 ohm at tt |
+| mhdr | EN header, VDD to hd (PMOS, gate enb) | 43.67 um / 0.13 um, 11 fingers |
+| rf1 | feedback IN to MID (rppd) | w 1.0 um, l 0.945 um: 313 ohm at tt |
+| rf2 | feedback MID to OUT (rppd) | w 1.0 um, l 1.92 um: 563 ohm at tt |
+| m2a, m2b | gm2 pair: gates OUT and MID, drains a and OUT | 13.24 um / 0.13 um each, 4 fingers, common centroid ABBA |
+| mp1, mp2 | PMOS mirror, diode on a, output into OUT | 12.08 um / 0.13 um each, 8 fingers |
+| mtail | resistive tail and G2EN switch | 10.14 um / 0.13 um, 4 fingers, gate G2EN |
 | mpu | pulls the mirror node a to VDD while EN is low | 1 um / 0.13 um, gate EN |
 | minv_p, minv_n | EN inverter for the header gate | 2 um and 1 um / 0.13 um |
 | mrhold | hold resistance OUT to REF (PMOS, gate at VSS, n-well at VDD) | 0.3 um / 8.5 um |
@@ -33,60 +34,49 @@ pair with a mirror).
 | minvfs_p, minvfs_n | FS inverter for the PMOS switch's gate fsb | 1 um and 0.5 um / 0.13 um |
 
 rppd values are the kit model's: 260 ohm/sq over w + 6 nm, plus about 70 ohm um / w of heads
-(kits.py; the op deck of `saunter size tia` reads 198.5 ohm for the 1 um x 0.5 um body that
-the formula puts at 199.2 ohm).
+(kits.py). Resistances above are from the op deck of `saunter size tia` at tt.
 
-The pair's output current is gm2 (v(OUT) - v(MID)) entering OUT: mp1 mirrors m2a's current into
-OUT, m2b draws from OUT. It is the negative conductance of section 4.2, sensed across Rf2 only
-(the asymmetric resistance of section 4.1.3), so the pair's gate capacitance sits on MID and OUT,
-not on IN.
+The pair's output current enters OUT: mp1 mirrors m2a's current into OUT, m2b draws from OUT.
+It is the negative conductance of section 4.2, sensed across Rf2 only (the asymmetric resistance
+of section 4.1.3), so the pair's gate capacitance sits on MID and OUT, not on IN. Section 6.4
+shows that the cell is not the balanced gm2 (v(OUT) - v(MID)) of (4.30).
 
-### No constant-gm reference: a resistive tail
+### 1.1 The resistive tail
 
-The first plan of the work asked for a tail current source mirrored from an EN-gated constant-gm reference with
-start-up. That topology was simulated first (same netlist with a beta-multiplier reference, rppd
-RB, start-up and a mirrored tail) and searched with optuna, in scratch scripts that are not in
-the repository (`saunter size tia` has replaced them), over M1, RL, Rf1, Rf2, pair, mirror,
-tail and RB at tt, ss_hot_rhigh, ss_hot_rlow and ff_cold_rlow (150 trials, seed 1): with every
-saturated device at VDS - VDSAT >= 55 mV the best worst-corner bandwidth was 1.96 GHz at
-55.4 dBohm. Dropping the headroom condition gave 2.95 GHz, with the tail 100 mV into triode.
-This is the design review's R11: OUT and MID sit at M1's VGS (0.65 to 0.70 V), a pair at useful
-gm leaves its common source near 0.05 to 0.15 V, and IHP's gate overlap capacitance
-(0.46 fF/um a side) forbids a wide low-overdrive pair.
+The first plan of the work asked for a tail current source mirrored from an EN-gated
+constant-gm reference with start-up. That topology was searched first, in scratch scripts that
+`saunter size tia` has replaced, at tt, ss_hot_rhigh, ss_hot_rlow and ff_cold_rlow (150 trials,
+seed 1): with every saturated device at VDS - VDSAT >= 55 mV the best worst-corner bandwidth was
+1.96 GHz at 55.4 dBohm. OUT and MID sit at M1's VGS (0.65 to 0.72 V), so a pair at useful gm
+leaves its common source near 0.05 to 0.15 V (design review R11), and IHP's gate overlap
+capacitance (0.46 fF/um a side) forbids a wide low-overdrive pair.
 
-The cell therefore uses a resistive tail (Architecture, section 2): the pair's sources meet at `tail`, which
-mtail ties to VSS when G2EN is high (VDS 34 to 41 mV, deep triode, not a saturated device). Its
-gates sit at M1's gate voltage in the dark (Rf carries no DC current, so IN = MID = OUT), so each
-pair device carries a copy of M1's current scaled by width (0.41 mA at tt against M1's 1.68 mA
-in the hand sizing).
-M1's current is set by RL (VDD - VGS over RL plus header), so it scales as 1/R, and gm2 scales
-with it: gm2 Rf2 holds over the resistor corners, which is what the first plan wanted of the
-constant-gm reference. There is no zero-current state to start from: the block biases itself
-through Rf and RL as soon as the header conducts. The same search over this topology at all
-seven corners (160 trials, seed 7) gave the hand sizing after rounding to whole fingers;
-`saunter size tia` now searches the same topology (below).
-
+The pair's sources therefore meet at `tail`, which mtail ties to VSS when G2EN is high (51 to
+62 mV, deep triode, not a saturated device). The gates sit at M1's gate voltage in the dark (Rf
+carries no DC current, so IN = MID = OUT), and each pair device carries a copy of M1's current
+scaled by width. M1's current is set by RL, so gm2 Rf2 holds over the resistor corners without a
+zero-current state. It does not hold over the supply and temperature corners (section 6.3).
 G2EN low opens mtail and the pair carries no current; EN low opens the header and every branch
 is off.
 
-### Off state (hand sizing, commit 3ba5dc7)
+### 1.2 Off state (hand sizing, commit 3ba5dc7)
 
 Without mpu the mirror node a floats when EN is low. mp2 then leaks into OUT, OUT rises until
 m2a (gate OUT) conducts, m2a pulls a down and mp2 conducts more: the op bench read 11.0 uA at
 tt and 47.7 uA at ff_cold_rlow with EN low, over the 10 uA row. mpu (gate EN) holds a at VDD
-while EN is low and the loop cannot close: 3.3 nA to 19.0 nA over the seven corners (op bench,
+while EN is low, so the loop cannot close: 3.3 nA to 19.0 nA over the seven corners (op bench,
 schematic). At tt the 7.3 nA are mhdr 2.2 nA, mpu 4.2 nA (feeding m2a, whose gate sits at the
 76 mV that OUT floats to), mp2 0.9 nA and the inverter 0.1 nA; tests/test_bench_op.py sums the
 same devices, each simulated alone at its off-state bias, and agrees within 0.3 %.
 
-## Offset hold and fast settle (hold devices as committed; figures of the hand sizing, commit 3ba5dc7)
+## 2. Offset hold and fast settle (figures of the hand sizing, commit 3ba5dc7)
 
 REF is OUT low-passed: mrhold, a long PMOS with its gate at VSS, feeds the MOS capacitor mchold.
 OUT - REF is the differential signal for the CTLE. FS closes a transmission gate across mrhold,
 so that REF reaches OUT's level in nanoseconds after the enable request; FS low releases REF to
-the long time constant. Figures below are from scratch ngspice runs of the schematic (device
-operating points at REF = 0.67 V; the hold devices alone for the charge step), and from the
-enable bench where named.
+the long time constant. The hold devices are unchanged since commit 3ba5dc7. The figures below
+are from scratch ngspice runs of that schematic (device operating points at REF = 0.67 V; the
+hold devices alone for the charge step), and from the enable bench where named.
 
 | corner | C_hold (fF) | R_hold (kohm) | tau_hold (ns) | gate leakage (nA) | OUT - REF, DC (mV) | REF step at release (mV) | REF within 1 % (ns) |
 |---|---|---|---|---|---|---|---|
@@ -103,7 +93,7 @@ supply. The last three columns are from the enable bench on the schematic: OUT l
 DC operating point of its instance xfin, REF's step across FS's fall (27.2 ns less 26.9 ns), and
 the last time REF is more than 1 % from its final value, from the request.
 
-### The capacitor against charge injection
+### 2.1 The capacitor against charge injection
 
 When FS falls, each switch leaves charge on REF: half its channel charge and the gate swing after
 turn-off through its REF-side overlap (about 0.5 fF/um). Near mid-rail the NMOS switch sits at
@@ -118,7 +108,7 @@ inside the band: C_hold >= 1.3 fC / 6.5 mV = 200 fF. 5 um x 5 um gives 284 to 31
 transmission gate's step in the enable bench is -0.07 mV (sf) to -0.62 mV (ff_cold_rhigh):
 under a tenth of the band.
 
-### The released time constant against droop
+### 2.2 The released time constant against droop
 
 After release REF follows OUT's mean with tau_hold = R_hold C_hold, 229 ns at the fastest corner
 (ff_cold). A run of N equal bits at 5 Gb/s moves REF by the half swing (10 mV for 40 uA peak to
@@ -128,7 +118,7 @@ capacitor's gate leakage through R_hold allows: at most 1.0 mV (fs), 0.15 % of R
 mrhold would slow REF's tracking of OUT's level, which moves with temperature; a shorter one
 would let long runs pull REF towards the data.
 
-### The fast-settle window
+### 2.3 The fast-settle window
 
 The sequencer raises EN and FS together at the first 500 MHz clock edge after the request and
 holds FS for FS_CYCLES = 8 cycles (16 ns), then WAIT_CYCLES = 2 before ready. Through the 2 um
@@ -140,200 +130,411 @@ slowest corner. Wider switches would settle faster but load OUT with their drain
 
 settle_ns, the enable bench's figure, also waits for the supply current to come within 1 % of
 its DC value. The FS inverter's switching at release is the last excursion, so settle_ns is
-17.09 to 17.12 ns on the schematic at all seven corners: 1.05 ns from the request to the clock
-edge, 16 ns of window and about 50 ps of glitch.
+about 17.1 ns at every corner: 1.05 ns from the request to the clock edge, 16 ns of window and
+about 50 ps of glitch.
 
-## Operating point (hand sizing, commit 3ba5dc7)
+## 3. Operating point
 
-Figures from an ngspice operating point of the schematic (cells/tia_sg13g2.spice, dark input,
-EN and G2EN high) at each corner of the specification: a scratch deck during sizing, before mpu
-was added (mpu is off with EN high and moves none of these figures). `benches/sg13g2/sat.sp`
-prints the VGS, VDS and VDSAT columns again; tests/test_sat_margin.py runs it at every corner.
-VDS - VDSAT uses the PSP model's vdss.
+The operating point of the schematic (cells/tia_sg13g2.spice, dark input, EN and G2EN high) at
+each corner is given below, from the op deck of `saunter size tia`
+(src/saunter/decks/smallsig_sg13g2.sp) and the op bench.
 
-| corner | VDD (V) | OUT (V) | a (V) | tail (mV) | I(m1) (mA) | I(pair, each) (mA) | idd (mA) | least VDS - VDSAT |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1.20 | 0.673 | 0.574 | 37 | 1.68 | 0.41 | 2.53 | mp2 300 mV |
-| ss_hot_rhigh | 1.08 | 0.660 | 0.459 | 34 | 1.14 | 0.27 | 1.71 | mp2 205 mV |
-| ss_hot_rlow | 1.08 | 0.674 | 0.449 | 38 | 1.29 | 0.29 | 1.91 | mp2 186 mV |
-| ff_cold_rlow | 1.32 | 0.688 | 0.693 | 41 | 2.36 | 0.59 | 3.55 | mp1 397 mV |
-| ff_cold_rhigh | 1.32 | 0.671 | 0.705 | 37 | 2.06 | 0.54 | 3.12 | mp1 393 mV |
-| sf | 1.20 | 0.697 | 0.608 | 36 | 1.63 | 0.41 | 2.46 | mp2 277 mV |
-| fs | 1.20 | 0.649 | 0.537 | 37 | 1.74 | 0.42 | 2.60 | m2a 290 mV |
+| corner | VDD (V) | OUT (V) | tail (mV) | I(m1) (mA) | I(pair, each) (mA) | idd (mA) |
+|---|---|---|---|---|---|---|
+| tt | 1.20 | 0.695 | 55 | 1.41 | 0.43 | 2.23 |
+| ss_hot_rhigh | 1.08 | 0.679 | 51 | 0.94 | 0.29 | 1.48 |
+| ss_hot_rlow | 1.08 | 0.692 | 56 | 1.05 | 0.32 | 1.64 |
+| ff_cold_rlow | 1.32 | 0.713 | 62 | 2.01 | 0.59 | 3.17 |
+| ff_cold_rhigh | 1.32 | 0.695 | 56 | 1.76 | 0.54 | 2.81 |
+| sf | 1.20 | 0.719 | 55 | 1.37 | 0.42 | 2.17 |
+| fs | 1.20 | 0.671 | 56 | 1.45 | 0.44 | 2.29 |
 
-Headroom at ss_hot_rhigh (1.08 V, 85 C), each saturated device:
+The headroom of each saturated device at ss_hot_rhigh (1.08 V, 85 C) is given below, from
+`benches/sg13g2/sat.sp` (VDSAT is the PSP model's vdss). tests/test_sat_margin.py holds the least
+margin at 50 mV at every corner; the least is m2a's 119 mV at ss_hot_rlow.
 
 | device | VGS (V) | VDS (V) | VDSAT (V) | margin (mV) |
 |---|---|---|---|---|
-| m1 | 0.660 | 0.660 | 0.210 | 450 |
-| m2a | 0.626 | 0.425 | 0.195 | 230 |
-| m2b | 0.626 | 0.626 | 0.195 | 430 |
-| mp1 | 0.621 | 0.621 | 0.219 | 402 |
-| mp2 | 0.621 | 0.420 | 0.216 | 205 |
+| m1 | 0.679 | 0.679 | 0.219 | 459 |
+| m2a | 0.627 | 0.333 | 0.195 | 138 |
+| m2b | 0.627 | 0.627 | 0.195 | 432 |
+| mp1 | 0.696 | 0.696 | 0.262 | 434 |
+| mp2 | 0.696 | 0.401 | 0.256 | 145 |
 
-mtail (34 mV) and mhdr (57 mV across it at 1.21 mA) are switches in triode by design.
+mtail and mhdr are switches in triode by design. The supply current is largest at
+ff_cold_rlow, 3.17 mA against the 8 mA row (tt 2.23 mA, ratio 1.42, as expected of a
+resistor-set design). The search sits at the layout's least RL length, 14 fingers of M1 and the
+least mirror finger (section 6.6), so the current budget is not what binds.
 
-Supply current: the worst corner is ff_cold_rlow, 3.55 mA against the 8 mA row (tt 2.53 mA,
-ratio 1.40, as expected of a resistor-set design). The budget is not the binding
-constraint here; capacitance is. A larger M1 or pair buys gm with capacitance that costs more
-bandwidth than it gives.
-
-## gm2 against the value that zeroes zin (hand sizing, commit 3ba5dc7)
+## 4. gm2 against the value that zeroes zin
 
 zin = (Ro + Rf1 + Rf2 - gm2 Rf2 Ro) / (gm Ro + 1) is zero at gm2 = (Ro + Rf1 + Rf2) / (Ro Rf2).
-gm2 is largest at ff_cold_rlow: 5.0 mS (m2a's gm). There Ro = (RL + header) || rds1 ||
-(m2b and mp2 output) = (246 + 22) ohm || 1222 ohm || 1869 ohm = 197 ohm, Rf1 = 179 ohm,
-Rf2 = 600 ohm (resistors low), so the zeroing gm2 is (197 + 179 + 600) / (197 x 600) = 8.3 mS.
-gm2 stands at 0.61 of it. The step response there overshoots 8.8 % and the transfer peaks
-0.36 dB; ff_cold_rhigh, with the larger resistors, is the least damped: 10.7 % and 0.59 dB.
+The table below gives gm2 by (4.30) with the mirror's gain on m2a's side, against that value,
+from the operating point of the schematic (`python -m saunter.study`, section 6).
 
-## Closed-form estimates at tt (hand sizing, commit 3ba5dc7)
+| corner | gm2 (mS) | zeroing gm2 (mS) | share |
+|---|---|---|---|
+| tt | 3.31 | 7.77 | 0.43 |
+| ss_hot_rhigh | 2.29 | 6.67 | 0.34 |
+| ss_hot_rlow | 2.39 | 7.74 | 0.31 |
+| ff_cold_rlow | 4.53 | 9.00 | 0.50 |
+| ff_cold_rhigh | 4.29 | 7.69 | 0.56 |
+| sf | 3.28 | 7.78 | 0.42 |
+| fs | 3.36 | 7.77 | 0.43 |
 
-From the operating point at tt: gm1 = 13.29 mS, gds1 = 0.686 mS, RL plus header = 307 ohm,
-pair and mirror output conductance at OUT 0.43 mS, so Ro = 229 ohm; Rf = 866 ohm; gm2 = 3.71 mS.
+gm2 is at most 0.56 of the zeroing value, at ff_cold_rhigh, where the step overshoots 10.7 % and
+the transfer peaks 0.57 dB on the schematic.
 
-- Transimpedance (section 3.3 extended with gm2): zt = Ro (gm Rf + gm2 Rf2 - 1) / (1 + gm Ro)
-  = 229 x 12.99 / 4.04 = 735 ohm = 57.3 dBohm. Without gm2: 545 ohm.
-- Input impedance: zin = 131 ohm; with Cin = 150 fF + m1's cgg, cgs overlap and cgd overlap
-  (16.6 + 17.8 + 16.7 fF) = 201 fF the input pole alone is at 6.1 GHz.
-- Second order (section 4.2.1): Cin = 184 fF, Cl = 50 fF + drains and the pair gate at OUT
-  = 86 fF, Cf = 16.7 fF: f0 = 5.0 GHz, Q = 0.73 with gm2 Rf2 in place of gm2 Rf, so a -3 dB
-  bandwidth of 5.2 GHz. The simulated 3.76 GHz is lower: the mirror node a, the MID node and
-  the pair's own delay add phase that the two-pole model leaves out.
-- Input noise: Rf's 4kT/Rf over 3.76 GHz gives 0.27 uA rms; m1's channel noise, referred to
-  the input through (2 pi f Cin / gm1), integrates to 0.19 uA; RL and the gm2 cell add about
-  0.12 uA. Total about 0.35 uA rms against 1.0 uA.
-
-### Closed forms against ngspice
+## 5. Closed forms against ngspice
 
 `saunter size tia` computes each closed form from the operating point of the cell netlist at tt
-(src/saunter/decks/smallsig_sg13g2.sp) and prints it beside ngspice on the same netlist (that
-deck's 10 MHz impedances and the ac bench). gm2 there is (4.30) with the mirror's small-signal
-gain mp2_gm / (mp1_gm + mp1_gds + m2a_gds) on m2a's side, as (4.31) says the output
-resistances lower it. From the command that wrote the committed design (its output, kept in
-`size_tia.closed_form_tt` of the sizing file), and from `--start` on the hand sizing at commit
-3ba5dc7:
+and prints it beside ngspice on the same netlist (the op deck's 10 MHz impedances and the ac
+bench). gm2 there is (4.30) with the mirror's small-signal gain mp2_gm / (mp1_gm + mp1_gds +
+m2a_gds) on m2a's side, as (4.31) says the output resistances lower it. The table below is from
+the command that wrote the committed design (kept in `size_tia.closed_form_tt` of the sizing
+file).
 
-| figure | committed: closed form | ngspice | ratio | hand sizing: ratio |
-|---|---|---|---|---|
-| zt (ohm) | 661.3 | 651.3 | 1.015 | 1.014 |
-| zin (ohm) | 159.6 | 169.5 | 0.941 | 0.934 |
-| input pole against bw (GHz) | 4.16 | 3.84 | 1.081 | 1.068 |
-| two-pole bw (GHz) | 4.89 | 3.84 | 1.273 | 1.323 |
-| peaking (dB) | 0.14 | 0.29 | 0.488 | 0.128 |
-| input noise (uA rms) | 0.370 | 0.469 | 0.788 | 0.852 |
+| figure | closed form | ngspice | ratio |
+|---|---|---|---|
+| zt (ohm) | 699.3 | 682.6 | 1.024 |
+| zin (ohm) | 176.8 | 193.5 | 0.914 |
+| input pole against bw (GHz) | 3.87 | 3.78 | 1.023 |
+| two-pole bw (GHz) | 4.74 | 3.78 | 1.255 |
+| peaking (dB) | 0.002 | 0.063 | 0.036 |
+| input noise (uA rms) | 0.350 | 0.419 | 0.837 |
 
-Tracking: zt and zin, which are exact for the small-signal model; the input pole, because the
-input node dominates; the noise within 21 %, the rest being the gm2 cell's and the mirror's own
-noise, which the form leaves out. Not tracking: the two-pole bandwidth (27 % high) and its
-peaking (Q 0.78 gives 0.14 dB against 0.29 dB): the model has two nodes, while the mirror node
-a and MID add poles and phase; the peaking case stands as a listed miss in
-tests/test_size_tia.py. With gm2 Rf2 = 1.45 the resistance seen from OUT through Rf1 and Rf2
-with IN grounded is negative, (Rf1 + Rf2) / (1 - Rf2 gm2) = -1806 ohm: in parallel with Ro
-(343 ohm) it leaves 423 ohm, which is the bandwidth extension at work.
+zt and zin track, being exact for the small-signal model; the input pole tracks because the input
+node dominates; the noise is within 17 %, the rest being the gm2 cell's and the mirror's own
+noise, which the form leaves out. The two-pole bandwidth reads 26 % high and its peaking means
+nothing at a Q of 0.72 (both figures are near 0 dB); the peaking case stands as a listed miss in
+tests/test_size_tia.py. Section 6.4 gives the reason: the two-pole model takes the cell as a
+balanced transconductor without delay.
 
-## Sizing by saunter size tia
+### 5.1 Estimates of the hand sizing (commit 3ba5dc7)
 
-The search (src/saunter/search.py) starts from the pre-design of the gm/ID tables and moves
-M1's finger count, RL's length, the header's finger count, Rf1's and Rf2's lengths and the
-finger widths of the pair, the mirror and the tail, at every length the kit's least, on the
-5 nm grid and above the layout's least sizes (below). Each batch of 10 trials is one ngspice
-process per corner running the sat, ac and op benches' own measure blocks. A trial rings on or
-overshoots past 25 % at any corner: rejected before it is scored. Otherwise its value is the
-least bw over the seven corners, and every binding row of the op and ac benches is a
-constraint with a margin for extraction: zt 0.5 dB, bw 0.25 GHz, noise 0.1 uA, idd 0.4 mA,
-peaking 0.3 dB, overshoot 3 %, and sat_margin_mv >= 50 mV.
+For the hand sizing at tt: gm1 = 13.29 mS, gds1 = 0.686 mS, RL plus header = 307 ohm, pair and
+mirror output conductance at OUT 0.43 mS, so Ro = 229 ohm; Rf = 866 ohm; gm2 = 3.71 mS. zt =
+Ro (gm Rf + gm2 Rf2 - 1) / (1 + gm Ro) = 735 ohm = 57.3 dBohm (545 ohm without gm2); zin =
+131 ohm and the input pole alone sits at 6.1 GHz; Rf's 4kT/Rf over 3.76 GHz gives 0.27 uA rms
+and M1's channel noise 0.19 uA, about 0.35 uA rms in all against 1.0 uA.
 
-The committed design is the best feasible trial of 150 (seed 1; 148 scored, 2 rejected; 105
-ngspice processes for the search, 121 in all; about 3.6 minutes on this machine with two
-workers). On the schematic:
+## 6. Bandwidth extension
 
-| corner | zt (dBohm) | bw (GHz) | noise (uA) | idd (mA) | peak (dB) | overshoot (%) | sat margin (mV) |
-|---|---|---|---|---|---|---|---|
-| tt | 56.28 | 3.84 | 0.469 | 1.72 | 0.29 | 8.4 | 298 |
-| ss_hot_rhigh | 56.27 | 3.02 | 0.435 | 1.13 | 0.05 | 5.5 | 209 |
-| ss_hot_rlow | 54.52 | 3.31 | 0.527 | 1.25 | 0.02 | 4.8 | 192 |
-| ff_cold_rlow | 56.08 | 4.76 | 0.460 | 2.46 | 0.67 | 11.5 | 395 |
-| ff_cold_rhigh | 57.73 | 4.32 | 0.407 | 2.18 | 0.94 | 13.4 | 404 |
-| sf | 56.24 | 3.82 | 0.472 | 1.68 | 0.29 | 8.3 | 273 |
-| fs | 56.34 | 3.89 | 0.465 | 1.75 | 0.32 | 8.6 | 270 |
+The gm2 cell is why this TIA exists, yet it adds 17 % of bandwidth at ss_hot_rlow in the
+committed design (schematic) where the thesis reports about three times (section 5.2.1). This
+section says why, in numbers, from `python -m saunter.study` (src/saunter/study.py, `make study`
+on the committed design and its extraction). At every corner the study fits a two-pole low-pass
+to the ac response with G2EN high and with G2EN low (src/saunter/fit.py: Levy's linear fit from
+10 MHz to the response's own -3 dB frequency; tests/test_fit.py returns f0 and Q within 1 % on
+an ideal R-L-C stand-in with Q 1.0 and 0.5), computes (4.28) and (4.29) from the operating
+point, sums the device capacitances at IN, OUT, MID and the mirror node a, and characterises the
+gm2 cell alone.
 
-Against the hand sizing (worst bw 2.94 GHz at ss_hot_rhigh, zt 55.39 dBohm at ss_hot_rlow, idd
-3.55 mA at ff_cold_rlow, all on the schematic) the search gains 2.6 % of worst-corner bandwidth
-and halves the current to 2.46 mA, and spends the transimpedance margin: 0.52 dB at ss_hot_rlow
-against the 0.5 dB it must keep. It does so with a smaller M1 (30 um against 40 um, less gate
-capacitance at IN) and a larger RL, with the gm2 cell doing less of the work (bw_ratio 1.09
-after extraction, against 1.18). With the default of 60 trials the same command gives 2.928
-GHz, below the hand sizing: the pre-design starts at a third of the current, and 60 trials of
-eight sizes do not climb that far; 150 do. The enable bench on the chosen design: settle_ns
-17.086 to 17.115 ns over the corners.
+### 6.1 Two-pole fits and (4.28), (4.29)
 
-The two sizing faults, edited as their scripts edit the sizing file (tests/faults/), at their
-worst corner on the schematic: `rf1_half` leaves zt 52.97 dBohm at ss_hot_rlow, which the zt
-row catches; `gm2_quarter` leaves bw 2.741 GHz at ss_hot_rhigh, above the 2.5 GHz row, and
-its build is refused anyway (section "Sizes on the layout grid"): it stands in signoff/pending.
-The design is not bent to catch it.
+The table below gives the fit with G2EN high (on) and low (off), the measured bandwidths and
+their ratio, and (4.28) and (4.29) from the operating point, on the schematic of the committed
+design. gm2 Rf2 stands in for gm2 Rf in (4.29), because gm2 senses Rf2 only.
 
-## Expected figures on the schematic (hand sizing, commit 3ba5dc7)
+| corner | f0 on (GHz) | Q on | f0 off (GHz) | Q off | bw on (GHz) | bw off (GHz) | bw_ratio | (4.28) f0 (GHz) | (4.29) Q on | (4.29) Q off | gm2 Rf2 | gm1 Ro |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.65 | 0.741 | 4.38 | 0.515 | 3.784 | 2.964 | 1.277 | 4.69 | 0.715 | 0.499 | 1.864 | 2.69 |
+| ss_hot_rhigh | 3.12 | 0.673 | 3.66 | 0.511 | 2.936 | 2.448 | 1.199 | 3.95 | 0.647 | 0.490 | 1.409 | 2.29 |
+| ss_hot_rlow | 3.54 | 0.651 | 4.12 | 0.509 | 3.207 | 2.739 | 1.171 | 4.49 | 0.620 | 0.484 | 1.234 | 2.15 |
+| ff_cold_rlow | 4.22 | 0.816 | 5.16 | 0.516 | 4.735 | 3.495 | 1.355 | 5.49 | 0.783 | 0.503 | 2.327 | 3.08 |
+| ff_cold_rhigh | 3.71 | 0.867 | 4.55 | 0.520 | 4.337 | 3.118 | 1.391 | 4.82 | 0.841 | 0.511 | 2.623 | 3.28 |
+| sf | 3.63 | 0.740 | 4.35 | 0.513 | 3.754 | 2.922 | 1.285 | 4.66 | 0.710 | 0.496 | 1.846 | 2.63 |
+| fs | 3.69 | 0.744 | 4.43 | 0.517 | 3.832 | 3.013 | 1.272 | 4.72 | 0.723 | 0.502 | 1.892 | 2.77 |
 
-`signoff sim signoff/tia_sg13g2.toml ac --schematic` (the ac bench on cells/tia_sg13g2.spice
-with the offset hold, FS low, before layout):
+At tt the closed forms stand against the fit as follows: Q with G2EN high 0.715 against 0.741
+(0.96), Q with G2EN low 0.499 against 0.515 (0.97), f0 with G2EN high 4.69 against 3.65 GHz
+(1.28). tests/test_study.py holds each ratio between 0.7 and 1.4 at tt, G2EN high and low.
+(4.29) tracks Q at every corner within 5 %. (4.28) says that gm2 leaves w0 alone; the fit shows
+f0 falling by 14 to 19 % when the cell is switched on, and that fall is most of what the
+extension loses (section 6.4).
 
-| corner | zt (dBohm) | bw (GHz) | bw_ratio | peak (dB) | overshoot (%) | noise (uA) |
+### 6.2 Capacitance at the nodes
+
+The table below gives the capacitance at each node, the sum of the device capacitances at the
+operating point (src/saunter/decks/nodecap_sg13g2.sp) without cpd and cload, and the part of the
+gm2 cell (m2a, m2b, mp1, mp2, mtail). tests/test_study.py checks MID's against m2b simulated
+alone at its bias, Im(Y11) / w at 10 MHz, within 5 %.
+
+| corner | C at IN (fF) | C at OUT (fF) | gm2 cell at OUT | C at MID (fF) | gm2 cell at MID | C at a (fF) | C at OUT, G2EN low | C at MID, G2EN low |
+|---|---|---|---|---|---|---|---|---|
+| tt | 36.4 | 64.8 | 33.5 | 18.0 | 17.7 | 35.3 | 58.7 | 13.3 |
+| ss_hot_rhigh | 34.2 | 63.5 | 32.6 | 16.9 | 16.6 | 34.5 | 58.1 | 12.8 |
+| ss_hot_rlow | 34.4 | 63.7 | 32.8 | 17.0 | 16.7 | 34.7 | 58.2 | 12.8 |
+| ff_cold_rlow | 39.0 | 66.6 | 34.6 | 19.2 | 18.9 | 36.3 | 59.5 | 13.9 |
+| ff_cold_rhigh | 38.8 | 66.4 | 34.4 | 19.2 | 18.9 | 36.1 | 59.5 | 13.9 |
+| sf | 35.9 | 64.9 | 33.2 | 17.8 | 17.4 | 35.6 | 58.8 | 13.1 |
+| fs | 37.0 | 64.8 | 33.8 | 18.3 | 18.0 | 35.1 | 58.6 | 13.5 |
+
+The gm2 cell is half of OUT's device capacitance (33.5 of 64.8 fF at tt, or 29 % of OUT's 115 fF
+with cload) and all of MID's, and node a carries 35 fF. The extraction adds 3.5 fF at IN,
+15.3 fF at OUT, 2.4 fF at MID and 8.4 fF at a (section 8). Switching the cell off removes only
+6 fF at OUT and 5 fF at MID: the pair's overlaps and junctions stay, so bw_ratio compares
+against a stage that still carries most of the cell's capacitance.
+
+### 6.3 Why Q and bw_ratio spread from ss to ff
+
+Without the cell the stage is equally damped everywhere: Q off is 0.51 to 0.52 at all seven
+corners, so bw_ratio follows how far gm2 raises Q, which (4.29) sets by gm2 Rf2. gm2 Rf2 runs
+from 1.23 at ss_hot_rlow to 2.62 at ff_cold_rhigh, 2.1 times. It is the product of three
+spreads between those corners: the pair's current (0.32 to 0.54 mA, 1.69 times), Rf2 (515 to
+612 ohm, 1.19 times) and gm/ID (7.5 to 8.0 S/A, 1.07 times). The pair copies M1's current, which
+RL sets from VDD - V(OUT): 0.39 V at 1.08 V supply against 0.63 V at 1.32 V, which is where most
+of the 1.69 comes from. Q with the cell on follows, 0.65 at ss_hot_rlow to 0.87 at ff_cold_rhigh.
+Every trial of the search must keep peaking and overshoot at the fast corners, so gm2 is set
+there and the slow corners get what is left: the ratio is 1.17 at ss_hot_rlow and 1.39 at
+ff_cold_rhigh. For the design of ef7fda7 the same study gave Q off 0.57 everywhere, gm2 Rf2 from
+0.96 to 2.05 and bw_ratio from 1.10 to 1.27 (run on its extraction: 1.09 to 1.25).
+
+### 6.4 The cell is not a balanced transconductor
+
+Driven alone at its operating point (OUT and MID held by sources, src/saunter/study.py
+`cell_alone`), the cell's current into OUT is g_out v(OUT) + g_mid v(MID). A balanced cell has
+g_out = -g_mid = gm2. The table below gives both at 10 MHz, and the bandwidth of the TIA with
+G2EN low and the cell replaced by ideal sources: first with the measured g_out and g_mid, then
+balanced at -g_mid. tests/test_study.py checks g_mid against -gm(m2b) and g_out against the
+mirrored gm(m2a) less the output conductances at OUT, within 10 % at tt.
+
+| corner | g_out (mS) | g_mid (mS) | ideal cell as measured: bw (GHz) | bw_ratio | balanced ideal cell: bw (GHz) | bw_ratio |
 |---|---|---|---|---|---|---|
-| tt | 57.06 | 3.72 | 1.30 | 0.15 | 6.8 | 0.40 |
-| ss_hot_rhigh | 57.14 | 2.94 | 1.22 | 0.00 | 4.2 | 0.37 |
-| ss_hot_rlow | 55.39 | 3.23 | 1.19 | 0.00 | 3.4 | 0.43 |
-| ff_cold_rlow | 56.79 | 4.59 | 1.38 | 0.44 | 9.6 | 0.41 |
-| ff_cold_rhigh | 58.46 | 4.18 | 1.42 | 0.69 | 11.5 | 0.37 |
-| sf | 57.03 | 3.70 | 1.30 | 0.16 | 6.8 | 0.40 |
-| fs | 57.11 | 3.76 | 1.30 | 0.16 | 6.8 | 0.39 |
+| tt | 2.607 | -3.609 | 3.843 | 1.296 | 5.116 | 1.726 |
+| ss_hot_rhigh | 1.689 | -2.573 | 2.795 | 1.142 | 3.939 | 1.609 |
+| ss_hot_rlow | 1.742 | -2.698 | 3.061 | 1.117 | 4.239 | 1.548 |
+| ff_cold_rlow | 3.772 | -4.803 | 5.123 | 1.466 | 6.346 | 1.816 |
+| ff_cold_rhigh | 3.604 | -4.527 | 4.765 | 1.528 | 5.836 | 1.872 |
+| sf | 2.610 | -3.556 | 3.813 | 1.305 | 5.034 | 1.723 |
+| fs | 2.627 | -3.680 | 3.907 | 1.297 | 5.216 | 1.731 |
 
-The same run's 30 mismatch samples at tt: zt 56.91 to 57.35 dBohm, bw 3.62 to 3.79 GHz, peak at
-most 0.28 dB, overshoot at most 8.0 %. The hold's transmission gate adds its drain junction to
-OUT: against the core alone the bandwidth falls 0.7 % at ss_hot_rhigh (2.96 to 2.94 GHz) and
-peaking rises 0.09 dB at ff_cold_rhigh. The stretch row bw_ratio (1.5) is missed at every
-corner: the gm2 cell adds 19 to 42 % of bandwidth, held back by its own capacitance at OUT and MID.
+A balanced cell of the same gm, without delay and without the on-state capacitance, would meet
+the stretch row at every corner (1.55 to 1.87). The real cell falls short of it twice. First,
+g_out is only 0.65 to 0.80 of |g_mid|: the mirror's gain is 0.74 (ss) to 0.86 (ff) and m2b's and
+mp2's output conductances load OUT, so a third of the negative conductance is lost and the rest
+of g_mid acts as a forward transconductance from MID, which lowers the pole pair (measured ideal
+cell: 1.12 to 1.53). Second, the mirror node a (35 fF against mp1's gm and the conductances there, 2.8 mS at tt:
+a pole near 12.6 GHz) delays half of the current and the on-state capacitance adds 6 fF at OUT and 5 fF at
+MID (real cell: 1.17 to 1.39). The mirror's gain is lowest at the slow corners, so the first
+loss widens the spread of section 6.3.
 
-The binding margins are zt at ss_hot_rlow (1.4 dB) and bw at ss_hot_rhigh (18 %). Layout
-parasitics on IN and OUT take bandwidth directly; the extracted figures decide.
+### 6.5 Three attempts toward bw_ratio >= 1.5
 
-## After extraction
+Each attempt is a run of `saunter size tia` scored on the least bw_ratio over the corners, every
+binding row held at the search's margin (zt 0.5 dB, bw 0.25 GHz, noise 0.1 uA, idd 0.4 mA,
+peaking 0.3 dB, overshoot 3 %, sat_margin_mv >= 50), seed 7. The figures of each attempt's best
+trial on the schematic follow; its sizing file is in designs/sg13g2/attempts/ where named.
 
-`signoff run signoff/tia_sg13g2.toml` in the CI run of commit 4b1d3f7 (doc/ci-budget.md; layout
-35.10 um x 21.85 um, 767 um2; R/C extraction, `parasitics = "rc"`: 62.5 fF and 369 resistors of
-wiring): drc, lvs and pex pass; the faults `rf1_half` and `sequencer_skip_fs` are caught, and
-`gm2_quarter`'s build is refused (signoff/pending). Worst value of each row over the seven
-corners, or over the 30 mismatch samples at tt, with the hand sizing's from the CI run of
-commit d1eed61 beside it:
+(a) The committed topology, scored on the least bw_ratio: the command of the committed design
+without `--pick` (300 trials). Its best trial (296) reaches 1.228 at ss_hot_rlow, at a worst bw of
+2.750 GHz, the search's margin exactly. With 150 trials the same search reached 1.171 (trial 143,
+worst bw 2.797 GHz).
 
-| row | worst | where | hand sizing (d1eed61) | limit |
+(b) A gm2 bias that rises at the slow corners: a tail resistor rt (rppd, w 1 um, as Rf2's)
+between the pair's sources and the G2EN switch, so that the pair's current is about
+(VGS1 - VGS2) / rt instead of a copy of M1's; it rises with temperature (the slow corners are
+hot) and falls as 1/R. Start: designs/sg13g2/attempts/tail_resistor_start.json, the design of
+ef7fda7 with rt; `--vary rt.l_um=0.5:3 --vary m2.finger_um=2:8 --vary mtail.finger_um=1.5:10`,
+150 trials; result designs/sg13g2/attempts/b_tail_resistor.json (rt l 0.64 um, pair 19.3 um).
+The change was reviewed before it was built, by a reviewer who read only the specification and
+the change (doc/design_review.rst, rows B1 to B9). The review's first check (B1) ran first, in scratch runs of the op deck that are not in the
+repository, on the design of ef7fda7 with rt of 0.5, 1 and 2 um and the pair at 6 um fingers:
+the spread of gm2 Rf2 falls from 2.13 to 1.73, 1.64 and 1.56, because the pair moves towards weak
+inversion, where its gm/ID is 1.25 times higher cold than hot (rt 0.5 um: 13.1 against 10.5 S/A),
+which undoes most of the current's temperature coefficient. The searched design reaches 1.177 at ss_hot_rlow (worst bw 2.753 GHz) and 1.315 at
+ff_cold_rhigh: the spread is smaller, the level is not higher. Headroom at ss_hot_rhigh: the
+least VDS - VDSAT is 175 mV. Start-up from EN's edge (tests/cases/benches/startup.sp, every node
+at 0 V, EN rising at 1 ns): the supply current settles within 1 % of the operating point's in
+0.46 ns (tt), 0.61 ns (ss_hot_rhigh), 0.57 ns (ss_hot_rlow), 0.45 ns (ff_cold_rlow) and 0.51 ns
+(ff_cold_rhigh).
+
+(c) A mirror closer to unity gain: the mirror's length and mp2's finger searched apart from mp1's
+(`--start` the design of ef7fda7, `--vary mp.l_um=0.13:0.5 --vary mp2.finger_um=1.5:8`, 150
+trials; result designs/sg13g2/attempts/c_mirror.json). The search kept the mirror at 0.13 um and
+mp2 4 % narrower than mp1: a longer mirror slows node a more than its gain helps, and a wider
+mp2 raises Q at the fast corners first (in scratch runs of the ac bench, mp2 1.3 times mp1 takes peaking at
+ff_cold_rhigh from 0.94 to 2.0 dB while bw_ratio at ss_hot_rlow moves from 1.103 to 1.109). It
+reaches 1.173 at ss_hot_rlow, at a worst bw of 2.857 GHz.
+
+The figures of each attempt's best trial at the seven corners are given below (schematic).
+
+| corner | (a) zt / bw / ratio | (b) zt / bw / ratio | (c) zt / bw / ratio |
+|---|---|---|---|
+| tt | 58.29 / 3.554 / 1.353 | 57.37 / 3.425 / 1.248 | 57.59 / 3.657 / 1.281 |
+| ss_hot_rhigh | 58.34 / 2.750 / 1.264 | 57.56 / 2.753 / 1.202 | 57.67 / 2.857 / 1.205 |
+| ss_hot_rlow | 56.52 / 3.010 / 1.228 | 55.82 / 3.044 / 1.177 | 55.90 / 3.138 / 1.173 |
+| ff_cold_rlow | 58.03 / 4.448 / 1.438 | 57.02 / 4.138 / 1.290 | 57.32 / 4.548 / 1.356 |
+| ff_cold_rhigh | 59.76 / 4.060 / 1.481 | 58.66 / 3.726 / 1.315 | 59.02 / 4.142 / 1.396 |
+| sf | 58.25 / 3.527 / 1.361 | 57.34 / 3.404 / 1.258 | 57.55 / 3.629 / 1.290 |
+| fs | 58.34 / 3.598 / 1.349 | 57.44 / 3.465 / 1.241 | 57.66 / 3.705 / 1.275 |
+
+Their other rows, at the worst corner: (a) noise 0.401 uA, idd 3.03 mA, peaking 0.98 dB,
+overshoot 13.6 %, sat margin 146 mV; (b) 0.438 uA, 2.53 mA, 0.30 dB, 8.4 %, 158 mV; (c) 0.445 uA,
+2.69 mA, 0.83 dB, 12.6 %, 174 mV. The best least-corner ratio of the three is (a)'s 1.228. In
+every attempt the bw row binds: each step of bw_ratio is bought with worst-corner bandwidth, and
+none comes near 1.5 while bw keeps its margin. The stretch row stays in signoff/pending with
+that figure.
+
+### 6.6 What would reach 1.5
+
+Section 6.4 puts the loss in the cell, not in the damping: a cell whose gain from OUT matches its
+gain from MID, with a fast mirror, reaches 1.55 to 1.87 in the ideal replacement. Two directions
+follow that no attempt here has built: a balanced cell (a mirror whose gain stays at one over the
+corners, for example a cascoded or gds-matched mirror within the 1.08 V headroom, or a pair
+without a mirror), and a bias that makes gm2 Rf2 flat, which needs a current referred to R and
+to temperature together rather than to VGS1 (review row B1). The search also sits at the
+layout's limits: M1 at its least 14 fingers, RL within 0.3 um of its least length (3.94 um) and
+the mirror at its least finger (1.5 um); lowering them is layout work (kits.py, least_*).
+
+## 7. Sizing by saunter size tia
+
+The search (src/saunter/search.py) starts from the pre-design of the gm/ID tables and moves M1's
+finger count, RL's length, the header's finger count, Rf1's and Rf2's lengths and the finger
+widths of the pair, the mirror and the tail, at the kit's least length, on the 5 nm grid and
+above the layout's least sizes (section 11). Each batch of 10 trials is one ngspice process per
+corner running the sat, ac and op benches' own measure blocks. A trial that rings on or
+overshoots past 25 % at any corner is rejected before it is scored. The sampler is optuna's
+multivariate TPE; every binding row is a constraint with its margin, each as a share of its
+limit, so that the sampler ranks infeasible trials by how far they miss and a floor on bw_ratio
+(`--floor bw_ratio=1.2`) steers it as a row does. `--score` selects bw, bw_ratio or both; the
+command prints the Pareto table of its feasible trials, worst-corner bw against worst-corner
+bw_ratio, with the zt that rf1_half and the bw that gm2_quarter would leave for each, after the
+size check has accepted each fault's edit; `--pick` writes a trial of that table.
+
+The Pareto table of the committed design's run (300 trials, seed 7, 196 feasible) is given
+below, on the schematic.
+
+| trial | worst bw (GHz) | least bw_ratio | least zt (dBohm) | rf1_half leaves zt | gm2_quarter leaves bw |
+|---|---|---|---|---|---|
+| 246 (written) | 2.933 | 1.172 | 54.86 | 53.26 dBohm | 2.603 GHz |
+| 251 | 2.902 | 1.174 | 55.02 | 53.38 dBohm | 2.572 GHz |
+| 235 | 2.899 | 1.187 | 55.44 | 53.95 dBohm | 2.560 GHz |
+| 253 | 2.888 | 1.190 | 55.68 | 54.26 dBohm | 2.546 GHz |
+| 279 | 2.869 | 1.191 | 55.88 | 54.49 dBohm | 2.528 GHz |
+| 252 | 2.864 | 1.193 | 55.75 | 54.29 dBohm | 2.526 GHz |
+| 227 | 2.855 | 1.194 | 55.76 | 54.31 dBohm | 2.514 GHz |
+| 278 | 2.855 | 1.202 | 55.81 | 54.41 dBohm | 2.501 GHz |
+| 295 | 2.835 | 1.223 | 56.07 | 54.76 dBohm | 2.469 GHz |
+| 296 | 2.750 | 1.228 | 56.52 | 55.22 dBohm | 2.372 GHz |
+
+A two-objective run (`--score bw,bw_ratio`, 200 trials, seed 1, from the pre-design) found one
+design beyond this front in bandwidth, 3.046 GHz at a ratio of 1.120 and 54.50 dBohm; its other
+members (2.934 GHz at 1.142, 2.901 at 1.148, 2.806 at 1.160) lie on or inside it.
+
+The committed design is chosen for its binding rows. bw_ratio is a stretch row out of reach
+(section 6.5), so it decides only between designs of equal margin. The margins that bind are
+bw at ss_hot_rhigh and zt at ss_hot_rlow; extraction took 7.4 % of the bandwidth of the design
+of ef7fda7 and none of its transimpedance. Taking bw 7.4 % lower, trial 246 keeps the greatest
+least margin of the two, 8.6 % in bw against 10.4 % in zt (in ohms); 251 and 235 keep 7.5 % and
+7.4 %, and the 3.046 GHz design keeps 5.9 % in zt. Least margins within half a percent count as
+equal: the 2.934 GHz design of the two-objective run keeps 8.7 % and has a ratio of 1.142
+against 246's 1.172. What the faults leave played no part in the choice.
+
+The table below sets each row's worst figure of the committed design beside that of the design
+of ef7fda7, on the schematic (each run's `size_tia.figures_per_corner`) and after extraction
+(section 8), with the margin to the limit.
+
+| row | ef7fda7, schematic | committed, schematic | ef7fda7, extracted | committed, extracted | limit |
+|---|---|---|---|---|---|
+| zt (dBohm) | 54.52 (+0.52) | 54.86 (+0.86) | 54.62 (+0.62) | 54.95 (+0.95) | >= 54 |
+| bw (GHz) | 3.015 (+0.515) | 2.933 (+0.433) | 2.791 (+0.291) | 2.723 (+0.223) | >= 2.5 |
+| noise (uA) | 0.527 (-0.473) | 0.464 (-0.536) | 0.490 (-0.510) | 0.432 (-0.568) | <= 1.0 |
+| idd (mA) | 2.46 (-5.54) | 3.17 (-4.83) | 2.40 (-5.60) | 3.08 (-4.92) | <= 8 |
+| peaking (dB) | 0.94 (-0.56) | 0.57 (-0.93) | 0.77 (-0.73) | 0.44 (-1.06) | <= 1.5 |
+| overshoot (%) | 13.4 (-11.6) | 10.7 (-14.3) | 12.3 (-12.7) | 9.7 (-15.3) | <= 25 |
+| bw_ratio (stretch) | 1.103 | 1.172 | 1.091 | 1.153 | >= 1.5 |
+
+## 8. After extraction
+
+The figures below are from `signoff run -v signoff/tia_sg13g2.toml` on the working tree that
+became the commit of this design (R/C extraction, `parasitics = "rc"`: 64.5 fF and 367 resistors
+of wiring; layout 709 um2, against 767 um2 before). drc, lvs and pex pass. The table gives the
+worst value of each row over the seven corners, or over the 30 mismatch samples at tt, beside
+that of the design of ef7fda7 (CI run of 4b1d3f7).
+
+| row | worst | where | ef7fda7 | limit |
 |---|---|---|---|---|
-| zt | 54.62 dBohm | ss_hot_rlow | 55.48 dBohm, ss_hot_rlow | >= 54 |
-| bw | 2.791 GHz | ss_hot_rhigh | 2.705 GHz, ss_hot_rhigh | >= 2.5 |
-| noise | 0.490 uA | ss_hot_rlow | 0.402 uA, ss_hot_rlow | <= 1.0 |
-| idd | 2.40 mA | ff_cold_rlow | 3.45 mA, ff_cold_rlow | <= 8 |
-| idd_off | 0.0092 uA | sf | 0.019 uA, sf | <= 10 |
-| peaking | 0.77 dB | ff_cold_rhigh | 0.47 dB, ff_cold_rhigh | <= 1.5 |
-| overshoot | 12.3 % | ff_cold_rhigh | 9.8 %, ff_cold_rhigh | <= 25 |
-| settle | 17.165 ns | ss_hot_rhigh | 17.145 ns, ss_hot_rhigh | <= 30 |
-| zt_mismatch | 56.27 dBohm | tt sample 20 | 57.01 dBohm | >= 54 |
-| bw_mismatch | 3.46 GHz | tt sample 27 | 3.34 GHz | >= 2.5 |
-| peaking_mismatch | 0.26 dB | tt sample 29 | 0.11 dB | <= 1.5 |
-| overshoot_mismatch | 8.1 % | tt sample 29 | 6.3 % | <= 25 |
-| bw_ratio (stretch) | 1.09 | ss_hot_rlow | 1.18 | >= 1.5, missed |
+| zt | 54.95 dBohm | ss_hot_rlow | 54.62 dBohm, ss_hot_rlow | >= 54 |
+| bw | 2.723 GHz | ss_hot_rhigh | 2.791 GHz, ss_hot_rhigh | >= 2.5 |
+| noise | 0.432 uA | ss_hot_rlow | 0.490 uA, ss_hot_rlow | <= 1.0 |
+| idd | 3.08 mA | ff_cold_rlow | 2.40 mA, ff_cold_rlow | <= 8 |
+| idd_off | 0.0142 uA | sf | 0.0092 uA, sf | <= 10 |
+| peaking | 0.44 dB | ff_cold_rhigh | 0.77 dB, ff_cold_rhigh | <= 1.5 |
+| overshoot | 9.7 % | ff_cold_rhigh | 12.3 %, ff_cold_rhigh | <= 25 |
+| settle | 17.145 ns | ss_hot_rhigh | 17.165 ns, ss_hot_rhigh | <= 30 |
+| zt_mismatch | 56.55 dBohm | tt sample 21 | 56.27 dBohm | >= 54 |
+| bw_mismatch | 3.40 GHz | tt sample 1 | 3.46 GHz | >= 2.5 |
+| peaking_mismatch | 0.066 dB | tt sample 27 | 0.26 dB | <= 1.5 |
+| overshoot_mismatch | 5.9 % | tt sample 27 | 8.1 % | <= 25 |
+| bw_ratio (stretch) | 1.153 | ss_hot_rlow | 1.091, ss_hot_rlow | >= 1.5, missed |
 
-settle_ns runs from 17.105 to 17.165 ns over the corners. With FS skipped, REF charges only
-through mrhold and is still far from its final value when the run ends, 140 ns after the
-request: settle_ns prints failed at all seven corners. With Rf1 at half its resistance, zt
-falls to 53.08 dBohm at ss_hot_rlow.
+bw_ratio after extraction is 1.251 (tt), 1.180 (ss_hot_rhigh), 1.153 (ss_hot_rlow), 1.323
+(ff_cold_rlow), 1.358 (ff_cold_rhigh), 1.259 (sf) and 1.246 (fs); the study's own bandwidths on
+the same extraction (`make study`, read from the response at 100 points a decade) give each ratio
+within 0.15 % of these. Extraction takes 7.2 % of the bandwidth at ss_hot_rhigh (2.933 to
+2.723 GHz) and adds 0.09 dB of transimpedance at ss_hot_rlow. The study's fits on the extraction
+lower f0 by 6 to 9 % against the schematic, G2EN high and low, and move Q by at most 0.024
+(ff_cold_rhigh, G2EN high).
 
-Extraction takes 7.4 % of the bandwidth at ss_hot_rhigh (3.015 GHz on the schematic, 2.791 GHz
-extracted), within the 0.25 GHz that the search keeps; zt did not fall (54.52 dBohm on the
-schematic, 54.62 extracted). The worst-corner bandwidth after extraction rises 3.2 % over the
-hand sizing's 2.705 GHz; the transimpedance margin at ss_hot_rlow falls from 1.48 dB to 0.62 dB.
+## 9. Faults on the committed design
 
-## Kit and tools behind the figures
+The same run planted each fault in a copy of the project and rebuilt what it touches. The table
+below gives the figure each fault left at its worst corner.
+
+| fault | edit | row | figure left | result |
+|---|---|---|---|---|
+| rf1_half | rf1 w doubled, l kept (0.50x) | zt | 53.36 dBohm at ss_hot_rlow | caught |
+| gm2_quarter | pair fingers 3.31 to 0.83 um, ng and units kept | bw | 2.453 GHz at ss_hot_rhigh | caught |
+| sequencer_skip_fs | no fast-settle window | settle | no value at any corner (REF still charging when the run ends) | caught |
+
+gm2_quarter leaves 2.603 GHz on the schematic (the Pareto table of section 7); extraction takes it
+below the row. It is caught by 0.047 GHz, so a design with a little more bandwidth margin would
+let it escape (design review R24), and its row stays on the locked pending list until the
+release.
+
+## 10. Crossings
+
+Before the corners count as closed, the op, ac and enable benches ran once on the extraction of
+the committed design at the crossings that the corners' ranges allow (`signoff sim
+signoff/tia_sg13g2.toml op ac enable --samples 0`, with `--corner ss_hot_rhigh,ss_hot_rlow --at
+temp=-40 --at vdd=1.08,1.32` and `--corner ff_cold_rlow,ff_cold_rhigh --at temp=85 --at
+vdd=1.08`). Every binding row is met there, as the table below shows.
+
+| crossing | zt (dBohm) | bw (GHz) | noise (uA) | idd (mA) | idd_off (uA) | peak (dB) | overshoot (%) | settle (ns) | bw_ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.08 V, res high | 56.99 | 2.901 | 0.314 | 1.34 | 0.00002 | 0 | 3.9 | 17.145 | 1.185 |
+| ss, -40 C, 1.32 V, res high | 57.92 | 3.661 | 0.353 | 2.24 | 0.00004 | 0.26 | 8.1 | 17.125 | 1.287 |
+| ss, -40 C, 1.08 V, res low | 55.26 | 3.176 | 0.361 | 1.49 | 0.00002 | 0 | 3.2 | 17.145 | 1.160 |
+| ss, -40 C, 1.32 V, res low | 56.21 | 3.994 | 0.402 | 2.51 | 0.00004 | 0.13 | 6.7 | 17.115 | 1.258 |
+| ff, 85 C, 1.08 V, res low | 55.47 | 3.343 | 0.455 | 2.15 | 0.370 | 0 | 3.4 | 17.115 | 1.224 |
+| ff, 85 C, 1.08 V, res high | 57.24 | 3.056 | 0.397 | 1.93 | 0.370 | 0.001 | 4.2 | 17.115 | 1.259 |
+
+The least bandwidth of the crossings, 2.901 GHz (ss, -40 C, 1.08 V, resistors high), lies above
+that of the corners (2.723 GHz at ss_hot_rhigh), and the least transimpedance, 55.26 dBohm
+(ss, -40 C, 1.08 V, resistors low), above the corners' 54.95 dBohm: heat, not cold, is what slows
+the slow process here. The largest off-state current, 0.37 uA at ff and 85 C, is the header's
+and mpu's leakage, 27 times under the row. No row was missed, so no case was added.
+
+## 11. Sizes on the layout grid
+
+Every drawn size of the sizing file lies on the kit's 5 nm grid: MOS lengths and finger widths
+(w_um / ng), rppd w and l. The rule and the layout's other limits (least length 0.13 um, least
+finger 0.3 um, least rppd w and l 0.5 um, m2a equal to m2b, pair units even and dividing ng, a
+dummy at each end) stand once, in `src/saunter/kits.py` and `src/saunter/sizes.py`. The netlist
+and the layout script refuse a file that breaks them, and the layout script refuses a device it
+does not draw (the tail resistor of attempt (b)). `saunter size tia` takes its bounds from there
+and writes only sizes on the grid, so that what it simulated is what the layout draws.
+
+The layout script also has least sizes of its own, found by building it and running signoff's
+drc and lvs at the ends of the search space: mirror and tail fingers of 1.5 um, 14 fingers of M1
+and RL 3.94 um long (shorter, the hold block runs into mp1's gate bar). For the pair kits.py keeps
+two numbers (design review R25): the least pair finger the layout draws, and the search's low of
+four times it rounded up to the grid, so that the quarter pair of gm2_quarter can always be
+drawn. tests/test_search.py builds gm2_quarter, size check, netlist and layout, on the committed
+design and at the search's low.
+
+## 12. Kit and tools behind the figures
 
 Every figure in these notes comes from the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, whose
 CHANGELOG.md opens with "[Unreleased] - 2024-10-14", with the MOS corner library
@@ -342,36 +543,8 @@ CHANGELOG.md opens with "[Unreleased] - 2024-10-14", with the MOS corner library
 sg13g2_moslv_mod.lib: 124c48af28aee8f4788170b50dbb4d798e7d830c6bb37516f749e16f676fa9db), run
 with ngspice 45, KLayout 0.30.8, Magic 8.3.629, Netgen 1.5.321 and signoff 1.6c.
 
-## Sizes on the layout grid
-
-Every drawn size of the sizing file lies on the kit's 5 nm grid: MOS lengths and finger widths
-(w_um / ng), rppd w and l. The rule and the layout's other limits (least length 0.13 um, least
-finger 0.3 um, least rppd w and l 0.5 um, m2a equal to m2b, pair units even and dividing ng, a
-dummy at each end) stand once, in `src/saunter/kits.py` and `src/saunter/sizes.py`
-(Architecture, section 10). The netlist and the layout script refuse a file that breaks them.
-`saunter size tia` takes its bounds from there and writes only sizes on the grid, so that what
-it simulated is what the layout draws; the committed sizes all lie on the grid.
-
-The layout script also has least sizes of its own, found by building it and running signoff's
-drc and lvs at the ends of the search space: pair fingers of 2.5 um (narrower, the pair's two
-drain tracks or its Via2 find no room, or the hold block comes down onto mchold's Activ), mirror
-and tail fingers of 1.5 um, 14 fingers of M1, and RL 3.94 um long (shorter, the hold block runs
-into mp1's gate bar). They stand in kits.py (`least_finger_um`, `least_ng`, `least_l_um`) and
-sizes.py refuses a file under them. The same probe found five places where the script drew a
-violation without refusing, each now mended and checked on the committed layout, which is
-unchanged by all five (KLayout's LayoutDiff): the PMOS row lifts when the hold block is taller
-than the room under it; the resistor band rises above an NMOS item under its SalBlock (Sal.d);
-a REF bar under 180 nm above mchold's gate strap is joined to it (M1.b); a hold drain track or
-rf2's drop under 210 nm from the OUT bus is joined to it (M2.b); a terminal of the shorter of
-Rf1 and Rf2 under 180 nm from the MID bar is joined to it (M1.b). With those, the 18 ends of
-the space (each size alone at each end, all low, all high) and 40 points drawn at random after
-the mends (seed 99) are clean, but one: rl 15.88 um, 26 fingers of M1 and a wide header leave
-the hold block's PMOS more than 20 um from an n-well tie (LU.a). The script does not refuse
-that case; the search may in principle pick such a design, and signoff's drc would then fail it.
-
-## Not done here
+## 13. Not done here
 
 No trim of gm2. Mismatch is not part of the sizing search; the 30 samples at tt are simulated by
 signoff on the extracted netlist. The search runs on the schematic; its margins stand in for
-extraction. The hold figures above were not measured again on the searched design (OUT's dark
-level moved from 0.673 V to 0.659 V at tt).
+extraction. The hold figures of section 2 were not measured again on the searched designs.
