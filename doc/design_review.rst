@@ -87,8 +87,8 @@ repository shows.
      - serious
      - The design is never bent to catch it. ``size tia`` prints the zt the fault leaves, and
        an escape stands in signoff/pending with its figure.
-     - signoff's faults check in every ``signoff run``, where spec:zt catches rf1_half on the
-       committed design
+     - signoff's faults check in every ``signoff run``. On the committed design rf1_half escapes
+       (54.60 dBohm at ss_hot_rlow) and stands in signoff/pending with that figure
    * - R8
      - SKY130 sign-off ran before its configuration existed
      - ``signoff run signoff/tia_sky130.toml`` on a missing file is SIGNOFF ERROR, exit 2, on
@@ -233,8 +233,8 @@ repository shows.
        the bw that gm2_quarter would leave for each, recorded as ``size_tia.pareto`` in the
        sizing file. An escape stands in signoff/pending with its figure.
      - test_search.py ``test_twenty_trials_in_two_batches_over_two_corners`` (the record);
-       the faults check of ``signoff run`` on the committed design, where both are caught
-       (design notes, section 9)
+       the faults check of ``signoff run`` on the committed design, where gm2_quarter is caught
+       and rf1_half escapes (design notes, section 9)
    * - R25
      - The quarter pair's limit becomes the search's floor
      - With the least pair finger at 0.745 um, a searched pair finger of 2.0 um quarters to
@@ -345,7 +345,7 @@ with what the study then did about each. The change was not taken into the commi
        mismatch rows run only at tt
      - serious
      - Not taken into the committed design, so not built further. The committed design's gm2
-       stands at most 0.56 of the zeroing value (ff_cold_rhigh)
+       stands at most 0.65 of the zeroing value (ff_cold_rhigh)
      - Design notes, section 4 (committed design)
    * - B3
      - The tail is a virtual ground only while the mirror is fast and the halves match
@@ -353,7 +353,7 @@ with what the study then did about each. The change was not taken into the commi
      - serious
      - The search resized the mirror with the pair; the cell's transadmittances from OUT and
        from MID were measured on the committed design, which shows the imbalance the reviewer
-       named (g_out 0.65 to 0.80 of g_mid)
+       named (g_out 0.68 to 0.82 of g_mid)
      - Design notes, section 6.4; tests/test_study.py
        ``test_cell_transadmittances_against_the_operating_point``
    * - B4

@@ -20,10 +20,6 @@ DESIGN = ROOT / "designs" / "sg13g2" / "tia.json"
 BOUNDS = {"zt_ohm": (0.9, 1.1), "zin_ohm": (0.8, 1.25), "input_pole_ghz": (0.7, 1.4),
           "two_pole_bw_ghz": (0.7, 1.4), "noise_ua": (0.7, 1.4), "peak_db": (0.7, 1.4)}
 KNOWN_MISSES = {
-    # Q is 0.72 by the two-pole model, which gives 0.002 dB; ngspice peaks 0.063 dB: the cell's
-    # imbalance and the mirror node a add phase that the model leaves out (design notes,
-    # sections 5 and 6.4).
-    "start:peak_db": "two-pole peaking 0.002 dB against 0.063 dB simulated (ratio 0.036)",
     # The pre-design's pair at the search's low of 2.0 um fingers: Q 0.80 gives 0.22 dB against
     # 0.37 dB simulated. With the pair at the old least of 2.5 um it held (0.51 against 0.59 dB).
     "predesign:peak_db": "two-pole peaking 0.22 dB against 0.37 dB simulated (ratio 0.59)",

@@ -3,7 +3,7 @@
 The SG13G2 transimpedance amplifier core and its offset hold, as sized in
 `designs/sg13g2/tia.json`. That file is the output of
 
-    saunter size tia --kit sg13g2 --cpd 150f --cload 50f --zt 54dB --trials 300 --seed 7 --score bw_ratio --pick 246 --jobs 3 --out designs/sg13g2 --force
+    saunter size tia --kit sg13g2 --cpd 150f --cload 50f --zt 54dB --trials 300 --seed 8 --score bw --floor bw_ratio=1.2 --jobs 4 --out designs/sg13g2 --force
 
 and replaces the design of commit ef7fda7 (section 7). The cell has the pins IN OUT REF EN FS
 G2EN VDD VSS; the burst-mode sequencer (rtl/sequencer.v) drives EN and FS. Sources: Groeneveld,
@@ -19,13 +19,13 @@ The devices and their sizes are listed below.
 | device | role | size (total W / L, fingers) |
 |---|---|---|
 | m1 | common-source input, gate IN, drain OUT | 28.0 um / 0.13 um, 14 fingers, one dummy finger each end |
-| rl | load, hd to OUT (rppd) | w 4.0 um, l 4.225 um: 291 ohm at tt |
-| mhdr | EN header, VDD to hd (PMOS, gate enb) | 43.67 um / 0.13 um, 11 fingers |
-| rf1 | feedback IN to MID (rppd) | w 1.0 um, l 0.945 um: 313 ohm at tt |
-| rf2 | feedback MID to OUT (rppd) | w 1.0 um, l 1.92 um: 563 ohm at tt |
-| m2a, m2b | gm2 pair: gates OUT and MID, drains a and OUT | 13.24 um / 0.13 um each, 4 fingers, common centroid ABBA |
-| mp1, mp2 | PMOS mirror, diode on a, output into OUT | 12.08 um / 0.13 um each, 8 fingers |
-| mtail | resistive tail and G2EN switch | 10.14 um / 0.13 um, 4 fingers, gate G2EN |
+| rl | load, hd to OUT (rppd) | w 4.0 um, l 5.085 um: 347 ohm at tt |
+| mhdr | EN header, VDD to hd (PMOS, gate enb) | 31.76 um / 0.13 um, 8 fingers |
+| rf1 | feedback IN to MID (rppd) | w 1.0 um, l 0.52 um: 204 ohm at tt |
+| rf2 | feedback MID to OUT (rppd) | w 1.0 um, l 2.425 um: 693 ohm at tt |
+| m2a, m2b | gm2 pair: gates OUT and MID, drains a and OUT | 12.2 um / 0.13 um each, 4 fingers, common centroid ABBA |
+| mp1, mp2 | PMOS mirror, diode on a, output into OUT | 12.0 um / 0.13 um each, 8 fingers |
+| mtail | resistive tail and G2EN switch | 8.36 um / 0.13 um, 4 fingers, gate G2EN |
 | mpu | pulls the mirror node a to VDD while EN is low | 1 um / 0.13 um, gate EN |
 | minv_p, minv_n | EN inverter for the header gate | 2 um and 1 um / 0.13 um |
 | mrhold | hold resistance OUT to REF (PMOS, gate at VSS, n-well at VDD) | 0.3 um / 8.5 um |
@@ -34,7 +34,7 @@ The devices and their sizes are listed below.
 | minvfs_p, minvfs_n | FS inverter for the PMOS switch's gate fsb | 1 um and 0.5 um / 0.13 um |
 
 rppd values are the kit model's: 260 ohm/sq over w + 6 nm, plus about 70 ohm um / w of heads
-(kits.py). Resistances above are from the op deck of `saunter size tia` at tt.
+(kits.py). Resistances above are from one-resistor ngspice decks at tt.
 
 The pair's output current enters OUT: mp1 mirrors m2a's current into OUT, m2b draws from OUT.
 It is the negative conductance of section 4.2, sensed across Rf2 only (the asymmetric resistance
@@ -51,8 +51,8 @@ seed 1): with every saturated device at VDS - VDSAT >= 55 mV the best worst-corn
 leaves its common source near 0.05 to 0.15 V (design review R11), and IHP's gate overlap
 capacitance (0.46 fF/um a side) forbids a wide low-overdrive pair.
 
-The pair's sources therefore meet at `tail`, which mtail ties to VSS when G2EN is high (51 to
-62 mV, deep triode, not a saturated device). The gates sit at M1's gate voltage in the dark (Rf
+The pair's sources therefore meet at `tail`, which mtail ties to VSS when G2EN is high (49 to
+60 mV, deep triode, not a saturated device). The gates sit at M1's gate voltage in the dark (Rf
 carries no DC current, so IN = MID = OUT), and each pair device carries a copy of M1's current
 scaled by width. M1's current is set by RL, so gm2 Rf2 holds over the resistor corners without a
 zero-current state. It does not hold over the supply and temperature corners (section 6.3).
@@ -141,30 +141,30 @@ each corner is given below, from the op deck of `saunter size tia`
 
 | corner | VDD (V) | OUT (V) | tail (mV) | I(m1) (mA) | I(pair, each) (mA) | idd (mA) |
 |---|---|---|---|---|---|---|
-| tt | 1.20 | 0.695 | 55 | 1.41 | 0.43 | 2.23 |
-| ss_hot_rhigh | 1.08 | 0.679 | 51 | 0.94 | 0.29 | 1.48 |
-| ss_hot_rlow | 1.08 | 0.692 | 56 | 1.05 | 0.32 | 1.64 |
-| ff_cold_rlow | 1.32 | 0.713 | 62 | 2.01 | 0.59 | 3.17 |
-| ff_cold_rhigh | 1.32 | 0.695 | 56 | 1.76 | 0.54 | 2.81 |
-| sf | 1.20 | 0.719 | 55 | 1.37 | 0.42 | 2.17 |
-| fs | 1.20 | 0.671 | 56 | 1.45 | 0.44 | 2.29 |
+| tt | 1.20 | 0.677 | 53 | 1.21 | 0.34 | 1.86 |
+| ss_hot_rhigh | 1.08 | 0.661 | 49 | 0.81 | 0.23 | 1.23 |
+| ss_hot_rlow | 1.08 | 0.674 | 54 | 0.91 | 0.25 | 1.36 |
+| ff_cold_rlow | 1.32 | 0.694 | 60 | 1.73 | 0.46 | 2.65 |
+| ff_cold_rhigh | 1.32 | 0.677 | 54 | 1.52 | 0.42 | 2.35 |
+| sf | 1.20 | 0.701 | 54 | 1.18 | 0.33 | 1.81 |
+| fs | 1.20 | 0.652 | 54 | 1.25 | 0.34 | 1.90 |
 
 The headroom of each saturated device at ss_hot_rhigh (1.08 V, 85 C) is given below, from
 `benches/sg13g2/sat.sp` (VDSAT is the PSP model's vdss). tests/test_sat_margin.py holds the least
-margin at 50 mV at every corner; the least is m2a's 119 mV at ss_hot_rlow.
+margin at 50 mV at every corner; the least is m2a's 159 mV at ss_hot_rlow.
 
 | device | VGS (V) | VDS (V) | VDSAT (V) | margin (mV) |
 |---|---|---|---|---|
-| m1 | 0.679 | 0.679 | 0.219 | 459 |
-| m2a | 0.627 | 0.333 | 0.195 | 138 |
-| m2b | 0.627 | 0.627 | 0.195 | 432 |
-| mp1 | 0.696 | 0.696 | 0.262 | 434 |
-| mp2 | 0.696 | 0.401 | 0.256 | 145 |
+| m1 | 0.661 | 0.661 | 0.211 | 451 |
+| m2a | 0.612 | 0.364 | 0.187 | 177 |
+| m2b | 0.612 | 0.612 | 0.188 | 425 |
+| mp1 | 0.667 | 0.667 | 0.245 | 422 |
+| mp2 | 0.667 | 0.419 | 0.240 | 179 |
 
 mtail and mhdr are switches in triode by design. The supply current is largest at
-ff_cold_rlow, 3.17 mA against the 8 mA row (tt 2.23 mA, ratio 1.42, as expected of a
-resistor-set design). The search sits at the layout's least RL length, 14 fingers of M1 and the
-least mirror finger (section 6.6), so the current budget is not what binds.
+ff_cold_rlow, 2.65 mA against the 8 mA row (tt 1.86 mA, ratio 1.42, as expected of a
+resistor-set design). The search sits at the layout's least 14 fingers of M1 and near the least
+mirror finger (section 6.6), so the current budget is not what binds.
 
 ## 4. gm2 against the value that zeroes zin
 
@@ -174,16 +174,19 @@ from the operating point of the schematic (`python -m saunter.study`, section 6)
 
 | corner | gm2 (mS) | zeroing gm2 (mS) | share |
 |---|---|---|---|
-| tt | 3.31 | 7.77 | 0.43 |
-| ss_hot_rhigh | 2.29 | 6.67 | 0.34 |
-| ss_hot_rlow | 2.39 | 7.74 | 0.31 |
-| ff_cold_rlow | 4.53 | 9.00 | 0.50 |
-| ff_cold_rhigh | 4.29 | 7.69 | 0.56 |
-| sf | 3.28 | 7.78 | 0.42 |
-| fs | 3.36 | 7.77 | 0.43 |
+| tt | 2.77 | 5.61 | 0.49 |
+| ss_hot_rhigh | 1.92 | 4.78 | 0.40 |
+| ss_hot_rlow | 2.01 | 5.56 | 0.36 |
+| ff_cold_rlow | 3.80 | 6.54 | 0.58 |
+| ff_cold_rhigh | 3.60 | 5.57 | 0.65 |
+| sf | 2.75 | 5.62 | 0.49 |
+| fs | 2.81 | 5.60 | 0.50 |
 
-gm2 is at most 0.56 of the zeroing value, at ff_cold_rhigh, where the step overshoots 10.7 % and
-the transfer peaks 0.57 dB on the schematic.
+gm2 is at most 0.65 of the zeroing value, at ff_cold_rhigh, where the step overshoots 14.6 % and
+the transfer peaks 1.12 dB on the schematic (13.2 % and 0.90 dB after extraction). That is
+below the value, and the overshoot and peaking rows hold it there with their margins, but it is
+closer than the 0.6 that the pre-design allows itself: the search trades it for bandwidth at the
+slow corners.
 
 ## 5. Closed forms against ngspice
 
@@ -196,19 +199,19 @@ file).
 
 | figure | closed form | ngspice | ratio |
 |---|---|---|---|
-| zt (ohm) | 699.3 | 682.6 | 1.024 |
-| zin (ohm) | 176.8 | 193.5 | 0.914 |
-| input pole against bw (GHz) | 3.87 | 3.78 | 1.023 |
-| two-pole bw (GHz) | 4.74 | 3.78 | 1.255 |
-| peaking (dB) | 0.002 | 0.063 | 0.036 |
-| input noise (uA rms) | 0.350 | 0.419 | 0.837 |
+| zt (ohm) | 741.8 | 729.7 | 1.017 |
+| zin (ohm) | 154.8 | 166.9 | 0.928 |
+| input pole against bw (GHz) | 4.24 | 3.83 | 1.107 |
+| two-pole bw (GHz) | 4.98 | 3.83 | 1.300 |
+| peaking (dB) | 0.246 | 0.322 | 0.763 |
+| input noise (uA rms) | 0.356 | 0.437 | 0.815 |
 
 zt and zin track, being exact for the small-signal model; the input pole tracks because the input
-node dominates; the noise is within 17 %, the rest being the gm2 cell's and the mirror's own
-noise, which the form leaves out. The two-pole bandwidth reads 26 % high and its peaking means
-nothing at a Q of 0.72 (both figures are near 0 dB); the peaking case stands as a listed miss in
-tests/test_size_tia.py. Section 6.4 gives the reason: the two-pole model takes the cell as a
-balanced transconductor without delay.
+node dominates; the noise is within 19 %, the rest being the gm2 cell's and the mirror's own
+noise, which the form leaves out. The two-pole bandwidth reads 30 % high and its peaking 24 %
+low: section 6.4 gives the reason, that the two-pole model takes the cell as a balanced
+transconductor without delay. The pre-design's peaking (0.22 against 0.37 dB) stands as a listed
+miss in tests/test_size_tia.py.
 
 ### 5.1 Estimates of the hand sizing (commit 3ba5dc7)
 
@@ -220,7 +223,7 @@ and M1's channel noise 0.19 uA, about 0.35 uA rms in all against 1.0 uA.
 
 ## 6. Bandwidth extension
 
-The gm2 cell is why this TIA exists, yet it adds 17 % of bandwidth at ss_hot_rlow in the
+The gm2 cell is why this TIA exists, yet it adds 20 % of bandwidth at ss_hot_rlow in the
 committed design (schematic) where the thesis reports about three times (section 5.2.1). This
 section says why, in numbers, from `python -m saunter.study` (src/saunter/study.py, `make study`
 on the committed design and its extraction). At every corner the study fits a two-pole low-pass
@@ -238,19 +241,19 @@ design. gm2 Rf2 stands in for gm2 Rf in (4.29), because gm2 senses Rf2 only.
 
 | corner | f0 on (GHz) | Q on | f0 off (GHz) | Q off | bw on (GHz) | bw off (GHz) | bw_ratio | (4.28) f0 (GHz) | (4.29) Q on | (4.29) Q off | gm2 Rf2 | gm1 Ro |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.65 | 0.741 | 4.38 | 0.515 | 3.784 | 2.964 | 1.277 | 4.69 | 0.715 | 0.499 | 1.864 | 2.69 |
-| ss_hot_rhigh | 3.12 | 0.673 | 3.66 | 0.511 | 2.936 | 2.448 | 1.199 | 3.95 | 0.647 | 0.490 | 1.409 | 2.29 |
-| ss_hot_rlow | 3.54 | 0.651 | 4.12 | 0.509 | 3.207 | 2.739 | 1.171 | 4.49 | 0.620 | 0.484 | 1.234 | 2.15 |
-| ff_cold_rlow | 4.22 | 0.816 | 5.16 | 0.516 | 4.735 | 3.495 | 1.355 | 5.49 | 0.783 | 0.503 | 2.327 | 3.08 |
-| ff_cold_rhigh | 3.71 | 0.867 | 4.55 | 0.520 | 4.337 | 3.118 | 1.391 | 4.82 | 0.841 | 0.511 | 2.623 | 3.28 |
-| sf | 3.63 | 0.740 | 4.35 | 0.513 | 3.754 | 2.922 | 1.285 | 4.66 | 0.710 | 0.496 | 1.846 | 2.63 |
-| fs | 3.69 | 0.744 | 4.43 | 0.517 | 3.832 | 3.013 | 1.272 | 4.72 | 0.723 | 0.502 | 1.892 | 2.77 |
+| tt | 3.43 | 0.814 | 4.07 | 0.538 | 3.837 | 2.931 | 1.309 | 4.44 | 0.808 | 0.524 | 1.922 | 2.94 |
+| ss_hot_rhigh | 2.92 | 0.733 | 3.38 | 0.535 | 2.994 | 2.423 | 1.235 | 3.72 | 0.720 | 0.515 | 1.456 | 2.53 |
+| ss_hot_rlow | 3.30 | 0.708 | 3.81 | 0.535 | 3.275 | 2.723 | 1.203 | 4.23 | 0.686 | 0.509 | 1.272 | 2.39 |
+| ff_cold_rlow | 3.98 | 0.901 | 4.80 | 0.538 | 4.765 | 3.457 | 1.378 | 5.21 | 0.899 | 0.528 | 2.395 | 3.36 |
+| ff_cold_rhigh | 3.49 | 0.966 | 4.23 | 0.541 | 4.341 | 3.068 | 1.415 | 4.57 | 0.981 | 0.535 | 2.708 | 3.56 |
+| sf | 3.41 | 0.812 | 4.04 | 0.536 | 3.810 | 2.896 | 1.316 | 4.42 | 0.803 | 0.521 | 1.907 | 2.88 |
+| fs | 3.46 | 0.818 | 4.11 | 0.540 | 3.884 | 2.976 | 1.305 | 4.46 | 0.818 | 0.527 | 1.950 | 3.02 |
 
-At tt the closed forms stand against the fit as follows: Q with G2EN high 0.715 against 0.741
-(0.96), Q with G2EN low 0.499 against 0.515 (0.97), f0 with G2EN high 4.69 against 3.65 GHz
-(1.28). tests/test_study.py holds each ratio between 0.7 and 1.4 at tt, G2EN high and low.
+At tt the closed forms stand against the fit as follows: Q with G2EN high 0.808 against 0.814
+(0.99), Q with G2EN low 0.524 against 0.538 (0.97), f0 with G2EN high 4.44 against 3.43 GHz
+(1.29). tests/test_study.py holds each ratio between 0.7 and 1.4 at tt, G2EN high and low.
 (4.29) tracks Q at every corner within 5 %. (4.28) says that gm2 leaves w0 alone; the fit shows
-f0 falling by 14 to 19 % when the cell is switched on, and that fall is most of what the
+f0 falling by 13 to 18 % when the cell is switched on, and that fall is most of what the
 extension loses (section 6.4).
 
 ### 6.2 Capacitance at the nodes
@@ -262,31 +265,31 @@ alone at its bias, Im(Y11) / w at 10 MHz, within 5 %.
 
 | corner | C at IN (fF) | C at OUT (fF) | gm2 cell at OUT | C at MID (fF) | gm2 cell at MID | C at a (fF) | C at OUT, G2EN low | C at MID, G2EN low |
 |---|---|---|---|---|---|---|---|---|
-| tt | 36.4 | 64.8 | 33.5 | 18.0 | 17.7 | 35.3 | 58.7 | 13.3 |
-| ss_hot_rhigh | 34.2 | 63.5 | 32.6 | 16.9 | 16.6 | 34.5 | 58.1 | 12.8 |
-| ss_hot_rlow | 34.4 | 63.7 | 32.8 | 17.0 | 16.7 | 34.7 | 58.2 | 12.8 |
-| ff_cold_rlow | 39.0 | 66.6 | 34.6 | 19.2 | 18.9 | 36.3 | 59.5 | 13.9 |
-| ff_cold_rhigh | 38.8 | 66.4 | 34.4 | 19.2 | 18.9 | 36.1 | 59.5 | 13.9 |
-| sf | 35.9 | 64.9 | 33.2 | 17.8 | 17.4 | 35.6 | 58.8 | 13.1 |
-| fs | 37.0 | 64.8 | 33.8 | 18.3 | 18.0 | 35.1 | 58.6 | 13.5 |
+| tt | 36.1 | 62.5 | 31.0 | 16.5 | 16.2 | 34.2 | 57.1 | 12.3 |
+| ss_hot_rhigh | 33.9 | 61.2 | 30.2 | 15.5 | 15.1 | 33.4 | 56.5 | 11.8 |
+| ss_hot_rlow | 34.1 | 61.4 | 30.4 | 15.5 | 15.2 | 33.5 | 56.6 | 11.8 |
+| ff_cold_rlow | 38.7 | 64.3 | 32.1 | 17.7 | 17.3 | 35.2 | 57.9 | 12.8 |
+| ff_cold_rhigh | 38.5 | 64.1 | 31.9 | 17.6 | 17.3 | 35.0 | 57.8 | 12.8 |
+| sf | 35.6 | 62.6 | 30.8 | 16.3 | 15.9 | 34.5 | 57.2 | 12.1 |
+| fs | 36.7 | 62.4 | 31.3 | 16.7 | 16.4 | 34.0 | 56.9 | 12.5 |
 
-The gm2 cell is half of OUT's device capacitance (33.5 of 64.8 fF at tt, or 29 % of OUT's 115 fF
-with cload) and all of MID's, and node a carries 35 fF. The extraction adds 3.5 fF at IN,
-15.3 fF at OUT, 2.4 fF at MID and 8.4 fF at a (section 8). Switching the cell off removes only
-6 fF at OUT and 5 fF at MID: the pair's overlaps and junctions stay, so bw_ratio compares
+The gm2 cell is half of OUT's device capacitance (31.0 of 62.5 fF at tt, or 28 % of OUT's 113 fF
+with cload) and all of MID's, and node a carries 34 fF. The extraction adds 3.5 fF at IN,
+15.2 fF at OUT, 2.5 fF at MID and 8.4 fF at a (section 8). Switching the cell off removes only
+5 fF at OUT and 4 fF at MID: the pair's overlaps and junctions stay, so bw_ratio compares
 against a stage that still carries most of the cell's capacitance.
 
 ### 6.3 Why Q and bw_ratio spread from ss to ff
 
-Without the cell the stage is equally damped everywhere: Q off is 0.51 to 0.52 at all seven
+Without the cell the stage is equally damped everywhere: Q off is 0.535 to 0.541 at all seven
 corners, so bw_ratio follows how far gm2 raises Q, which (4.29) sets by gm2 Rf2. gm2 Rf2 runs
-from 1.23 at ss_hot_rlow to 2.62 at ff_cold_rhigh, 2.1 times. It is the product of three
-spreads between those corners: the pair's current (0.32 to 0.54 mA, 1.69 times), Rf2 (515 to
-612 ohm, 1.19 times) and gm/ID (7.5 to 8.0 S/A, 1.07 times). The pair copies M1's current, which
-RL sets from VDD - V(OUT): 0.39 V at 1.08 V supply against 0.63 V at 1.32 V, which is where most
-of the 1.69 comes from. Q with the cell on follows, 0.65 at ss_hot_rlow to 0.87 at ff_cold_rhigh.
+from 1.27 at ss_hot_rlow to 2.71 at ff_cold_rhigh, 2.1 times. It is the product of three
+spreads between those corners: the pair's current (0.25 to 0.42 mA, 1.69 times), Rf2 (633 to
+753 ohm, 1.19 times) and gm/ID (8.1 to 8.6 S/A, 1.06 times). The pair copies M1's current, which
+RL sets from VDD - V(OUT): 0.41 V at 1.08 V supply against 0.64 V at 1.32 V, which is where most
+of the 1.69 comes from. Q with the cell on follows, 0.71 at ss_hot_rlow to 0.97 at ff_cold_rhigh.
 Every trial of the search must keep peaking and overshoot at the fast corners, so gm2 is set
-there and the slow corners get what is left: the ratio is 1.17 at ss_hot_rlow and 1.39 at
+there and the slow corners get what is left: the ratio is 1.20 at ss_hot_rlow and 1.42 at
 ff_cold_rhigh. For the design of ef7fda7 the same study gave Q off 0.57 everywhere, gm2 Rf2 from
 0.96 to 2.05 and bw_ratio from 1.10 to 1.27 (run on its extraction: 1.09 to 1.25).
 
@@ -301,23 +304,23 @@ mirrored gm(m2a) less the output conductances at OUT, within 10 % at tt.
 
 | corner | g_out (mS) | g_mid (mS) | ideal cell as measured: bw (GHz) | bw_ratio | balanced ideal cell: bw (GHz) | bw_ratio |
 |---|---|---|---|---|---|---|
-| tt | 2.607 | -3.609 | 3.843 | 1.296 | 5.116 | 1.726 |
-| ss_hot_rhigh | 1.689 | -2.573 | 2.795 | 1.142 | 3.939 | 1.609 |
-| ss_hot_rlow | 1.742 | -2.698 | 3.061 | 1.117 | 4.239 | 1.548 |
-| ff_cold_rlow | 3.772 | -4.803 | 5.123 | 1.466 | 6.346 | 1.816 |
-| ff_cold_rhigh | 3.604 | -4.527 | 4.765 | 1.528 | 5.836 | 1.872 |
-| sf | 2.610 | -3.556 | 3.813 | 1.305 | 5.034 | 1.723 |
-| fs | 2.627 | -3.680 | 3.907 | 1.297 | 5.216 | 1.731 |
+| tt | 2.231 | -2.988 | 4.145 | 1.414 | 5.125 | 1.749 |
+| ss_hot_rhigh | 1.450 | -2.127 | 3.032 | 1.251 | 3.982 | 1.643 |
+| ss_hot_rlow | 1.507 | -2.233 | 3.312 | 1.216 | 4.314 | 1.584 |
+| ff_cold_rlow | 3.221 | -3.990 | 5.435 | 1.572 | 6.322 | 1.829 |
+| ff_cold_rhigh | 3.068 | -3.755 | 5.007 | 1.632 | 5.766 | 1.879 |
+| sf | 2.234 | -2.951 | 4.116 | 1.421 | 5.062 | 1.748 |
+| fs | 2.250 | -3.044 | 4.216 | 1.417 | 5.213 | 1.752 |
 
 A balanced cell of the same gm, without delay and without the on-state capacitance, would meet
-the stretch row at every corner (1.55 to 1.87). The real cell falls short of it twice. First,
-g_out is only 0.65 to 0.80 of |g_mid|: the mirror's gain is 0.74 (ss) to 0.86 (ff) and m2b's and
-mp2's output conductances load OUT, so a third of the negative conductance is lost and the rest
-of g_mid acts as a forward transconductance from MID, which lowers the pole pair (measured ideal
-cell: 1.12 to 1.53). Second, the mirror node a (35 fF against mp1's gm and the conductances there, 2.8 mS at tt:
-a pole near 12.6 GHz) delays half of the current and the on-state capacitance adds 6 fF at OUT and 5 fF at
-MID (real cell: 1.17 to 1.39). The mirror's gain is lowest at the slow corners, so the first
-loss widens the spread of section 6.3.
+the stretch row at every corner (1.58 to 1.88). The real cell falls short of it twice. First,
+g_out is only 0.68 to 0.82 of |g_mid|: the mirror's gain is 0.76 (ss) to 0.87 (ff) and m2b's and
+mp2's output conductances load OUT, so a quarter of the negative conductance is lost and the
+rest of g_mid acts as a forward transconductance from MID, which lowers the pole pair (measured
+ideal cell: 1.22 to 1.63). Second, the mirror node a (34 fF against mp1's gm and the
+conductances there, 2.4 mS at tt: a pole near 11 GHz) delays half of the current, and the
+on-state capacitance adds 5 fF at OUT and 4 fF at MID (real cell: 1.20 to 1.42). The mirror's
+gain is lowest at the slow corners, so the first loss widens the spread of section 6.3.
 
 ### 6.5 Three attempts toward bw_ratio >= 1.5
 
@@ -326,10 +329,10 @@ binding row held at the search's margin (zt 0.5 dB, bw 0.25 GHz, noise 0.1 uA, i
 peaking 0.3 dB, overshoot 3 %, sat_margin_mv >= 50), seed 7. The figures of each attempt's best
 trial on the schematic follow; its sizing file is in designs/sg13g2/attempts/ where named.
 
-(a) The committed topology, scored on the least bw_ratio: the command of the committed design
-without `--pick` (300 trials). Its best trial (296) reaches 1.228 at ss_hot_rlow, at a worst bw of
-2.750 GHz, the search's margin exactly. With 150 trials the same search reached 1.171 (trial 143,
-worst bw 2.797 GHz).
+(a) The committed topology, scored on the least bw_ratio (`saunter size tia --kit sg13g2 --cpd
+150f --cload 50f --zt 54dB --trials 300 --seed 7 --score bw_ratio`, from the pre-design). Its
+best trial (296) reaches 1.228 at ss_hot_rlow, at a worst bw of 2.750 GHz, the search's margin
+exactly. With 150 trials the same search reached 1.171 (trial 143, worst bw 2.797 GHz).
 
 (b) A gm2 bias that rises at the slow corners: a tail resistor rt (rppd, w 1 um, as Rf2's)
 between the pair's sources and the G2EN switch, so that the pair's current is about
@@ -371,10 +374,11 @@ The figures of each attempt's best trial at the seven corners are given below (s
 
 Their other rows, at the worst corner: (a) noise 0.401 uA, idd 3.03 mA, peaking 0.98 dB,
 overshoot 13.6 %, sat margin 146 mV; (b) 0.438 uA, 2.53 mA, 0.30 dB, 8.4 %, 158 mV; (c) 0.445 uA,
-2.69 mA, 0.83 dB, 12.6 %, 174 mV. The best least-corner ratio of the three is (a)'s 1.228. In
-every attempt the bw row binds: each step of bw_ratio is bought with worst-corner bandwidth, and
-none comes near 1.5 while bw keeps its margin. The stretch row stays in signoff/pending with
-that figure.
+2.69 mA, 0.83 dB, 12.6 %, 174 mV. The best least-corner ratio of the three is (a)'s 1.228. The
+search that wrote the committed design (section 7), scored on bw with a floor of 1.2 on the
+ratio, went a little further on its way, 1.245 at 2.810 GHz (trial 267). In every run the bw row
+binds: each step of bw_ratio is bought with worst-corner bandwidth, and none comes near 1.5
+while bw keeps its margin. The stretch row stays in signoff/pending with these figures.
 
 ### 6.6 What would reach 1.5
 
@@ -384,8 +388,9 @@ follow that no attempt here has built: a balanced cell (a mirror whose gain stay
 corners, for example a cascoded or gds-matched mirror within the 1.08 V headroom, or a pair
 without a mirror), and a bias that makes gm2 Rf2 flat, which needs a current referred to R and
 to temperature together rather than to VGS1 (review row B1). The search also sits at the
-layout's limits: M1 at its least 14 fingers, RL within 0.3 um of its least length (3.94 um) and
-the mirror at its least finger (1.5 um); lowering them is layout work (kits.py, least_*).
+layout's limits: M1 at its least 14 fingers and the mirror at its least finger (1.5 um) in the
+committed design, and RL within 0.3 um of its least length (3.94 um) in the front of attempt
+(a); lowering them is layout work (kits.py, least_*).
 
 ## 7. Sizing by saunter size tia
 
@@ -402,34 +407,32 @@ command prints the Pareto table of its feasible trials, worst-corner bw against 
 bw_ratio, with the zt that rf1_half and the bw that gm2_quarter would leave for each, after the
 size check has accepted each fault's edit; `--pick` writes a trial of that table.
 
-The Pareto table of the committed design's run (300 trials, seed 7, 196 feasible) is given
-below, on the schematic.
+The Pareto table of the committed design's run (300 trials, seed 8, scored on the least bw with
+a floor of 1.2 on the least bw_ratio; 97 trials feasible) is given below, on the schematic. The
+review of the plan had probed the same score and floor with 150 trials of seed 8 and found no
+feasible trial. With the constraints now steering the sampler, the same command with
+`--trials 150` still finds none, which stands as a miss of this work, and 300 trials find 97.
 
 | trial | worst bw (GHz) | least bw_ratio | least zt (dBohm) | rf1_half leaves zt | gm2_quarter leaves bw |
 |---|---|---|---|---|---|
-| 246 (written) | 2.933 | 1.172 | 54.86 | 53.26 dBohm | 2.603 GHz |
-| 251 | 2.902 | 1.174 | 55.02 | 53.38 dBohm | 2.572 GHz |
-| 235 | 2.899 | 1.187 | 55.44 | 53.95 dBohm | 2.560 GHz |
-| 253 | 2.888 | 1.190 | 55.68 | 54.26 dBohm | 2.546 GHz |
-| 279 | 2.869 | 1.191 | 55.88 | 54.49 dBohm | 2.528 GHz |
-| 252 | 2.864 | 1.193 | 55.75 | 54.29 dBohm | 2.526 GHz |
-| 227 | 2.855 | 1.194 | 55.76 | 54.31 dBohm | 2.514 GHz |
-| 278 | 2.855 | 1.202 | 55.81 | 54.41 dBohm | 2.501 GHz |
-| 295 | 2.835 | 1.223 | 56.07 | 54.76 dBohm | 2.469 GHz |
-| 296 | 2.750 | 1.228 | 56.52 | 55.22 dBohm | 2.372 GHz |
+| 299 (written) | 2.991 | 1.204 | 55.49 | 54.51 dBohm | 2.626 GHz |
+| 293 | 2.957 | 1.235 | 55.81 | 54.87 dBohm | 2.546 GHz |
+| 263 | 2.868 | 1.238 | 56.11 | 55.15 dBohm | 2.454 GHz |
+| 267 | 2.810 | 1.245 | 56.53 | 55.57 dBohm | 2.400 GHz |
 
-A two-objective run (`--score bw,bw_ratio`, 200 trials, seed 1, from the pre-design) found one
-design beyond this front in bandwidth, 3.046 GHz at a ratio of 1.120 and 54.50 dBohm; its other
-members (2.934 GHz at 1.142, 2.901 at 1.148, 2.806 at 1.160) lie on or inside it.
+Two other runs gave fronts that this one passes. Attempt (a) (section 6.5), scored on bw_ratio:
+2.933 GHz at 1.172 and 54.86 dBohm (trial 246), down to 2.750 GHz at 1.228. A two-objective run
+(`--score bw,bw_ratio`, 200 trials, seed 1): 3.046 GHz at 1.120 and 54.50 dBohm, then 2.934 at
+1.142, 2.901 at 1.148 and 2.806 at 1.160.
 
 The committed design is chosen for its binding rows. bw_ratio is a stretch row out of reach
 (section 6.5), so it decides only between designs of equal margin. The margins that bind are
 bw at ss_hot_rhigh and zt at ss_hot_rlow; extraction took 7.4 % of the bandwidth of the design
-of ef7fda7 and none of its transimpedance. Taking bw 7.4 % lower, trial 246 keeps the greatest
-least margin of the two, 8.6 % in bw against 10.4 % in zt (in ohms); 251 and 235 keep 7.5 % and
-7.4 %, and the 3.046 GHz design keeps 5.9 % in zt. Least margins within half a percent count as
-equal: the 2.934 GHz design of the two-objective run keeps 8.7 % and has a ratio of 1.142
-against 246's 1.172. What the faults leave played no part in the choice.
+of ef7fda7 and none of its transimpedance. Taking bw 7.4 % lower, trial 299 keeps the greatest
+least margin of the two, 10.8 % in bw against 18.7 % in zt (in ohms); 293 keeps 9.5 %, trial 246
+of attempt (a) 8.6 % and the 3.046 GHz design 5.9 % (in zt). Least margins within half a percent
+would count as equal; none is. What the faults leave played no part in the choice: the design
+chosen lets rf1_half escape (section 9).
 
 The table below sets each row's worst figure of the committed design beside that of the design
 of ef7fda7, on the schematic (each run's `size_tia.figures_per_corner`) and after extraction
@@ -437,45 +440,59 @@ of ef7fda7, on the schematic (each run's `size_tia.figures_per_corner`) and afte
 
 | row | ef7fda7, schematic | committed, schematic | ef7fda7, extracted | committed, extracted | limit |
 |---|---|---|---|---|---|
-| zt (dBohm) | 54.52 (+0.52) | 54.86 (+0.86) | 54.62 (+0.62) | 54.95 (+0.95) | >= 54 |
-| bw (GHz) | 3.015 (+0.515) | 2.933 (+0.433) | 2.791 (+0.291) | 2.723 (+0.223) | >= 2.5 |
-| noise (uA) | 0.527 (-0.473) | 0.464 (-0.536) | 0.490 (-0.510) | 0.432 (-0.568) | <= 1.0 |
-| idd (mA) | 2.46 (-5.54) | 3.17 (-4.83) | 2.40 (-5.60) | 3.08 (-4.92) | <= 8 |
-| peaking (dB) | 0.94 (-0.56) | 0.57 (-0.93) | 0.77 (-0.73) | 0.44 (-1.06) | <= 1.5 |
-| overshoot (%) | 13.4 (-11.6) | 10.7 (-14.3) | 12.3 (-12.7) | 9.7 (-15.3) | <= 25 |
-| bw_ratio (stretch) | 1.103 | 1.172 | 1.091 | 1.153 | >= 1.5 |
+| zt (dBohm) | 54.52 (+0.52) | 55.49 (+1.49) | 54.62 (+0.62) | 55.58 (+1.58) | >= 54 |
+| bw (GHz) | 3.015 (+0.515) | 2.991 (+0.491) | 2.791 (+0.291) | 2.757 (+0.257) | >= 2.5 |
+| noise (uA) | 0.527 (-0.473) | 0.465 (-0.535) | 0.490 (-0.510) | 0.451 (-0.549) | <= 1.0 |
+| idd (mA) | 2.46 (-5.54) | 2.65 (-5.35) | 2.40 (-5.60) | 2.58 (-5.42) | <= 8 |
+| peaking (dB) | 0.94 (-0.56) | 1.12 (-0.38) | 0.77 (-0.73) | 0.90 (-0.60) | <= 1.5 |
+| overshoot (%) | 13.4 (-11.6) | 14.6 (-10.4) | 12.3 (-12.7) | 13.2 (-11.8) | <= 25 |
+| bw_ratio (stretch) | 1.103 | 1.204 | 1.091 | 1.184 | >= 1.5 |
+
+Against the design of ef7fda7 the committed one gains 0.96 dB of transimpedance margin and 0.093
+of least bw_ratio after extraction, for 0.034 GHz of worst-corner bandwidth, 0.13 dB of peaking
+and 0.9 % of overshoot at ff_cold_rhigh.
 
 ## 8. After extraction
 
 The figures below are from `signoff run -v signoff/tia_sg13g2.toml` on the working tree that
-became the commit of this design (R/C extraction, `parasitics = "rc"`: 64.5 fF and 367 resistors
-of wiring; layout 709 um2, against 767 um2 before). drc, lvs and pex pass. The table gives the
+became the commit of this design (R/C extraction, `parasitics = "rc"`: 62.3 fF and 414 resistors
+of wiring; layout 739 um2, against 767 um2 before). drc, lvs and pex pass. The table gives the
 worst value of each row over the seven corners, or over the 30 mismatch samples at tt, beside
 that of the design of ef7fda7 (CI run of 4b1d3f7).
 
 | row | worst | where | ef7fda7 | limit |
 |---|---|---|---|---|
-| zt | 54.95 dBohm | ss_hot_rlow | 54.62 dBohm, ss_hot_rlow | >= 54 |
-| bw | 2.723 GHz | ss_hot_rhigh | 2.791 GHz, ss_hot_rhigh | >= 2.5 |
-| noise | 0.432 uA | ss_hot_rlow | 0.490 uA, ss_hot_rlow | <= 1.0 |
-| idd | 3.08 mA | ff_cold_rlow | 2.40 mA, ff_cold_rlow | <= 8 |
-| idd_off | 0.0142 uA | sf | 0.0092 uA, sf | <= 10 |
-| peaking | 0.44 dB | ff_cold_rhigh | 0.77 dB, ff_cold_rhigh | <= 1.5 |
-| overshoot | 9.7 % | ff_cold_rhigh | 12.3 %, ff_cold_rhigh | <= 25 |
-| settle | 17.145 ns | ss_hot_rhigh | 17.165 ns, ss_hot_rhigh | <= 30 |
-| zt_mismatch | 56.55 dBohm | tt sample 21 | 56.27 dBohm | >= 54 |
-| bw_mismatch | 3.40 GHz | tt sample 1 | 3.46 GHz | >= 2.5 |
-| peaking_mismatch | 0.066 dB | tt sample 27 | 0.26 dB | <= 1.5 |
-| overshoot_mismatch | 5.9 % | tt sample 27 | 8.1 % | <= 25 |
-| bw_ratio (stretch) | 1.153 | ss_hot_rlow | 1.091, ss_hot_rlow | >= 1.5, missed |
+| zt | 55.58 dBohm | ss_hot_rlow | 54.62 dBohm, ss_hot_rlow | >= 54 |
+| bw | 2.757 GHz | ss_hot_rhigh | 2.791 GHz, ss_hot_rhigh | >= 2.5 |
+| noise | 0.451 uA | ss_hot_rlow | 0.490 uA, ss_hot_rlow | <= 1.0 |
+| idd | 2.58 mA | ff_cold_rlow | 2.40 mA, ff_cold_rlow | <= 8 |
+| idd_off | 0.0109 uA | sf | 0.0092 uA, sf | <= 10 |
+| peaking | 0.90 dB | ff_cold_rhigh | 0.77 dB, ff_cold_rhigh | <= 1.5 |
+| overshoot | 13.2 % | ff_cold_rhigh | 12.3 %, ff_cold_rhigh | <= 25 |
+| settle | 17.155 ns | ss_hot_rhigh | 17.165 ns, ss_hot_rhigh | <= 30 |
+| zt_mismatch | 57.23 dBohm | tt sample 21 | 56.27 dBohm | >= 54 |
+| bw_mismatch | 3.46 GHz | tt sample 14 | 3.46 GHz | >= 2.5 |
+| peaking_mismatch | 0.31 dB | tt sample 12 | 0.26 dB | <= 1.5 |
+| overshoot_mismatch | 8.6 % | tt sample 12 | 8.1 % | <= 25 |
+| bw_ratio (stretch) | 1.184 | ss_hot_rlow | 1.091, ss_hot_rlow | >= 1.5, missed |
 
-bw_ratio after extraction is 1.251 (tt), 1.180 (ss_hot_rhigh), 1.153 (ss_hot_rlow), 1.323
-(ff_cold_rlow), 1.358 (ff_cold_rhigh), 1.259 (sf) and 1.246 (fs); the study's own bandwidths on
+bw_ratio after extraction is 1.284 (tt), 1.214 (ss_hot_rhigh), 1.184 (ss_hot_rlow), 1.349
+(ff_cold_rlow), 1.386 (ff_cold_rhigh), 1.291 (sf) and 1.280 (fs); the study's own bandwidths on
 the same extraction (`make study`, read from the response at 100 points a decade) give each ratio
-within 0.15 % of these. Extraction takes 7.2 % of the bandwidth at ss_hot_rhigh (2.933 to
-2.723 GHz) and adds 0.09 dB of transimpedance at ss_hot_rlow. The study's fits on the extraction
-lower f0 by 6 to 9 % against the schematic, G2EN high and low, and move Q by at most 0.024
-(ff_cold_rhigh, G2EN high).
+within 0.15 % of these. Extraction takes 7.8 % of the bandwidth at ss_hot_rhigh (2.991 to
+2.757 GHz) and adds 0.09 dB of transimpedance at ss_hot_rlow. The study's fits on the extraction
+lower f0 by 6 to 9 % against the schematic, G2EN high and low, and move Q by at most 0.036
+(ff_cold_rhigh, G2EN high). The extracted fits, at each corner, are given below.
+
+| corner | f0 on (GHz) | Q on | f0 off (GHz) | Q off | bw on (GHz) | bw off (GHz) | bw_ratio |
+|---|---|---|---|---|---|---|---|
+| tt | 3.19 | 0.799 | 3.72 | 0.548 | 3.526 | 2.749 | 1.283 |
+| ss_hot_rhigh | 2.70 | 0.729 | 3.08 | 0.546 | 2.760 | 2.275 | 1.213 |
+| ss_hot_rlow | 3.05 | 0.707 | 3.46 | 0.547 | 3.027 | 2.560 | 1.183 |
+| ff_cold_rlow | 3.71 | 0.875 | 4.40 | 0.547 | 4.378 | 3.248 | 1.348 |
+| ff_cold_rhigh | 3.26 | 0.930 | 3.88 | 0.549 | 3.986 | 2.879 | 1.385 |
+| sf | 3.16 | 0.798 | 3.69 | 0.545 | 3.499 | 2.713 | 1.290 |
+| fs | 3.21 | 0.804 | 3.75 | 0.550 | 3.572 | 2.794 | 1.278 |
 
 ## 9. Faults on the committed design
 
@@ -484,14 +501,16 @@ below gives the figure each fault left at its worst corner.
 
 | fault | edit | row | figure left | result |
 |---|---|---|---|---|
-| rf1_half | rf1 w doubled, l kept (0.50x) | zt | 53.36 dBohm at ss_hot_rlow | caught |
-| gm2_quarter | pair fingers 3.31 to 0.83 um, ng and units kept | bw | 2.453 GHz at ss_hot_rhigh | caught |
+| rf1_half | rf1 w doubled, l kept (0.50x) | zt | 54.60 dBohm at ss_hot_rlow | escaped |
+| gm2_quarter | pair fingers 3.05 to 0.76 um, ng and units kept | bw | 2.456 GHz at ss_hot_rhigh | caught |
 | sequencer_skip_fs | no fast-settle window | settle | no value at any corner (REF still charging when the run ends) | caught |
 
-gm2_quarter leaves 2.603 GHz on the schematic (the Pareto table of section 7); extraction takes it
-below the row. It is caught by 0.047 GHz, so a design with a little more bandwidth margin would
-let it escape (design review R24), and its row stays on the locked pending list until the
-release.
+rf1_half escapes: the design's 1.58 dB of transimpedance margin at ss_hot_rlow is more than the
+halved Rf1 takes away (Rf1 is 204 ohm of 897 at tt, the smaller share of the two), which is the
+case of design review R24. The design is not bent to catch it; the fault's row stands in
+signoff/pending with the figure it left. gm2_quarter is caught by 0.044 GHz, so a design with a
+little more bandwidth margin would let it escape too, and its row stays on the locked pending
+list until the release.
 
 ## 10. Crossings
 
@@ -503,18 +522,18 @@ vdd=1.08`). Every binding row is met there, as the table below shows.
 
 | crossing | zt (dBohm) | bw (GHz) | noise (uA) | idd (mA) | idd_off (uA) | peak (dB) | overshoot (%) | settle (ns) | bw_ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| ss, -40 C, 1.08 V, res high | 56.99 | 2.901 | 0.314 | 1.34 | 0.00002 | 0 | 3.9 | 17.145 | 1.185 |
-| ss, -40 C, 1.32 V, res high | 57.92 | 3.661 | 0.353 | 2.24 | 0.00004 | 0.26 | 8.1 | 17.125 | 1.287 |
-| ss, -40 C, 1.08 V, res low | 55.26 | 3.176 | 0.361 | 1.49 | 0.00002 | 0 | 3.2 | 17.145 | 1.160 |
-| ss, -40 C, 1.32 V, res low | 56.21 | 3.994 | 0.402 | 2.51 | 0.00004 | 0.13 | 6.7 | 17.115 | 1.258 |
-| ff, 85 C, 1.08 V, res low | 55.47 | 3.343 | 0.455 | 2.15 | 0.370 | 0 | 3.4 | 17.115 | 1.224 |
-| ff, 85 C, 1.08 V, res high | 57.24 | 3.056 | 0.397 | 1.93 | 0.370 | 0.001 | 4.2 | 17.115 | 1.259 |
+| ss, -40 C, 1.08 V, res high | 57.59 | 2.933 | 0.314 | 1.12 | 0.00002 | 0.09 | 6.1 | 17.155 | 1.217 |
+| ss, -40 C, 1.32 V, res high | 58.49 | 3.683 | 0.351 | 1.87 | 0.00004 | 0.66 | 11.4 | 17.125 | 1.316 |
+| ss, -40 C, 1.08 V, res low | 55.86 | 3.216 | 0.362 | 1.25 | 0.00002 | 0.03 | 5.1 | 17.145 | 1.189 |
+| ss, -40 C, 1.32 V, res low | 56.79 | 4.036 | 0.401 | 2.10 | 0.00004 | 0.43 | 9.7 | 17.125 | 1.285 |
+| ff, 85 C, 1.08 V, res low | 56.06 | 3.385 | 0.455 | 1.81 | 0.287 | 0.04 | 5.4 | 17.115 | 1.259 |
+| ff, 85 C, 1.08 V, res high | 57.82 | 3.086 | 0.397 | 1.62 | 0.287 | 0.12 | 6.5 | 17.115 | 1.297 |
 
-The least bandwidth of the crossings, 2.901 GHz (ss, -40 C, 1.08 V, resistors high), lies above
-that of the corners (2.723 GHz at ss_hot_rhigh), and the least transimpedance, 55.26 dBohm
-(ss, -40 C, 1.08 V, resistors low), above the corners' 54.95 dBohm: heat, not cold, is what slows
-the slow process here. The largest off-state current, 0.37 uA at ff and 85 C, is the header's
-and mpu's leakage, 27 times under the row. No row was missed, so no case was added.
+The least bandwidth of the crossings, 2.933 GHz (ss, -40 C, 1.08 V, resistors high), lies above
+that of the corners (2.757 GHz at ss_hot_rhigh), and the least transimpedance, 55.86 dBohm
+(ss, -40 C, 1.08 V, resistors low), above the corners' 55.58 dBohm: heat, not cold, is what slows
+the slow process here. The largest off-state current, 0.29 uA at ff and 85 C, is the header's
+and mpu's leakage, 35 times under the row. No row was missed, so no case was added.
 
 ## 11. Sizes on the layout grid
 
@@ -527,12 +546,53 @@ does not draw (the tail resistor of attempt (b)). `saunter size tia` takes its b
 and writes only sizes on the grid, so that what it simulated is what the layout draws.
 
 The layout script also has least sizes of its own, found by building it and running signoff's
-drc and lvs at the ends of the search space: mirror and tail fingers of 1.5 um, 14 fingers of M1
-and RL 3.94 um long (shorter, the hold block runs into mp1's gate bar). For the pair kits.py keeps
-two numbers (design review R25): the least pair finger the layout draws, and the search's low of
-four times it rounded up to the grid, so that the quarter pair of gm2_quarter can always be
-drawn. tests/test_search.py builds gm2_quarter, size check, netlist and layout, on the committed
-design and at the search's low.
+drc and lvs at the ends of the search space: pair fingers of 0.5 um, mirror and tail fingers of
+1.5 um, 14 fingers of M1 and RL 3.94 um long (shorter, the hold block runs into mp1's gate bar).
+For the pair kits.py keeps two numbers (design review R25): the least pair finger the layout
+draws, 0.5 um, and the search's low of four times it rounded up to the grid, 2.0 um, so that the
+quarter pair of gm2_quarter can always be drawn. tests/test_search.py builds gm2_quarter, size
+check, netlist and layout, on the committed design and at the search's low.
+
+### 11.1 Narrow pair fingers
+
+Pair fingers of 1.18 um and more hold both M2 drain tracks of the pair in the Activ, each at
+least 390 nm high, the room that the a track's Via2 needs. Narrower fingers keep only the a
+track in the Activ, centred. The OUT track then runs on M2 0.40 to 0.70 um below the Activ,
+between the source stubs, and the B drains reach it through M1 patches; it runs left under the
+first dummy into the OUT link. The pair's tail rail moves down to 0.94 to 1.50 um below the
+Activ, so that the rail and its M2 bridge keep 240 nm from the track (M2.e) and 200 nm from the
+guard ring. The common-centroid order, the dummies and the gate side are drawn as before. At
+0.5 um the PCell still places one contact in each strip; under 0.49 um the a track's Via2 has no
+room, and the script refuses the file.
+
+A short pair also brings the hold block down, because the block sits just above the NMOS items
+under it. Two floors now hold it: the REF bar stays on or above mchold's gate strap (lower, it
+crossed mchold's strips and shorted REF to VSS), and mfs_p's Activ stays within 19.5 um of the
+VDD tap strip through the n-well (LU.a, 20 um), which a long RL would otherwise lift out of
+reach. The second floor also mends the case that the earlier probe of the space had left open
+(rl 15.88 um, 26 fingers of M1 and a wide header: LU.a). Where mp2's drop sets the OUT bus's
+left end next to rf2's drop, rf2's drop now runs up to the bus's top and a gap under 240 nm
+between the two drops is filled (M2.a, M2.b, M2.e); that drawing had failed at pair fingers of
+2.86 um, between the 10 nm steps that the earlier probe took.
+
+The layout of the design of ef7fda7 and that of the committed design are unchanged by all of it
+(KLayout's LayoutDiff on every layer against the script before the change). The probe of the
+change ran on the design of ef7fda7, each case built and checked with `signoff run
+signoff/tia_sg13g2.toml --only drc,lvs`; the table below gives what it built, every build clean
+in both checks.
+
+| case | pair fingers (um) | builds |
+|---|---|---|
+| design of ef7fda7 | 2.99 | 1 |
+| its `gm2_quarter` | 0.75 | 1 |
+| that design with the pair changed | every 5 nm step from 0.5 to 5.0 | PAIR_SWEEP |
+| each other searched size alone at each end, all low, all high | 0.5, 2.0 and 5.0 | 48 |
+| random points of the whole space (seed 2024) | 0.5 to 5.0 | 40 |
+| random points with the pair under 1.25 um (seed 2025) | 0.5 to 1.25 | 16 |
+| rl 15.88 um, 26 fingers of M1, 20 fingers of the header | 0.5, 1.0, 2.99 and 5.0 | 4 |
+
+The committed design's own gm2_quarter (fingers of 0.76 um) was built, extracted and simulated
+by the faults check of section 9, and is clean in `signoff run --only drc,lvs` on a copy.
 
 ## 12. Kit and tools behind the figures
 
