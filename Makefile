@@ -28,8 +28,11 @@ netlists: $(PYDEPS)
 gds: build/gds/tia_sg13g2.gds
 build/gds/tia_sg13g2.gds: layout/sg13g2/tia.py designs/sg13g2/tia.json src/saunter/sizes.py src/saunter/kits.py
 	mkdir -p $(@D)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sg13g2/tia.py \
-	  -rd design=designs/sg13g2/tia.json -rd out=$@
+	# The kit's PCell library writes its preprocessed modules under a fixed name in TMPDIR, so
+	# layouts built at once (signoff's fault copies) get a TMPDIR each.
+	tmp=$$(mktemp -d); status=0; \
+	TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sg13g2/tia.py \
+	  -rd design=designs/sg13g2/tia.json -rd out=$@ || status=$$?; rm -rf "$$tmp"; exit $$status
 
 # gm/ID, fT and Cgg tables of both kits at every corner, on a grid small enough for CI
 # (50 mV in VGS, 100 mV in VDS, three lengths); `saunter table --kit KIT` alone gives the full one.

@@ -314,9 +314,9 @@ held for that plan as written, and the state is what this repository shows now.
 -------------------------------
 
 Attempt (b) of the bandwidth-extension study (doc/design-notes-sg13g2.md, section 6.5) puts a
-kit resistor between the gm2 pair's sources and the G2EN switch. A reviewer read only the
-specification and the proposal, before it was built, and ran nothing; Table 3 gives the findings
-with what the study then did about each. The change was not taken into the committed design.
+kit resistor between the gm2 pair's sources and the G2EN switch. Its review read only the
+specification and the proposal, before the change was built, and ran nothing; Table 3 gives the
+findings with what the study then did about each. The change was not taken into the committed design.
 
 .. list-table:: Table 3. Findings B1 to B9
    :header-rows: 1
@@ -334,7 +334,7 @@ with what the study then did about each. The change was not taken into the commi
      - Hand estimate: 2.1 times becomes about 1.6 times; bw_ratio >= 1.5 needs Q >= 0.84 at every
        corner while peaking allows Q <= 1.03
      - serious
-     - Checked first, as the reviewer asked: 1.73, 1.64 and 1.56 times for rt of 0.5, 1 and
+     - Checked first, as the review asked: 1.73, 1.64 and 1.56 times for rt of 0.5, 1 and
        2 um. Built anyway as the recorded attempt; it reached 1.177, no better than (a)
      - Design notes, section 6.5 (scratch runs of the op deck for the check; the search run
        recorded in designs/sg13g2/attempts/b_tail_resistor.json)
@@ -352,7 +352,7 @@ with what the study then did about each. The change was not taken into the commi
      - OUT and MID carry mostly common mode; a slower mirror lets m2b alone act above its pole
      - serious
      - The search resized the mirror with the pair; the cell's transadmittances from OUT and
-       from MID were measured on the committed design, which shows the imbalance the reviewer
+       from MID were measured on the committed design, which shows the imbalance the review
        named (g_out 0.68 to 0.82 of g_mid)
      - Design notes, section 6.4; tests/test_study.py
        ``test_cell_transadmittances_against_the_operating_point``
@@ -395,5 +395,5 @@ with what the study then did about each. The change was not taken into the commi
      - Heads dominate a one-square rppd
      - minor
      - The search drew rt at Rf2's width (1 um); its length came out at 0.64 um, where the heads
-       dominate, as the reviewer expected
+       dominate, as the review expected
      - designs/sg13g2/attempts/b_tail_resistor.json

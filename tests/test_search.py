@@ -26,7 +26,7 @@ FAULTS = ROOT / "tests" / "faults"
 def layout(tmp_path, design, label):
     path = tmp_path / f"{label}.json"
     path.write_text(json.dumps(design))
-    env = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
+    env = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout", TMPDIR=str(tmp_path))
     return subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "sg13g2" / "tia.py"),
                            "-rd", f"design={path}", "-rd", f"out={tmp_path / label}.gds"],
                           cwd=ROOT, env=env, capture_output=True, text=True)

@@ -43,7 +43,7 @@ def netlist(tmp_path, path):
 
 def layout(tmp_path, path):
     gds = tmp_path / "gds" / "tia_sg13g2.gds"
-    env = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
+    env = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout", TMPDIR=str(tmp_path))
     done = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "sg13g2" / "tia.py"),
                            "-rd", f"design={path}", "-rd", f"out={gds}"], cwd=ROOT, env=env, capture_output=True, text=True)
     return done, gds

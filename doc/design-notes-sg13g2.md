@@ -340,9 +340,9 @@ between the pair's sources and the G2EN switch, so that the pair's current is ab
 hot) and falls as 1/R. Start: designs/sg13g2/attempts/tail_resistor_start.json, the design of
 ef7fda7 with rt; `--vary rt.l_um=0.5:3 --vary m2.finger_um=2:8 --vary mtail.finger_um=1.5:10`,
 150 trials; result designs/sg13g2/attempts/b_tail_resistor.json (rt l 0.64 um, pair 19.3 um).
-The change was reviewed before it was built, by a reviewer who read only the specification and
-the change (doc/design_review.rst, rows B1 to B9). The review's first check (B1) ran first, in scratch runs of the op deck that are not in the
-repository, on the design of ef7fda7 with rt of 0.5, 1 and 2 um and the pair at 6 um fingers:
+Before it was built, the change went to one review that read only the specification and the
+proposal (doc/design_review.rst, rows B1 to B9). The check the review asked for first (B1) ran
+first, in scratch runs of the op deck that are not in the repository, on the design of ef7fda7 with rt of 0.5, 1 and 2 um and the pair at 6 um fingers:
 the spread of gm2 Rf2 falls from 2.13 to 1.73, 1.64 and 1.56, because the pair moves towards weak
 inversion, where its gm/ID is 1.25 times higher cold than hot (rt 0.5 um: 13.1 against 10.5 S/A),
 which undoes most of the current's temperature coefficient. The searched design reaches 1.177 at ss_hot_rlow (worst bw 2.753 GHz) and 1.315 at
@@ -585,7 +585,7 @@ in both checks.
 |---|---|---|
 | design of ef7fda7 | 2.99 | 1 |
 | its `gm2_quarter` | 0.75 | 1 |
-| that design with the pair changed | every 5 nm step from 0.5 to 5.0 | PAIR_SWEEP |
+| that design with the pair changed | every 5 nm step from 0.5 to 5.0 | 901 |
 | each other searched size alone at each end, all low, all high | 0.5, 2.0 and 5.0 | 48 |
 | random points of the whole space (seed 2024) | 0.5 to 5.0 | 40 |
 | random points with the pair under 1.25 um (seed 2025) | 0.5 to 1.25 | 16 |
