@@ -193,6 +193,7 @@ def test_vary_parses_on_the_grid():
         ("mp", "l_um", 0.13, 0.5, 0.005), ("rl", "w_um", 4.0, 8.0, 0.005)]
     for item, words in (("rt.l_um=0.5:4", "no device rt"), ("rl.finger_um=1:2", "finger_um is for a MOS"),
                         ("m1.w_um=1:2", "w_um for a resistor"), ("rl.l_um=4:2", "LOW under HIGH"),
-                        ("rl.l_um=4.001:8", "grid"), ("rl.q_um=1:2", "KEY must be"), ("rl.l_um", "DEVICE.KEY")):
+                        ("rl.l_um=4.001:8", "grid"), ("rl.q_um=1:2", "KEY must be"), ("rl.l_um", "DEVICE.KEY"),
+                        ("minv_p.finger_um=1:2", "keeps minv_p's size fixed")):
         with pytest.raises(BadInput, match=words):
             size_tia.parse_vary([item], design, kit)

@@ -439,6 +439,9 @@ def parse_vary(items, design, kit):
             raise BadInput(f"--vary {item!r}: KEY must be one of {', '.join(search.VARY_KEYS)}")
         if any(member not in design["devices"] for member in members):
             raise BadInput(f"--vary {item!r}: the design has no device {name}")
+        if any(member not in search.param_devices(design) for member in members):
+            raise BadInput(f"--vary {item!r}: the search's netlist keeps {name}'s size fixed; it varies "
+                           f"{', '.join(search.param_devices(design))}")
         mos = design["devices"][members[0]].get("kind") in sizes.MOS_KINDS
         if (key == "finger_um" and not mos) or (key == "w_um" and mos):
             raise BadInput(f"--vary {item!r}: finger_um is for a MOS device, w_um for a resistor")
@@ -648,13 +651,17 @@ def _search(kit, start, names, args, work):
     shown = (*search.NEEDED, "bw_ratio")
     print(f"  {'corner':<14} " + " ".join(f"{name:>13}" for name in shown))
     for corner in names:
-        print(f"  {corner:<14} " + " ".join(f"{per_corner[corner][name]:13.4g}" for name in shown))
+        print(f"  {corner:<14} " + " ".join(f"{per_corner[corner][name]:13.4g}" if per_corner[corner].get(name) is not None
+                                            else f"{'failed':>13}" for name in shown))
     bw, at = search.worst(per_corner, "bw_ghz", "min")
-    ratio, ratio_at = search.worst(per_corner, "bw_ratio", "min")
-    print(f"  worst-corner bandwidth {bw:.3f} GHz at {at}; least bw_ratio {ratio:.3f} at {ratio_at}")
+    # bw_ratio is a stretch figure: a trial is feasible without it unless it is scored or floored
+    ratio, ratio_at = (search.worst(per_corner, "bw_ratio", "min") if search.least(per_corner, "bw_ratio")
+                       else (None, None))
+    print(f"  worst-corner bandwidth {bw:.3f} GHz at {at}; least bw_ratio "
+          + (f"{ratio:.3f} at {ratio_at}" if ratio else "failed at some corner"))
 
     # Pareto table of the feasible trials, each with what the two sizing faults would leave
-    rows = [dict(entry, design=d, per_corner=pc) for d, pc, entry in feasible]
+    rows = [dict(entry, design=d, per_corner=pc) for d, pc, entry in feasible if entry["least_bw_ratio"]]
     front = search.pareto([dict(r, bw_ghz=r["least_bw_ghz"], bw_ratio=r["least_bw_ratio"]) for r in rows])
     figures = fault_figures(runner, [r["design"] for r in front], kit, names)
     print("  Pareto table of the feasible trials, worst-corner bw against worst-corner bw_ratio:")
@@ -699,7 +706,7 @@ def _search(kit, start, names, args, work):
     print(f"  enable bench: settle {worst_settle[0]} ns at {worst_settle[1]} (row: at most 30)")
     out.update({
         "best": design if worst_settle[0] is not None and worst_settle[0] <= 30 else None,
-        "figures_per_corner": {c: {k: per_corner[c][k] for k in shown} for c in names},
+        "figures_per_corner": {c: {k: per_corner[c].get(k) for k in shown} for c in names},
         "worst_bw_ghz": bw, "worst_bw_corner": at, "least_bw_ratio": ratio, "least_bw_ratio_corner": ratio_at,
         "settle_ns": settle, "pareto": pareto_record,
         "rf1_half": written["rf1_half"], "gm2_quarter": written["gm2_quarter"],
