@@ -606,5 +606,8 @@ with ngspice 45, KLayout 0.30.8, Magic 8.3.629, Netgen 1.5.321 and signoff 1.6c.
 ## 13. Not done here
 
 No trim of gm2. Mismatch is not part of the sizing search; the 30 samples at tt are simulated by
-signoff on the extracted netlist. The search runs on the schematic; its margins stand in for
-extraction. The hold figures of section 2 were not measured again on the searched designs.
+signoff on the extracted netlist, and none ran at ff_cold_rhigh, where gm2 is largest (review
+row B2). The search runs on the schematic; its margins stand in for extraction. The hold figures
+of section 2 were not measured again on the searched designs. G2EN's edges with EN high were not
+simulated (review row B8). The balanced gm2 cell of section 6.6 is not built. With the probe's
+150 trials of seed 8 the floor on bw_ratio still finds no feasible trial (section 7).
