@@ -100,10 +100,10 @@ def one_corner(corner, design, cell_file, extracted, work):
     out["fit"] = {s: vars(f) | {"h0": abs(f.h0)} for s, f in fits(response.folder).items()}
     caps = sim.run(DECKS / f"nodecap_{KIT}.sp", corner, kit=KIT, cells=[cell_file], folder=work, params=params)
     out["caps_ff"] = dict(caps)
-    forms = {}
+    forms, ops = {}, {}
     for state, g2en in (("on", 1), ("off", 0)):
-        op = sim.run(DECKS / f"smallsig_{KIT}.sp", corner, kit=KIT, cells=[cell_file], folder=work,
-                     params=dict(params, g2en=g2en))
+        op = ops[state] = sim.run(DECKS / f"smallsig_{KIT}.sp", corner, kit=KIT, cells=[cell_file], folder=work,
+                                  params=dict(params, g2en=g2en))
         w0, q = size_tia.second_order(op, cpd, cload)
         _, ro, gm1, gm2, rf1, rf2, mirror = size_tia.small_signal(op)
         cin, cl, cf = size_tia.lumps(op, cpd, cload)
@@ -112,8 +112,8 @@ def one_corner(corner, design, cell_file, extracted, work):
                         "mirror_gain": mirror, "cin_f": cin, "cl_f": cl, "cf_f": cf,
                         "pair_id_a": abs(op.get("m2b_id", float("nan")))}
     out["closed_form"] = forms
-    op = sim.run(DECKS / f"smallsig_{KIT}.sp", corner, kit=KIT, cells=[cell_file], folder=work, params=params)
-    cell = sim.run(cell_alone(Path(cell_file).read_text(), op["vout_v"], op["vmid_v"]), corner, kit=KIT, folder=work)
+    cell = sim.run(cell_alone(Path(cell_file).read_text(), ops["on"]["vout_v"], ops["on"]["vmid_v"]), corner, kit=KIT,
+                   folder=work)
     out["cell"] = {"g_out_ms": cell["g_out_ms"], "g_mid_ms": cell["g_mid_ms"]}
     measured, balanced = ideal_cell(corner, cell_file, work, cell["g_out_ms"], cell["g_mid_ms"])
     out["ideal_cell"] = {"measured": measured, "balanced": balanced}
