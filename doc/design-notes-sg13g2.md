@@ -591,6 +591,9 @@ in both checks.
 | random points with the pair under 1.25 um (seed 2025) | 0.5 to 1.25 | 16 |
 | rl 15.88 um, 26 fingers of M1, 20 fingers of the header | 0.5, 1.0, 2.99 and 5.0 | 4 |
 
+The committed script was taken from the probe's working copy while the probe was still running.
+It was checked again on the committed design with the pair at 0.5, 0.76, 1.0, 1.175, 1.18, 1.5,
+2.0, 2.86 and 5.0 um fingers (`signoff run --only drc,lvs`), clean at each.
 The committed design's own gm2_quarter (fingers of 0.76 um) was built, extracted and simulated
 by the faults check of section 9, and is clean in `signoff run --only drc,lvs` on a copy.
 
