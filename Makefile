@@ -17,9 +17,9 @@ PYDEPS := $(if $(filter .venv/bin/python,$(PYTHON)),venv)
 .PHONY: venv netlists gds pytest signoff test demo clean rtl rtl-test tables bench-table bench-search study
 
 venv: .venv/.installed
-.venv/.installed:
+.venv/.installed: pyproject.toml constraints.txt
 	$(PYTHON311) -m venv .venv
-	.venv/bin/pip install -e '.[test]'
+	.venv/bin/pip install -c constraints.txt -e '.[test]'
 	touch $@
 
 netlists: $(PYDEPS)

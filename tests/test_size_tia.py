@@ -76,6 +76,29 @@ def test_outputs_are_the_sizing_file_and_its_netlist(runs):
     assert meta["command"].startswith("saunter size tia --kit sg13g2")
     assert meta["trials"] == 0 and meta["targets"]["zt_ohm"] == pytest.approx(501.19, rel=1e-4)
     assert "zt_ohm" in meta["closed_form_tt"] and "bw_ghz" in meta["ngspice_tt"]
+    assert meta["packages"] == size_tia.packages()
+    assert set(meta["packages"]) == {"optuna", "numpy", "scipy", "spicelib"} and all(meta["packages"].values())
+
+
+def test_start_says_when_the_search_packages_differ(capsys):
+    now = size_tia.packages()
+    size_tia._differing_packages({"size_tia": {"packages": dict(now)}}, "same.json")
+    assert capsys.readouterr().err == ""
+    size_tia._differing_packages({"size_tia": {"packages": dict(now, optuna="0.0.1")}}, "old.json")
+    err = capsys.readouterr().err
+    assert "old.json" in err and "optuna 0.0.1" in err and f"installed {now['optuna']}" in err
+    assert "numpy" not in err
+    size_tia._differing_packages({"size_tia": {}}, "unrecorded.json")
+    assert capsys.readouterr().err == ""
+
+
+def test_default_output_folder_is_under_build(tmp_path):
+    """Without --out the command writes build/size/KIT/, never the folder it runs in."""
+    done = size(["--kit", "sg13g2", "--start", str(DESIGN), "--trials", "0", "--force"], cwd=tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert list(tmp_path.iterdir()) == []
+    assert (ROOT / "build" / "size" / "sg13g2" / "tia.json").exists()
+    assert "build/size/sg13g2/tia.json" in done.stdout
 
 
 def test_predesign_keeps_the_hold_and_lies_on_the_grid(runs):

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# netlist.py: render a sizing file into a cell netlist
+# ---------------------------------------------------------------------------
 """`saunter netlist`: render a sizing file (designs/KIT/tia.json) into a SPICE cell netlist.
 
 The template is templates/tia_KIT.spice.j2; the netlist goes to OUT/CELL.spice, CELL being
@@ -74,7 +77,9 @@ def load(design):
     cell = data["cell"]
     if not isinstance(cell, str) or not cell or cell != Path(cell).name or cell.startswith("."):
         raise BadInput(f"{design}: cell {cell!r} is not a plain file name")
-    devices = data.get("devices", {})
+    if "devices" not in data:
+        raise BadInput(f"{design}: key 'devices' is missing")
+    devices = data["devices"]
     if not isinstance(devices, dict):
         raise BadInput(f"{design}: devices is not a JSON object")
     for name, device in devices.items():

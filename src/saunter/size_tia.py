@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# size_tia.py: pre-design of the TIA and its closed forms
+# ---------------------------------------------------------------------------
 """`saunter size tia`: a closed-form pre-design from the tables, and each closed form beside ngspice.
 
 The pre-design (Architecture, section 2; Groeneveld, "Bandwidth extension and noise cancelling
@@ -27,9 +30,11 @@ that the faults rf1_half and gm2_quarter would leave.
 """
 
 import copy
+import importlib.metadata
 import json
 import math
 import re
+import shutil
 import sys
 import tempfile
 from pathlib import Path
@@ -51,6 +56,8 @@ GM_ID_MIRROR = 8.0       # S/A
 TAIL_VDS = 0.04          # V across the tail switch
 FINGER_UM = search.FINGER_UM    # M1 and the header: fixed fingers, the search moves ng
 NG = {"m2": 4, "mp": 8, "mtail": 4}
+# The packages whose versions a seeded search's trials depend on.
+SEARCH_PACKAGES = ("optuna", "numpy", "scipy", "spicelib")
 KEPT = ("minv_p", "minv_n", "mpu", "minvfs_p", "minvfs_n", "mfs_n", "mfs_p", "mrhold", "mchold")
 
 
@@ -77,6 +84,8 @@ def ohm(text, option):
         raise BadInput(f"{option} {text!r}: not a transimpedance; give dB, dBohm or ohm, e.g. 54dB or 501ohm")
     number, unit = float(m[1]), m[2].lower()
     if unit.startswith("db"):
+        if not number > 0:
+            raise BadInput(f"{option} {text!r}: must be above 0 dBohm (1 ohm)")
         return 10 ** (number / 20)
     value = number * {"ohm": 1.0, "kohm": 1e3, "megohm": 1e6, "meohm": 1e6}[unit]
     if not value > 0:
@@ -175,7 +184,7 @@ def _mos(kind, finger_um, ng, l_um, grid_um, least_finger, **extra):
     return {"kind": kind, "w_um": round(finger * ng, 6), "l_um": l_um, "ng": ng, **extra}
 
 
-def resistor_spread(kit, names):
+def resistor_spread(kit, names, folder):
     """Least and greatest R(corner) / R(tt) of the kit's resistor over the corners named, by ngspice."""
     w, l = 1.0, 2.0
     deck = "\n".join(["* resistor spread", f"xr a 0 0 {kit.resistor} w={kit.length(w)} l={kit.length(l)}",
@@ -183,20 +192,20 @@ def resistor_spread(kit, names):
     values = {}
     for name in names:
         try:
-            values[name] = sim.run(deck, name, kit=kit.name, folder=kits.ROOT / "build" / "sim")["r_ohm"]
+            values[name] = sim.run(deck, name, kit=kit.name, folder=folder)["r_ohm"]
         except sim.SimError as error:
             raise BadInput(f"resistor spread at {name}: {error}") from None
     return {name: values[name] / values["tt"] for name in names}
 
 
-def predesign(kit, cpd, cload, zt_target, committed):
+def predesign(kit, cpd, cload, zt_target, committed, folder):
     """(sizing file dict, estimates dict) from the tables; see the module's description."""
     corners = kits.corners(kit.name)
     tabs = load_tables(kit, list(corners))
     tt = tabs["tt"]
     l_min = float(kit.layout["mos_l_min_um"])
     grid, least_finger = kit.grid_um, kit.layout["finger_w_min_um"]
-    spread = resistor_spread(kit, list(corners))
+    spread = resistor_spread(kit, list(corners), folder)
     low = min(spread, key=spread.get)         # lowest resistance: zt is smallest there
     fast = max(corners, key=lambda n: corners[n].vdd / spread[n])   # most current: gm2 largest
 
@@ -226,6 +235,10 @@ def predesign(kit, cpd, cload, zt_target, committed):
     # capacitances
     cin = cpd + m1["cgs"] * w1 * 1e-6
     cf = m1["cgd"] * w1 * 1e-6
+
+    if zt_target <= 1.0 / gm1:
+        raise BadInput(f"--zt {zt_target:.4g} ohm: at or below 1/gm of M1 ({1.0 / gm1:.4g} ohm at tt), which no "
+                       f"feedback resistance of positive value gives")
 
     # 3. and 4. Rf and gm2 Rf2, together: Q depends on x = gm2 Rf2, zt on Rf and x
     zt_need = zt_target * 10 ** (ZT_MARGIN_DB / 20) / spread[low]
@@ -262,6 +275,10 @@ def predesign(kit, cpd, cload, zt_target, committed):
     rf1, rf2 = RF1_SHARE * rf, (1 - RF1_SHARE) * rf
     gm2 = x / rf2
     rf_w = 1.0
+    zin = theory.zin_ohm(gm1, ro, rf1, rf2, gm2)
+    if min(rf1, rf2, gm2, zin) <= 0 or rf1 - kit.res_head_ohm_um / rf_w <= 0:
+        raise BadInput(f"--zt {zt_target:.4g} ohm: the pre-design needs Rf1 {rf1:.4g} ohm, Rf2 {rf2:.4g} ohm and "
+                       f"gm2 {gm2:.4g} S for it, which a {kit.resistor} of positive body length cannot draw")
     rf1_l, rf2_l = _res_l_um(kit, rf1, rf_w), _res_l_um(kit, rf2, rf_w)
 
     # 5. pair, mirror, tail
@@ -480,27 +497,27 @@ def add_parser(commands):
     p.add_argument("--vary", action="append", default=[], metavar="DEVICE.KEY=LOW:HIGH",
                    help="search one more size, or the same one over other bounds: KEY l_um, finger_um (MOS) or w_um (resistor) "
                         "(m2, mp and mtail name the pair, the mirror and the tail), e.g. rt.l_um=0.5:4; may be repeated")
-    p.add_argument("--out", default=".", metavar="DIR", help="folder for tia.json and tia_KIT.spice (default .)")
+    p.add_argument("--out", metavar="DIR", help="folder for tia.json and tia_KIT.spice (default build/size/KIT)")
     p.add_argument("--force", action="store_true", help="replace DIR/tia.json; needed for designs/KIT")
+    p.add_argument("--keep", action="store_true",
+                   help="keep the run folder under build/sim when the command fails (it is removed otherwise)")
     p.set_defaults(run=run)
 
 
 def run(args):
-    try:
-        kit = kits.kit(args.kit)
-    except kits.KitError as error:
-        raise BadInput(str(error)) from None
+    kit = kits.kit(args.kit)
     cpd, cload, zt = farad(args.cpd, "--cpd"), farad(args.cload, "--cload"), ohm(args.zt, "--zt")
-    if args.pick is not None and not 0 <= args.pick < args.trials:
-        raise BadInput(f"--pick {args.pick}: a trial of the search, 0 to {args.trials - 1}")
     if args.trials < 0 or args.batch < 1 or args.jobs < 1:
         raise BadInput(f"--trials {args.trials}, --batch {args.batch}, --jobs {args.jobs}: trials 0 or more, "
                        f"batch and jobs 1 or more")
+    if args.pick is not None and not 0 <= args.pick < args.trials:
+        raise BadInput(f"--pick {args.pick}: a trial of the search, 0 to {args.trials - 1}")
     score, floors = parse_score(args.score), parse_floors(args.floor)
     template = netlist.TEMPLATES / f"tia_{kit.name}.spice.j2"
     if not template.exists():
         raise BadInput(f"kit {kit.name}: no netlist template {template.name} yet; sizing needs one")
-    out = Path(args.out)
+    kit.folder      # PDK_ROOT and the kit, before anything runs
+    out = Path(args.out or kits.ROOT / "build" / "size" / kit.name)
     designs = kits.ROOT / "designs"
     into_designs = _inside(out, designs)
     if into_designs and not args.force:
@@ -508,35 +525,77 @@ def run(args):
     if into_designs and out.resolve() != (designs / kit.name).resolve():
         raise BadInput(f"--out {args.out}: the only folder of designs/ for kit {kit.name} is designs/{kit.name}")
     if out.exists() and not out.is_dir():
-        raise BadInput(f"--out {args.out}: is not a folder")
+        raise BadInput(f"--out {out}: is not a folder")
     target = out / "tia.json"
     if target.exists() and not args.force:
         raise BadInput(f"{target} exists; give --force to replace it")
+
+    # the start, the search's options and the corners, all before any simulation
     committed_path = designs / kit.name / "tia.json"
     if args.start:
         _, start = netlist.load(args.start)
         if start["kit"] != kit.name:
             raise BadInput(f"--start {args.start}: kit {start['kit']!r}, not {kit.name}")
-        design = {k: v for k, v in start.items() if k != "size_tia"}
-        estimates, origin = {}, f"start file {args.start}"
-    else:
-        _, committed = netlist.load(committed_path)
-        design, estimates = predesign(kit, cpd, cload, zt, committed)
-        origin = "pre-design"
-    try:
-        sizes.check(design, "the pre-design" if not args.start else args.start)
-    except sizes.SizeError as error:
-        raise BadInput(str(error)) from None
-
-    parse_vary(args.vary, design, kit)
+        netlist.render_data(start, source=args.start)
+        _differing_packages(start, args.start)
+    _, committed = netlist.load(committed_path)
+    parse_vary(args.vary, start if args.start else committed, kit)
     all_corners = kits.corners(kit.name)
     names = args.corners.split(",") if args.corners else list(all_corners)
     for name in names:
         if name not in all_corners:
-            raise BadInput(f"kit {kit.name} has no corner {name!r}; its corners: {', '.join(all_corners)}")
+            raise BadInput(f"--corners {args.corners}: kit {kit.name} has no corner {name!r}; its corners: "
+                           f"{', '.join(all_corners)}")
     if "tt" not in names:
         raise BadInput(f"--corners {args.corners}: tt is needed for the closed forms")
+    if len(set(names)) != len(names):
+        raise BadInput(f"--corners {args.corners}: a corner is named twice")
+
     work = Path(tempfile.mkdtemp(prefix="size_tia_", dir=_build_sim()))
+    try:
+        status = _size(kit, args, cpd, cload, zt, start if args.start else None, committed, names, work,
+                       out, target, into_designs, score, floors)
+    except BaseException:
+        if not args.keep:
+            shutil.rmtree(work, ignore_errors=True)
+        raise
+    if status and not args.keep:
+        shutil.rmtree(work, ignore_errors=True)
+    return status
+
+
+def packages():
+    """{package: installed version} of the packages a seeded search depends on."""
+    found = {}
+    for name in SEARCH_PACKAGES:
+        try:
+            found[name] = importlib.metadata.version(name)
+        except importlib.metadata.PackageNotFoundError:
+            found[name] = None
+    return found
+
+
+def _differing_packages(design, source):
+    """Say when the packages that wrote a sizing file's search differ from the installed ones."""
+    recorded = design.get("size_tia", {}).get("packages")
+    if not recorded:
+        return
+    now = packages()
+    differ = [f"{name} {recorded.get(name)} (installed {now.get(name)})" for name in SEARCH_PACKAGES
+              if recorded.get(name) != now.get(name)]
+    if differ:
+        print(f"size tia: {source} was written with {', '.join(differ)}; a search from it may take other "
+              f"trials than the one that wrote it", file=sys.stderr)
+
+
+def _size(kit, args, cpd, cload, zt, start, committed, names, work, out, target, into_designs, score, floors):
+    if start is not None:
+        design = {k: v for k, v in start.items() if k != "size_tia"}
+        estimates, origin = {}, f"start file {args.start}"
+    else:
+        design, estimates = predesign(kit, cpd, cload, zt, committed, work)
+        origin = "pre-design"
+    sizes.check(design, "the pre-design" if start is None else args.start)
     searched = None
     status = 0
     if args.trials:
@@ -567,6 +626,7 @@ def run(args):
         "command": "saunter " + " ".join(sys.argv[1:]),
         "origin": origin, "trials": args.trials, "seed": args.seed, "batch": args.batch,
         "score": list(score), "floors": floors, "vary": list(args.vary), "pick": args.pick,
+        "packages": packages(),
         "targets": {"cpd_f": cpd, "cload_f": cload, "zt_ohm": zt},
         "predesign": estimates,
         "closed_form_tt": {k: v[0] for k, v in forms.items()},

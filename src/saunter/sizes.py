@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# sizes.py: drawn-size rules of a sizing file, per kit
+# ---------------------------------------------------------------------------
 """The drawn-size rules of a sizing file, one set per kit (kits.Kit.grid_um and .layout).
 
 Every drawn size lies on the kit's grid: a MOS device's length and finger width (w_um / ng), a
@@ -33,12 +36,26 @@ def nearest(value_um, grid_um):
 def check(data, source):
     """Raise SizeError for the first size in data (a parsed sizing file) that the layout cannot draw."""
     try:
-        kit = kits.kit(data["kit"])
+        kit = kits.kit(data.get("kit"))
     except kits.KitError as error:
         raise SizeError(f"{source}: {error}") from None
     grid, rules = kit.grid_um, kit.layout
     grid_nm = f"{grid * 1000:g} nm"
-    devices = data["devices"]
+    devices = data.get("devices")
+    if not isinstance(devices, dict) or not devices:
+        raise SizeError(f"{source}: no devices; a sizing file lists its devices under the key 'devices'")
+    for name, d in devices.items():
+        if not isinstance(d, dict):
+            raise SizeError(f"{source}: devices.{name} is not a JSON object")
+        if d.get("kind") in MOS_KINDS + RES_KINDS:
+            for key in ("w_um", "l_um"):
+                if key not in d:
+                    raise SizeError(f"{source}: devices.{name} has no {key}")
+                if isinstance(d[key], bool) or not isinstance(d[key], (int, float)) or not d[key] > 0:
+                    raise SizeError(f"{source}: devices.{name}.{key} {d[key]!r} is not a positive number")
+            ng = d.get("ng", 1)
+            if isinstance(ng, bool) or not isinstance(ng, int) or ng < 1:
+                raise SizeError(f"{source}: devices.{name}.ng {ng!r} is not a whole number, 1 or more")
 
     def off(name, what, value):
         raise SizeError(f"{source}: {name} {what} {value:g} um is off the {kit.name} {grid_nm} grid; "

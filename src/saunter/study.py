@@ -4,13 +4,12 @@
 """At every corner: the two-pole fit of the ac response with G2EN high and low, (4.28) and (4.29)
 from the operating point, and the capacitance at IN, OUT, MID and the mirror node a.
 
-    python -m saunter.study [--design FILE] [--extracted NETLIST] [--out DIR] [--jobs N]
+    python -m saunter.study --design FILE [--extracted NETLIST] [--stamp FILE] [--out DIR] [--jobs N]
 
 Writes DIR/study.json and DIR/study.md (default build/study/bw); `make study` runs it on the
 committed design and its extraction from the last `signoff run`.
 """
 
-import argparse
 import hashlib
 import json
 import math
@@ -160,20 +159,46 @@ def table(rows, extracted):
     return "\n".join(lines) + "\n"
 
 
+def parser():
+    from .cli import EXIT_TEXT, Parser
+
+    p = Parser(prog="python -m saunter.study",
+               description="The bandwidth-extension study of an SG13G2 sizing file at every corner: two-pole fits "
+               "of the ac response with G2EN high and low, (4.28) and (4.29) from the operating point, the "
+               "capacitance at IN, OUT, MID and the mirror node, and the gm2 cell's transadmittances. "
+               "`make study` runs it on the committed design and the extraction of the last signoff run.",
+               epilog=EXIT_TEXT)
+    p.error_name = "study"
+    p.add_argument("--design", required=True, metavar="JSON", help="the sizing file, e.g. designs/sg13g2/tia.json")
+    p.add_argument("--extracted", metavar="NETLIST",
+                   help="an extracted netlist of the same design, e.g. build/signoff/tia_sg13g2/netlists/tia_sg13g2.spice")
+    p.add_argument("--stamp", metavar="FILE", help="the layout's stamp (sha256 of the sizing file it was drawn from); "
+                   "with --extracted it must match --design")
+    p.add_argument("--out", default=str(kits.ROOT / "build" / "study" / "bw"), metavar="DIR",
+                   help="folder for study.json and study.md (default build/study/bw)")
+    p.add_argument("--jobs", type=int, default=2, metavar="N", help="corners run at once (default 2)")
+    return p
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m saunter.study")
-    parser.add_argument("--design", default=str(kits.ROOT / "designs" / KIT / "tia.json"))
-    parser.add_argument("--extracted", help="an extracted netlist of the same design")
-    parser.add_argument("--stamp", help="the layout's stamp (sha256 of the sizing file it was drawn from); "
-                                        "with --extracted it must match --design")
-    parser.add_argument("--out", default=str(kits.ROOT / "build" / "study" / "bw"))
-    parser.add_argument("--jobs", type=int, default=2)
-    args = parser.parse_args(argv)
+    from .cli import guarded
+
+    args = parser().parse_args(argv)
+    return guarded(run, args, "study")
+
+
+def run(args):
+    if args.jobs < 1:
+        raise BadInput(f"--jobs {args.jobs}: must be 1 or more")
     raw, design = netlist.load(args.design)
+    if design["kit"] != KIT:
+        raise BadInput(f"--design {args.design}: kit {design['kit']!r}; the study is of {KIT} only")
     if args.stamp:
         stamp = Path(args.stamp).read_text().strip() if Path(args.stamp).is_file() else None
         if stamp != hashlib.sha256(raw).hexdigest():
-            raise SystemExit(f"study: {args.stamp} is not the stamp of {args.design}: the extraction is of another design")
+            raise BadInput(f"--stamp {args.stamp} is not the stamp of {args.design}: the extraction is of another design")
+    if args.extracted and not Path(args.extracted).is_file():
+        raise BadInput(f"--extracted {args.extracted}: no such file")
     cell, text = netlist.render_data(design)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)

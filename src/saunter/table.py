@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# table.py: gm/ID, fT and Cgg tables per corner
+# ---------------------------------------------------------------------------
 """`saunter table`: gm/ID, fT and Cgg tables of a kit's nmos and pmos, one ngspice process per corner.
 
 Each corner's process loads the models once and sweeps every length: L changes by alterparam
@@ -331,7 +334,8 @@ def add_parser(commands):
         "table",
         help="gm/ID, fT and Cgg tables of the kit's nmos and pmos at each corner",
         description="Sweep the kit's nmos and pmos over VGS x VDS x L at VBS = 0, one ngspice process per "
-        "corner, and write OUT/CORNER.npz: id, gm, gds, cgg, cgs, cgd, vth, vdsat, gm_id, id_w, ft.",
+        "corner, and write DIR/CORNER.npz (--out DIR): id, gm, gds, cgg, cgs, cgd, vth, vdsat, gm_id, id_w, ft.",
+        epilog="Exit status: 0 success, 2 bad input, 3 an unexpected error.",
     )
     parser.add_argument("--kit", required=True, help="sg13g2 or sky130")
     parser.add_argument("--vgs", metavar="A:B[:STEP]", help="gate-source magnitudes, V (default 0.1:VDD:0.025)")

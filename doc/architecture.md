@@ -82,13 +82,17 @@ Never committed: GDS, waveforms, raw files, extraction output, tables; all go un
 - `saunter table --kit KIT`: gm, ID, gds, Cgg, Cgs, Cgd, VTH and VDSAT of nmos and pmos over
   VGS x VDS x L at each corner, with gm/ID, ID/W and fT; one ngspice process per corner.
 - `saunter netlist --design designs/KIT/tia.json --out cells/`: the cell netlist.
-- `saunter size tia --kit KIT --cpd 150f --cload 50f --zt 54dB [--trials 60] --out DIR`: the
+- `saunter size tia --kit KIT --cpd 150f --cload 50f --zt 54dB [--trials 60] [--out DIR]`: the
   closed-form pre-design from the tables (or `--start FILE`), then an optuna search with
   ngspice at every corner in batches (one process per corner per batch), the enable bench on
   the best design, its sizing file and netlist, and each closed form beside ngspice at tt. The
   score (`--score bw|bw_ratio|bw,bw_ratio`), floors on it (`--floor`), more searched sizes
   (`--vary`) and the trial written (`--pick`) are chosen on the command line and recorded; it
   prints the Pareto table of worst-corner bw against bw_ratio with what the sizing faults leave.
+  DIR defaults to build/size/KIT; a failed run removes its run folder unless `--keep` is given.
+- Every command: bad input is one line on stderr naming the option or file, exit 2, with nothing
+  written; the project's own errors map to exit 2 in one place (cli.py); an unexpected error
+  keeps its traceback and exits 3.
 - `python -m saunter.study` (`make study`): the bandwidth-extension study at every corner, two-pole
   fits with G2EN high and low, (4.28) and (4.29), node capacitances and the gm2 cell alone.
 - To come: `saunter size ctle`, `saunter verify` (corner and mismatch tables, worst values),

@@ -420,6 +420,13 @@ feasible trial. With the constraints now steering the sampler, the same command 
 | 263 | 2.868 | 1.238 | 56.11 | 55.15 dBohm | 2.454 GHz |
 | 267 | 2.810 | 1.245 | 56.53 | 55.57 dBohm | 2.400 GHz |
 
+The trials of a seeded search depend on the versions of optuna, numpy, scipy and spicelib,
+which constraints.txt pins at 5.1.0, 2.4.6, 1.17.1 and 1.6.4; a sizing file records them. The
+committed command line, run again on commit 648b47a at those versions with `--jobs 2` and `--out
+build/repro`, gave the same 300 trial records, the same Pareto table and trial 299 again
+(2.99061 GHz at ss_hot_rhigh, 97 feasible trials), in about 12 minutes on a shared 8-core
+machine.
+
 Two other runs gave fronts that this one passes. Attempt (a) (section 6.5), scored on bw_ratio:
 2.933 GHz at 1.172 and 54.86 dBohm (trial 246), down to 2.750 GHz at 1.228. A two-objective run
 (`--score bw,bw_ratio`, 200 trials, seed 1): 3.046 GHz at 1.120 and 54.50 dBohm, then 2.934 at
