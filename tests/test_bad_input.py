@@ -2,8 +2,8 @@
 # test_bad_input.py: every command's bad input through the entry point
 # ---------------------------------------------------------------------------
 """Each case runs the installed `saunter` script (or `python -m saunter.study`) on one kind of bad
-input and must exit 2 with one line on stderr that starts with the command's name and names the
-user's own file or option, print no traceback, write nothing into the case's output folder and
+input and must exit 2 with one error line on stderr, its last, that starts with the command's name
+and names the user's own file or option, print no traceback, write nothing into the case's output folder and
 leave designs/ and cells/ as they were. A case that still misses is listed in KNOWN_MISSES with
 what it does instead, and runs as a listed miss that does not fail the module.
 """
@@ -194,10 +194,12 @@ def test_bad_input(request, untouched, files, tmp_path, case_id, words, expected
     text = f"stdout: {done.stdout!r}\nstderr: {done.stderr!r}"
     assert done.returncode == 2, text
     assert "Traceback" not in done.stderr, text
+    # one error line, last; before it only the command's own progress notes (size tia makes its
+    # default tables on a fresh clone and says so)
     lines = done.stderr.strip().splitlines()
-    assert len(lines) == 1, text
-    assert lines[0].startswith(_name(case_id) + ": "), text
-    assert all(word in lines[0] for word in expected), text
+    assert lines and lines[-1].startswith(_name(case_id) + ": "), text
+    assert all(line.startswith("size tia: making the default tables") for line in lines[:-1]), text
+    assert all(word in lines[-1] for word in expected), text
     assert not out.exists(), f"{out} was written"
     after = {p.name for p in scratch.glob("size_tia_*")} if scratch.is_dir() else set()
     assert after <= before, f"run folders left behind: {sorted(after - before)}"
