@@ -1,0 +1,61 @@
+{#- ---------------------------------------------------------------------------
+    tia_sky130.spice.j2: SKY130 TIA core and its offset hold
+    ---------------------------------------------------------------------------
+    Sizes come from designs/sky130/tia.json only. The kit sets scale=1e-6, so w and l are
+    written in plain micrometres. The kit's MOS subcircuits leave the junction areas at zero,
+    so ad, as, pd and ps are written as the kit's xschem symbols compute them (0.29 um of
+    diffusion per side, drains shared between finger pairs). -#}
+{%- set d = devices -%}
+{%- macro mos(name, drain, gate, source, bulk, model) -%}
+{%- set w = d[name].w_um -%}
+{%- set nf = d[name].ng -%}
+{%- set wf = w / nf -%}
+{%- set nd = ((nf + 1) / 2)|int -%}
+{%- set ns = ((nf + 2) / 2)|int -%}
+x{{ name }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ model }} w={{ "%.3f"|format(w) }} l={{ "%.3f"|format(d[name].l_um) }} nf={{ nf }} ad={{ "%.5g"|format(nd * wf * 0.29) }} as={{ "%.5g"|format(ns * wf * 0.29) }} pd={{ "%.5g"|format(2 * nd * (wf + 0.29)) }} ps={{ "%.5g"|format(2 * ns * (wf + 0.29)) }} nrd={{ "%.5g"|format(0.29 / w) }} nrs={{ "%.5g"|format(0.29 / w) }} sa=0 sb=0 sd=0
+{%- endmacro -%}
+{%- macro res(name, a, b) -%}
+x{{ name }} {{ a }} {{ b }} VSS sky130_fd_pr__res_high_po w={{ "%.3f"|format(d[name].w_um) }} l={{ "%.3f"|format(d[name].l_um) }}
+{%- endmacro -%}
+{%- set n = "sky130_fd_pr__nfet_01v8" -%}
+{%- set p = "sky130_fd_pr__pfet_01v8" %}
+.subckt {{ cell }} IN OUT REF EN FS G2EN VDD VSS
+* EN inverter
+{{ mos("minv_p", "enb", "EN", "VDD", "VDD", p) }}
+{{ mos("minv_n", "enb", "EN", "VSS", "VSS", n) }}
+* EN header and load RL
+{{ mos("mhdr", "hd", "enb", "VDD", "VDD", p) }}
+{{ res("rl", "hd", "OUT") }}
+* input device M1 and the split feedback resistor
+{{ mos("m1", "OUT", "IN", "VSS", "VSS", n) }}
+{{ res("rf1", "IN", "MID") }}
+{{ res("rf2", "MID", "OUT") }}
+* gm2 cell: pair senses OUT - MID, mirror returns the difference into OUT
+{{ mos("m2a", "a", "OUT", "tail", "VSS", n) }}
+{{ mos("m2b", "OUT", "MID", "tail", "VSS", n) }}
+{{ mos("mp1", "a", "a", "VDD", "VDD", p) }}
+{{ mos("mp2", "OUT", "a", "VDD", "VDD", p) }}
+* EN low holds the mirror node a at VDD, so that mp2 and m2a cannot latch on
+{{ mos("mpu", "a", "EN", "VDD", "VDD", p) }}
+{%- if "mbias" in d %}
+* tail current source: mbias takes the current that rb sets from hd and mtail mirrors it;
+* G2EN low opens mg2sw and the diode pulls nb down to its leakage level, which turns mtail off
+{{ mos("minvg2_p", "g2enb", "G2EN", "VDD", "VDD", p) }}
+{{ mos("minvg2_n", "g2enb", "G2EN", "VSS", "VSS", n) }}
+{{ mos("mg2sw", "rbt", "g2enb", "hd", "VDD", p) }}
+{{ res("rb", "rbt", "nb") }}
+{{ mos("mbias", "nb", "nb", "VSS", "VSS", n) }}
+{{ mos("mtail", "tail", "nb", "VSS", "VSS", n) }}
+{%- else %}
+* resistive tail: G2EN switch in deep triode
+{{ mos("mtail", "tail", "G2EN", "VSS", "VSS", n) }}
+{%- endif %}
+* offset hold: REF follows OUT through mrhold (long PMOS, gate at VSS) onto the MOS capacitor mchold
+{{ mos("mrhold", "OUT", "VSS", "REF", "VDD", p) }}
+{{ mos("mchold", "VSS", "REF", "VSS", "VSS", n) }}
+* FS high closes the transmission gate across mrhold for the fast-settle window
+{{ mos("minvfs_p", "fsb", "FS", "VDD", "VDD", p) }}
+{{ mos("minvfs_n", "fsb", "FS", "VSS", "VSS", n) }}
+{{ mos("mfs_n", "OUT", "FS", "REF", "VSS", n) }}
+{{ mos("mfs_p", "OUT", "fsb", "REF", "VDD", p) }}
+.ends {{ cell }}
