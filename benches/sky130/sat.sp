@@ -1,6 +1,6 @@
 * sat: least saturation margin of tia_sky130 at its operating point, EN and G2EN high, dark input
 * sat_margin_mv = least |vds| - |vdsat| in mV over the devices meant to be saturated.
-* BSIM4 reports vbs and vdsat; the lines below print them as vsb and vdss, as on SG13G2.
+* BSIM4 reports vbs and vdsat. The lines below print them as vsb and vdss, the words of the SG13G2 deck.
 * Schematic only: it probes the devices by their names in the cell, which extraction renumbers.
 * Each device also prints a line 'sat DEVICE vgs .. vds .. vsb .. vdss .. margin_mv ..' (no '=').
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt

@@ -38,8 +38,8 @@ x{{ name }} {{ a }} {{ b }} VSS sky130_fd_pr__res_high_po w={{ "%.3f"|format(d[n
 * EN low holds the mirror node a at VDD, so that mp2 and m2a cannot latch on
 {{ mos("mpu", "a", "EN", "VDD", "VDD", p) }}
 {%- if "mbias" in d %}
-* tail current source: mbias takes the current that rb sets from hd and mtail mirrors it;
-* G2EN low opens mg2sw and the diode pulls nb down to its leakage level, which turns mtail off
+* saturated tail: mtail mirrors mbias, whose current rb sets from hd. G2EN low opens mg2sw and
+* the diode pulls nb down to its leakage level, which turns mtail off.
 {{ mos("minvg2_p", "g2enb", "G2EN", "VDD", "VDD", p) }}
 {{ mos("minvg2_n", "g2enb", "G2EN", "VSS", "VSS", n) }}
 {{ mos("mg2sw", "rbt", "g2enb", "hd", "VDD", p) }}
