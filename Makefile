@@ -14,7 +14,7 @@ SAUNTER = $(PYTHON) -m saunter.cli
 # The venv is made only when PYTHON is the default one inside it.
 PYDEPS := $(if $(filter .venv/bin/python,$(PYTHON)),venv)
 
-.PHONY: venv netlists gds pytest signoff test demo clean rtl rtl-test tables bench-table bench-search study
+.PHONY: venv netlists gds gds-sg13g2 pytest signoff test demo clean rtl rtl-test tables bench-table bench-search study
 
 venv: .venv/.installed
 .venv/.installed: pyproject.toml constraints.txt
@@ -25,7 +25,8 @@ venv: .venv/.installed
 netlists: $(PYDEPS)
 	for design in designs/*/tia.json; do $(SAUNTER) netlist --design "$$design" --out cells/; done
 
-gds: build/gds/tia_sg13g2.gds
+gds: gds-sg13g2
+gds-sg13g2: build/gds/tia_sg13g2.gds
 build/gds/tia_sg13g2.gds: layout/sg13g2/tia.py designs/sg13g2/tia.json src/saunter/sizes.py src/saunter/kits.py
 	mkdir -p $(@D)
 	# The kit's PCell library writes its preprocessed modules under a fixed name in TMPDIR, so
@@ -52,14 +53,14 @@ bench-table: $(PYDEPS)
 	cat build/bench/table.txt
 
 # The search's batches (10 trials a process) against one trial a process, the same 20 trials at
-# seven corners, on two cores; doc/performance.md records the result.
+# seven corners, on two cores, for each kit; doc/performance.md records the result.
 bench-search: $(PYDEPS)
 	mkdir -p build/bench
 	rm -f build/bench/search.txt
-	for mode in batch single; do \
-	  /usr/bin/time -f "$$mode: %e s wall" -a -o build/bench/search.txt \
-	    taskset -c 0,1 $(PYTHON) tools/bench_search.py $$mode | tee -a build/bench/search.txt; \
-	done
+	for kit in sg13g2 sky130; do for mode in batch single; do \
+	  /usr/bin/time -f "$$kit $$mode: %e s wall" -a -o build/bench/search.txt \
+	    taskset -c 0,1 $(PYTHON) tools/bench_search.py $$mode $$kit | tee -a build/bench/search.txt; \
+	done; done
 	cat build/bench/search.txt
 
 # The bandwidth-extension study of the committed design at every corner, on the schematic and on

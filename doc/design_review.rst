@@ -221,9 +221,11 @@ repository shows.
      - SKY130 part 1 sets ``layout = ""``, so drc, lvs, pex, lef, rebuilt and the faults judge
        nothing, and signoff fails the nine pending rows under which nothing fails.
      - serious
-     - Not handled yet. In step 5, part 1 (SKY130 sized and held on the schematic), the
-       layout rows leave signoff/pending while the lock keeps them.
-     - None yet. Step 5, part 1.
+     - signoff/tia_sky130.toml sets ``layout = ""`` and lists no fault; its drc, lvs, pex, lef,
+       rebuilt and fault rows are left out of signoff/pending, saying so in its header, while
+       the lock keeps them for step 5, part 2. Every binding row is held on the schematic.
+     - ``signoff run signoff/tia_sky130.toml`` in every CI run: SIGNOFF OPEN with every
+       ROW/schematic item passed
    * - R24
      - Re-sizing undoes a catch
      - A design at 57.1 dBohm at ss_hot_rlow keeps about 55.1 dBohm with Rf1 halved, so
@@ -251,8 +253,14 @@ repository shows.
      - The kit's Magic generator draws res_high_po only at w 0.35, 0.69, 1.41, 2.85 and
        5.73 um, so no doubled width exists and the build fails or snaps silently.
      - serious
-     - Not handled yet. Step 5, part 1 (SKY130 sized and held on the schematic).
-     - None yet. Step 5, part 1.
+     - sizes.py refuses a SKY130 res_high_po body at any other width, and the search picks its
+       resistor widths from that list. rf1_half on SKY130 adds a second equal bar in parallel
+       (``"parallel": 2``, w and l kept); the fault scripts take the kit and rebuild that kit's
+       netlist and layout.
+     - test_sizes.py ``test_sky130_resistor_only_at_the_widths_its_generator_draws``;
+       test_search.py ``test_sky130_sizing_faults_render_at_the_ends_of_the_space``,
+       ``test_sky130_rf1_half_halves_the_resistance``, ``test_fault_script_edits_by_key``.
+       The layout of the second bar comes with step 5, part 2.
    * - R27
      - Verify's schematic fallback simulated the committed design
      - After ``size tia --out designs/sg13g2 --force``, or with

@@ -233,7 +233,7 @@ def test_overshoot_fails_on_a_diverging_response(tmp_path):
 
 def settle_rule():
     """(fraction, window start, window end, step time) as written in the deck."""
-    text = DECK.read_text()
+    text = "\n".join(sim.read_deck(DECK))
     fraction = float(re.search(r"tail_pp <= ([\d.]+)\*step_abs", text)[1])
     start, end = re.search(r"meas tran tail_max max v\(out\) from=(\S+)n to=(\S+)n", text).groups()
     delay, rise = re.search(r"pulse\(0 10u (\S+)p (\S+)p", text).groups()

@@ -8,6 +8,7 @@ The layout is built at the corners of the search space.
 
 import json
 import math
+import re
 import os
 import subprocess
 import sys
@@ -82,6 +83,49 @@ def test_parametric_cell_names_every_searched_size():
 
 GOOD = {"zt_dbohm": 56.0, "bw_ghz": 3.0, "in_rms_ua": 0.4, "idd_ma": 3.0, "peak_db": 0.2,
         "overshoot_pct": 8.0, "sat_margin_mv": 200.0}
+HELD = search.rows(kits.kit("sg13g2"))
+
+
+def judge(per_corner, *args, **options):
+    return search.judge(per_corner, HELD, *args, **options)
+
+
+# --- rows and margins from each kit's locked specification ------------------------------------
+
+def test_rows_come_from_each_kits_specification():
+    assert HELD == {"zt_dbohm": ("min", 54.0, 0.5), "bw_ghz": ("min", 2.5, 0.25), "in_rms_ua": ("max", 1.0, 0.1),
+                    "idd_ma": ("max", 8.0, 0.4), "peak_db": ("max", 1.5, 0.3), "overshoot_pct": ("max", 25.0, 3.0),
+                    "sat_margin_mv": ("min", 50.0, 0.0)}
+    sky = search.rows(kits.kit("sky130"))
+    assert sky["bw_ghz"] == pytest.approx(("min", 1.2, 0.12)) and sky["in_rms_ua"] == pytest.approx(("max", 0.8, 0.08))
+    assert search.limits(kits.kit("sky130"))["settle_ns"] == ("max", 30.0)
+
+
+def test_rows_refuse_a_specification_they_cannot_read(tmp_path):
+    text = (ROOT / "signoff" / "tia_sky130.limits.toml").read_text()
+    cases = {"garbled.toml": "kind = [", "no_bw.toml": text.replace('figure = "ac.bw_ghz"', 'figure = "ac.bw_other"'),
+             "both.toml": text.replace("min = 54\n", "min = 54\nmax = 80\n", 1)}
+    for name, body in cases.items():
+        (tmp_path / name).write_text(body)
+    with pytest.raises(search.BadInput, match="cannot read"):
+        search.rows(kits.kit("sky130"), tmp_path / "garbled.toml")
+    with pytest.raises(search.BadInput, match="bw_ghz"):
+        search.rows(kits.kit("sky130"), tmp_path / "no_bw.toml")
+    with pytest.raises(search.BadInput, match="exactly one of min and max"):
+        search.rows(kits.kit("sky130"), tmp_path / "both.toml")
+    with pytest.raises(search.BadInput, match="cannot read"):
+        search.rows(kits.kit("sky130"), tmp_path / "absent.toml")
+
+
+def test_a_row_just_past_its_sky130_margin():
+    sky = search.rows(kits.kit("sky130"))
+    good = dict(GOOD, bw_ghz=1.5, in_rms_ua=0.5)
+    _, _, constraints, _ = search.judge({"x": dict(good, bw_ghz=1.319)}, sky)
+    assert max(constraints) == pytest.approx(0.001 / 1.2, abs=1e-9)
+    _, _, constraints, _ = search.judge({"x": dict(good, in_rms_ua=0.721)}, sky)
+    assert max(constraints) == pytest.approx(0.001 / 0.8, abs=1e-9)
+    _, _, constraints, _ = search.judge({"x": dict(good, bw_ghz=1.321, in_rms_ua=0.719)}, sky)
+    assert max(constraints) <= 0
 
 
 def test_worst_pick_in_both_orders():
@@ -96,50 +140,50 @@ def test_worst_pick_in_both_orders():
 def test_missing_figure_is_never_zero():
     with pytest.raises(Exception, match="bw_ghz is missing at y"):
         search.worst({"x": GOOD, "y": dict(GOOD, bw_ghz=None)}, "bw_ghz", "min")
-    state, value, _, reason = search.judge({"x": GOOD, "y": {k: v for k, v in GOOD.items() if k != "in_rms_ua"}})
+    state, value, _, reason = judge({"x": GOOD, "y": {k: v for k, v in GOOD.items() if k != "in_rms_ua"}})
     assert state == "failed" and value is None and "in_rms_ua" in reason
-    state, *_ = search.judge({"x": GOOD, "y": dict(GOOD, zt_dbohm=None)})
+    state, *_ = judge({"x": GOOD, "y": dict(GOOD, zt_dbohm=None)})
     assert state == "failed"
 
 
 def test_scored_trial_takes_the_least_bandwidth_and_its_constraints():
-    state, values, constraints, _ = search.judge({"x": dict(GOOD, bw_ghz=3.4), "y": dict(GOOD, bw_ghz=2.9)})
+    state, values, constraints, _ = judge({"x": dict(GOOD, bw_ghz=3.4), "y": dict(GOOD, bw_ghz=2.9)})
     assert state == "scored" and values == (2.9,)
-    assert len(constraints) == 2 * len(search.MARGINS) and all(c <= 0 for c in constraints)
+    assert len(constraints) == 2 * len(HELD) and all(c <= 0 for c in constraints)
     # just past the margin of a row: zt 54.49 dBohm against 54 + 0.5, as a share of 54
-    _, _, constraints, _ = search.judge({"x": dict(GOOD, zt_dbohm=54.49), "y": GOOD})
+    _, _, constraints, _ = judge({"x": dict(GOOD, zt_dbohm=54.49), "y": GOOD})
     assert max(constraints) == pytest.approx(0.01 / 54, abs=1e-9)
-    _, _, constraints, _ = search.judge({"x": dict(GOOD, zt_dbohm=54.51), "y": GOOD})
+    _, _, constraints, _ = judge({"x": dict(GOOD, zt_dbohm=54.51), "y": GOOD})
     assert max(constraints) <= 0
 
 
 def test_constraints_are_shares_of_their_limits():
     """A row missed by a tenth of its limit weighs the same whatever its unit."""
-    _, _, zt, _ = search.judge({"x": dict(GOOD, zt_dbohm=54.5 - 5.4)})
-    _, _, idd, _ = search.judge({"x": dict(GOOD, idd_ma=7.6 + 0.8)})
+    _, _, zt, _ = judge({"x": dict(GOOD, zt_dbohm=54.5 - 5.4)})
+    _, _, idd, _ = judge({"x": dict(GOOD, idd_ma=7.6 + 0.8)})
     assert max(zt) == pytest.approx(0.1) and max(idd) == pytest.approx(0.1)
 
 
 def test_score_on_the_least_bandwidth_ratio_in_both_orders():
     a, b = dict(GOOD, bw_ratio=1.3, bw_ghz=2.9), dict(GOOD, bw_ratio=1.1, bw_ghz=3.2)
     for pair in ({"x": a, "y": b}, {"y": b, "x": a}):
-        assert search.judge(pair, ("bw_ratio",))[1] == (1.1,)
-        assert search.judge(pair, ("bw_ghz", "bw_ratio"))[1] == (2.9, 1.1)
+        assert judge(pair, ("bw_ratio",))[1] == (1.1,)
+        assert judge(pair, ("bw_ghz", "bw_ratio"))[1] == (2.9, 1.1)
 
 
 def test_floor_just_past_and_just_met():
     pair = {"x": dict(GOOD, bw_ratio=1.19), "y": dict(GOOD, bw_ratio=1.4)}
-    _, _, constraints, _ = search.judge(pair, floors={"bw_ratio": 1.2})
-    assert len(constraints) == 2 * len(search.MARGINS) + 1 and constraints[-1] == pytest.approx(0.01 / 1.2)
+    _, _, constraints, _ = judge(pair, floors={"bw_ratio": 1.2})
+    assert len(constraints) == 2 * len(HELD) + 1 and constraints[-1] == pytest.approx(0.01 / 1.2)
     pair["x"]["bw_ratio"] = 1.21
-    _, _, constraints, _ = search.judge(pair, floors={"bw_ratio": 1.2})
+    _, _, constraints, _ = judge(pair, floors={"bw_ratio": 1.2})
     assert max(constraints) <= 0
 
 
 def test_a_missing_score_figure_fails_the_trial():
-    state, *_ = search.judge({"x": GOOD}, ("bw_ratio",))
+    state, *_ = judge({"x": GOOD}, ("bw_ratio",))
     assert state == "failed"
-    state, *_ = search.judge({"x": dict(GOOD, bw_ratio=None)}, floors={"bw_ratio": 1.2})
+    state, *_ = judge({"x": dict(GOOD, bw_ratio=None)}, floors={"bw_ratio": 1.2})
     assert state == "failed"
 
 
@@ -151,9 +195,9 @@ def test_pareto_front_in_both_orders():
 
 
 def test_ringing_or_overshoot_past_the_limit_is_rejected():
-    assert search.judge({"x": GOOD, "y": dict(GOOD, overshoot_pct=None)})[0] == "rejected"
-    assert search.judge({"x": dict(GOOD, overshoot_pct=25.1), "y": GOOD})[0] == "rejected"
-    assert search.judge({"x": dict(GOOD, overshoot_pct=24.9), "y": GOOD})[0] == "scored"
+    assert judge({"x": GOOD, "y": dict(GOOD, overshoot_pct=None)})[0] == "rejected"
+    assert judge({"x": dict(GOOD, overshoot_pct=25.1), "y": GOOD})[0] == "rejected"
+    assert judge({"x": dict(GOOD, overshoot_pct=24.9), "y": GOOD})[0] == "scored"
 
 
 def test_an_ngspice_error_fails_only_its_trial():
@@ -179,7 +223,7 @@ def test_stand_in_past_the_zeroing_gm2_is_rejected(tmp_path):
     assert gm2 > size_tia.theory.gm2_zero_s(ro, rf1, rf2)
     runner = search.Runner(KIT, ["ff_cold_rhigh"], tmp_path, 1)
     got = runner.run([stand_in], netlist.render_data(DESIGN)[1])
-    state, value, _, reason = search.judge({"ff_cold_rhigh": got["ff_cold_rhigh"][0]})
+    state, value, _, reason = judge({"ff_cold_rhigh": got["ff_cold_rhigh"][0]})
     assert state == "rejected" and value is None, reason
 
 
@@ -227,10 +271,16 @@ def test_fault_script_edits_by_key(tmp_path, script, edit):
     for design in (DESIGN, other_design()):
         path = tmp_path / "tia.json"
         path.write_text(json.dumps(design, indent=2))
-        done = subprocess.run(["bash", str(FAULTS / script), str(path)], capture_output=True, text=True)
+        done = subprocess.run(["bash", str(FAULTS / script), design["kit"], str(path)], capture_output=True, text=True)
         assert done.returncode == 0, done.stderr
         assert json.loads(path.read_text())["devices"] == edit(design)["devices"]
         assert (FAULTS / script).read_text().splitlines()[1].startswith("# Deliberate test bug")
+
+
+def test_fault_script_needs_its_kit(tmp_path):
+    for script in ("rf1_half.sh", "gm2_quarter.sh"):
+        done = subprocess.run(["bash", str(FAULTS / script)], cwd=tmp_path, capture_output=True, text=True)
+        assert done.returncode != 0 and "usage" in done.stderr
 
 
 def test_rf1_half_halves_the_resistance(tmp_path):
@@ -285,3 +335,94 @@ def test_start_outside_the_space_is_clamped_and_said(tmp_path):
                           cwd=ROOT, capture_output=True, text=True)
     assert "the start's rl l_um 20 lies outside the search's 3.94 to 16; its first trial takes 16" in done.stderr
     assert done.returncode in (0, 1), done.stderr
+
+
+# --- SKY130 ------------------------------------------------------------------------------------
+
+SKY = kits.kit("sky130")
+SKY_DESIGN = json.loads((ROOT / "designs" / "sky130" / "tia.json").read_text())
+
+
+def test_sky130_space_takes_its_layout_limits_and_widths():
+    space = search.bounds(SKY)
+    pair = next(entry for entry in space if entry[0] == "m2")
+    assert pair[2] == SKY.layout["search_least_finger_um"]["m2a"] == pytest.approx(4 * SKY.layout["least_finger_um"]["m2a"])
+    widths = [entry for entry in space if entry[1] == "w_um"]
+    assert {entry[0] for entry in widths} == {"rl", "rf1", "rf2"}
+    assert all(set(search.choices(entry)) <= set(SKY.layout["res_widths_um"]) for entry in widths)
+
+
+def test_sky130_apply_and_point_of_are_inverse():
+    point = search.point_of(SKY_DESIGN, SKY)
+    assert search.point_of(search.apply(SKY_DESIGN, point, SKY), SKY) == pytest.approx(point)
+    assert search.apply(SKY_DESIGN, point, SKY)["devices"] == SKY_DESIGN["devices"]
+
+
+def _ends(end):
+    point = []
+    for entry in search.bounds(SKY):
+        listed = search.choices(entry)
+        if listed:
+            point.append(min(listed) if end == "low" else max(listed))
+        else:
+            point.append(entry[2] if end == "low" else entry[3])
+    return search.apply(SKY_DESIGN, point, SKY)
+
+
+@pytest.mark.parametrize("end", ["low", "high"])
+def test_sky130_sizing_faults_render_at_the_ends_of_the_space(end):
+    """R25, R26: both sizing faults pass the size check and render on SKY130 at each end of its
+    search space; rf1_half there is a second equal bar in parallel."""
+    design = _ends(end)
+    size_tia.sizes.check(design, end)
+    for name, edited in (("rf1_half", search.rf1_half(design)), ("gm2_quarter", search.gm2_quarter(design, SKY.grid_um))):
+        size_tia.sizes.check(edited, name)
+        _, text = netlist.render_data(edited)
+        if name == "rf1_half":
+            bars = [line for line in text.splitlines() if re.match(r"xrf1(_2)? IN MID ", line)]
+            assert len(bars) == 2 and bars[0].split()[4:] == bars[1].split()[4:], bars
+        else:
+            finger = edited["devices"]["m2a"]["w_um"] / edited["devices"]["m2a"]["ng"]
+            assert finger >= SKY.layout["least_finger_um"]["m2a"] - 1e-9
+
+
+def test_sky130_rf1_half_halves_the_resistance(tmp_path):
+    """The second bar halves Rf1 on the committed design, as ngspice's op of both netlists says."""
+    values = []
+    for design in (SKY_DESIGN, search.rf1_half(SKY_DESIGN)):
+        _, text = netlist.render_data(design)
+        cell = tmp_path / f"cell{len(values)}.spice"
+        cell.write_text(text)
+        # OUT and the supplies at 0 V: IN drives Rf1 and Rf2 in series; Rf1 is the drop to MID
+        deck = "\n".join(["* rf1 alone", "xdut in out ref en fs g2en vdd 0 tia_sky130", "vout out 0 0", "vin in 0 0.1",
+                          "vvdd vdd 0 0", "ven en 0 0", "vg2 g2en 0 0", "vfs fs 0 0", ".control", "op",
+                          "let r_ohm = (0.1 - v(xdut.mid))/abs(i(vin))", "print r_ohm", ".endc", ".end"])
+        values.append(sim.run(deck, "tt", kit="sky130", cells=[cell], folder=tmp_path)["r_ohm"])
+    assert values[1] / values[0] == pytest.approx(0.5, abs=0.01)
+
+
+def test_sky130_parametric_batch_equals_the_rendered_netlist(tmp_path):
+    """The batch's parametric cell (w, l, nf and the junctions as expressions) gives the figures of
+    the rendered netlist through the ac bench, for the committed design and a re-sized one."""
+    other = _ends("high")
+    runner = search.Runner(SKY, ["tt"], tmp_path, jobs=1)
+    _, text = netlist.render_data(SKY_DESIGN)
+    batch = runner.run([SKY_DESIGN, other], text)["tt"]
+    for design, got in zip((SKY_DESIGN, other), batch):
+        _, cell_text = netlist.render_data(design)
+        cell = tmp_path / f"{len(cell_text)}.spice"
+        cell.write_text(cell_text)
+        alone = sim.run(ROOT / "benches" / "sky130" / "ac.sp", "tt", kit="sky130", cells=[cell], folder=tmp_path)
+        for figure in ("zt_dbohm", "bw_ghz", "in_rms_ua"):
+            assert got[figure] == pytest.approx(alone[figure], rel=1e-4), figure
+
+
+@pytest.mark.parametrize("script, edit", [("rf1_half.sh", search.rf1_half),
+                                          ("gm2_quarter.sh", lambda d: search.gm2_quarter(d, SKY.grid_um))])
+def test_sky130_fault_script_edits_by_key(tmp_path, script, edit):
+    for design in (SKY_DESIGN, _ends("low"), _ends("high")):
+        path = tmp_path / "tia.json"
+        path.write_text(json.dumps(design, indent=2))
+        done = subprocess.run(["bash", str(FAULTS / script), "sky130", str(path)], capture_output=True, text=True)
+        assert done.returncode == 0, done.stderr
+        assert json.loads(path.read_text())["devices"] == edit(design)["devices"]

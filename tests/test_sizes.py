@@ -142,3 +142,46 @@ def test_grid_helpers():
     assert sizes.nearest(2.311, 0.005) == "2.310 um or 2.315 um"
     with pytest.raises(sizes.SizeError, match="nokit"):
         sizes.check(dict(DESIGN, kit="nokit"), "case")
+
+
+# --- SKY130 resistor widths, parallel bars and device kinds --------------------------------------
+
+SKY130 = json.loads((ROOT / "designs" / "sky130" / "tia.json").read_text())
+
+
+def sky130(name, **values):
+    data = copy.deepcopy(SKY130)
+    data["devices"][name].update(values)
+    return data
+
+
+def test_sky130_resistor_only_at_the_widths_its_generator_draws():
+    sizes.check(SKY130, "committed")
+    for width in (0.35, 0.69, 1.41, 2.85, 5.73):
+        sizes.check(sky130("rf2", w_um=width), "listed width")
+    # on the grid, yet no width the generator draws: just under and over 2.85 um, and 5.70 um
+    for width in (2.845, 2.855, 5.7):
+        with pytest.raises(sizes.SizeError, match=f"rf2 w_um {width:g} um is not a width"):
+            sizes.check(sky130("rf2", w_um=width), "unlisted width")
+
+
+def test_sg13g2_resistor_takes_any_width_on_the_grid():
+    sizes.check(edited(rf2__w_um=1.005), "any width")
+
+
+def test_parallel_bars_are_a_whole_count():
+    sizes.check(sky130("rf1", parallel=2), "two bars")
+    for value in (0, 1.5, "2", True):
+        with pytest.raises(sizes.SizeError, match="parallel"):
+            sizes.check(sky130("rf1", parallel=value), "bad bars")
+
+
+def test_unknown_kind_and_missing_sizes_are_refused():
+    with pytest.raises(sizes.SizeError, match="kind 'capacitor'"):
+        sizes.check(sky130("rf1", kind="capacitor"), "kind")
+    data = copy.deepcopy(SKY130)
+    del data["devices"]["m1"]["l_um"]
+    with pytest.raises(sizes.SizeError, match="devices.m1 has no l_um"):
+        sizes.check(data, "no length")
+    with pytest.raises(sizes.SizeError, match="no devices"):
+        sizes.check({"kit": "sky130", "cell": "tia_sky130"}, "empty")

@@ -177,6 +177,34 @@ def test_ft_against_the_h21_crossing(request, point):
     assert row["ft"] == pytest.approx(got["ft_cross_hz"], rel=0.05)
 
 
+# --- finger width ---------------------------------------------------------------------------------
+
+def test_finger_width_moves_id_w(tmp_path):
+    """--w 5 against the default 2 um on SG13G2 at L 0.13 um, VGS 0.9 V, VDS 0.75 V: ID/W rises about 11 %
+    (160 against 179 uA/um, the narrow-width effect), and the 5 um table equals an operating point
+    of one 5 um device. A table that ignored --w would give equal ID/W; one that kept the 2 um
+    divisor would give 2.5 times too much."""
+    for w in ("2", "5"):
+        done = saunter(["--kit", "sg13g2", "--corners", "tt", "--out", str(tmp_path / w), "--vgs", "0.6:0.9:0.05",
+                        "--vds", "0.75:0.85:0.1", "--l", "0.13", "--w", w])
+        assert done.returncode == 0, done.stderr
+        assert f"W {w} um" in done.stdout
+    id_w = {}
+    for w in ("2", "5"):
+        with np.load(tmp_path / w / "tt.npz") as t:
+            assert float(t["w_um"]) == float(w)
+            id_w[w] = float(t["nmos_id_w"][0, 0, -1])
+            if w == "5":
+                id_a = float(t["nmos_id"][0, 0, -1])
+    assert 1.05 < id_w["5"] / id_w["2"] < 1.2, id_w
+    k = kits.kit("sg13g2")
+    cell = tmp_path / "one_mos.spice"
+    cell.write_text(f".subckt one_mos d g s b\nXM d g s b {k.nmos} w={k.length(5.0)} l={k.length(0.13)}\n.ends\n")
+    got = sim.run(CASES / "h21.sp", "tt", kit="sg13g2", cells=[cell], folder=tmp_path, params=dict(vgs_v=0.9, vds_v=0.75))
+    assert id_a == pytest.approx(got["id_a"], rel=1e-3)
+    assert id_w["5"] == pytest.approx(got["id_a"] / 5e-6, rel=1e-3)
+
+
 # --- bad input: one line, exit 2, no table --------------------------------------------------------
 
 def _refused(done, out, *words):
@@ -207,6 +235,10 @@ def _refused(done, out, *words):
     (["--kit", "sg13g2", "--l", "0.13,x"], ["--l", "'0.13,x'"]),
     (["--kit", "sg13g2", "--corners", "tt,ss_cold"], ["'ss_cold'", "ss_hot_rhigh"]),
     (["--kit", "sg13g2", "--jobs", "0"], ["--jobs 0"]),
+    # finger width: just under the least finger, off the grid, not a number
+    (["--kit", "sg13g2", "--w", "0.295"], ["--w 0.295", "0.3 um"]),
+    (["--kit", "sg13g2", "--w", "2.001"], ["--w 2.001", "grid"]),
+    (["--kit", "sg13g2", "--w", "wide"], ["--w 'wide'"]),
 ])
 def test_bad_input_is_one_line_and_exit_2(tmp_path, args, words):
     _refused(saunter([*args, "--out", str(tmp_path)]), tmp_path, *words)

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# kits.py: devices, supplies, layout limits and corners per kit
+# ---------------------------------------------------------------------------
 """Kits: device names, supply, length range, ngspice start-up lines and corner model lines.
 
 The corners are read from the locked specification (signoff/tia_KIT.limits.toml) and
@@ -97,11 +100,29 @@ KITS = {
         name="sky130", pdk="sky130A",
         nmos="sky130_fd_pr__nfet_01v8", pmos="sky130_fd_pr__pfet_01v8", resistor="sky130_fd_pr__res_high_po",
         vdd=1.8, spec="signoff/tia_sky130.limits.toml",
-        # the continuous models are binned from 0.15 um to 20.2 um
-        lmin_um=0.15, lmax_um=20.0, grid_um=0.005, scale=1e-6,
+        # The continuous models are binned from 0.15 um to 20.2 um. The kit's Magic generators
+        # draw each device about its centre on Magic's 5 nm grid, so a finger width, a length or a
+        # resistor length that is an odd multiple of 5 nm comes out 5 nm longer: sizes take 10 nm.
+        lmin_um=0.15, lmax_um=20.0, grid_um=0.01, scale=1e-6,
         family="bsim4", inst="m",
         init=("set ngbehavior=hsa", "set ng_nomodcheck"),
         parts={"res": ("typ", "low", "high"), "cap": ("typ", "low", "high")},
+        layout={"mos_l_min_um": 0.15, "finger_w_min_um": 0.42, "res_w_min_um": 0.35, "res_l_min_um": 0.51,
+                # the widths the kit's generator draws res_high_po at (design review R26)
+                "res_widths_um": (0.35, 0.69, 1.41, 2.85, 5.73),
+                "pairs": (("m2a", "m2b"),), "units": ("m2a", "m2b"), "dummies": ("m1", "m2a", "m2b"),
+                # least sizes of layout/sky130/tia.tcl, clean in DRC and LVS when built at the ends
+                # of the search space: every finger draws at the kit's 0.42 um, a res_high_po under
+                # 0.51 um leaves a body under 0.35 um (P+poly.1a), and m1 or a pair under four
+                # fingers leaves its risers no room
+                "least_finger_um": {"m1": 0.42, "m2a": 0.42, "m2b": 0.42, "mp1": 0.42, "mp2": 0.42, "mtail": 0.42},
+                # four times the least drawable pair finger, so that gm2_quarter can be drawn (R25)
+                "search_least_finger_um": {"m2a": 1.68, "m2b": 1.68},
+                "least_ng": {"m1": 4, "m2a": 4, "m2b": 4},
+                # m1 is drawn in two equal halves, one each side of the pair
+                "even_ng": ("m1",)},
+        # res_high_po at tt, fitted to ngspice at w 0.69 to 5.73 um and l 0.5 to 6 um (within 5.3 %)
+        res_sheet_ohm=358.0, res_dw_um=0.083, res_head_ohm_um=372.0,
     ),
 }
 

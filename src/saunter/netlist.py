@@ -13,6 +13,7 @@ import hashlib
 import json
 import math
 import os
+import re
 import tempfile
 from pathlib import Path
 
@@ -23,7 +24,29 @@ from . import BadInput, kits, sizes
 TEMPLATES = Path(__file__).parent / "templates"
 # Device keys that count fingers or copies: positive whole numbers. Keys ending in _um are
 # positive numbers.
-WHOLE_KEYS = ("ng", "nf", "m")
+WHOLE_KEYS = ("ng", "nf", "m", "parallel")
+
+
+# Source and drain junctions of a SKY130 MOS line from its width w (um) and finger count nf, as
+# the kit's xschem symbols compute them: the kit's subcircuits leave them at zero. Drains are
+# shared between finger pairs; 0.29 um of diffusion lies beyond each gate. The search writes the
+# same formulas as ngspice expressions of its size parameters.
+JUNCTIONS = (("ad", "floor((nf+1)/2)*w/nf*0.29"), ("as", "floor((nf+2)/2)*w/nf*0.29"),
+             ("pd", "2*floor((nf+1)/2)*(w/nf+0.29)"), ("ps", "2*floor((nf+2)/2)*(w/nf+0.29)"),
+             ("nrd", "0.29/w"), ("nrs", "0.29/w"))
+
+
+def junctions(w, nf):
+    """'ad=.. as=.. pd=.. ps=.. nrd=.. nrs=..' of a MOS line, numbers to 5 digits."""
+    values = {"floor": math.floor, "w": float(w), "nf": int(nf)}
+    return " ".join(f"{key}={eval(formula, {'__builtins__': {}}, values):.5g}" for key, formula in JUNCTIONS)
+
+
+def junction_expressions(name):
+    """The same as ngspice expressions of the parameters NAME_w and NAME_ng."""
+    def expression(formula):
+        return re.sub(r"\bnf\b", f"{name}_ng", re.sub(r"\bw\b", f"{name}_w", formula))
+    return " ".join(f"{key}={{{expression(formula)}}}" for key, formula in JUNCTIONS)
 
 
 class _Node(dict):
@@ -51,8 +74,9 @@ class _Missing(jinja2.StrictUndefined):
         return f"key '{path + '.' if path else ''}{self._undefined_name}' is missing"
 
 
-def load(design):
-    """Read and check a sizing file; return its bytes and its contents."""
+def load(design, kit=None, option=None):
+    """Read and check a sizing file; return its bytes and its contents. With kit given, a file of
+    another kit is refused before the kit's size rules are applied (option names the option)."""
     try:
         raw = Path(design).read_bytes()
     except FileNotFoundError:
@@ -74,6 +98,8 @@ def load(design):
             raise BadInput(f"{design}: key '{key}' is missing")
     if data["kit"] not in kits.KITS:
         raise BadInput(f"{design}: kit {data['kit']!r} is not one of {', '.join(kits.KITS)}")
+    if kit is not None and data["kit"] != kit:
+        raise BadInput(f"{option + ' ' if option else ''}{design}: kit {data['kit']!r}, not {kit}")
     cell = data["cell"]
     if not isinstance(cell, str) or not cell or cell != Path(cell).name or cell.startswith("."):
         raise BadInput(f"{design}: cell {cell!r} is not a plain file name")
@@ -125,6 +151,7 @@ def render_data(data, templates=TEMPLATES, source="the sizing data"):
         keep_trailing_newline=True,
         autoescape=False,
     )
+    env.globals["junctions"] = junctions
     try:
         body = env.get_template(name).render(_wrap(data))
     except jinja2.TemplateNotFound:

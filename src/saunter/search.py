@@ -12,7 +12,8 @@ A trial fails (never scored) when a figure is missing or garbled at any corner o
 the log holds an ngspice error. It is rejected before scoring when its 10 uA step rings on,
 diverges or overshoots past the limit at any corner (design review R2). Otherwise its values are
 the least of each score figure over the corners, and every binding row of the op and ac benches
-is a constraint held with a margin for extraction (MARGINS), as is each floor the command names.
+is a constraint held with a margin for extraction (rows(), from the kit's locked specification),
+as is each floor the command names.
 """
 
 import math
@@ -21,19 +22,58 @@ import subprocess
 import sys
 import tempfile
 import threading
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import BadInput, kits, netlist, sim, sizes
 
-# Rows the search holds at every corner on the schematic, each with the margin that covers
-# extraction: the CI run of d1eed61 moved the worst bw from 2.94 to 2.71 GHz (-8 %), noise
-# from 0.43 to 0.40 uA, peaking and overshoot down; zt did not move.
-MARGINS = {"zt_dbohm": ("min", 54.0, 0.5), "bw_ghz": ("min", 2.5, 0.25), "in_rms_ua": ("max", 1.0, 0.1),
-           "idd_ma": ("max", 8.0, 0.4), "peak_db": ("max", 1.5, 0.3), "overshoot_pct": ("max", 25.0, 3.0),
-           "sat_margin_mv": ("min", 50.0, 0.0)}
-NEEDED = tuple(MARGINS)
-OVERSHOOT_LIMIT = 25.0
+# Margins for extraction on the rows the search holds at every corner, each in the row's unit
+# ("abs") or as a share of its limit ("rel"); the limits come from the kit's locked specification.
+# The CI run of d1eed61 on SG13G2 moved the worst bw from 2.94 to 2.71 GHz (-8 %), noise from
+# 0.43 to 0.40 uA, peaking and overshoot down; zt did not move.
+MARGINS = {"zt_dbohm": ("abs", 0.5), "bw_ghz": ("rel", 0.10), "in_rms_ua": ("rel", 0.10),
+           "idd_ma": ("rel", 0.05), "peak_db": ("abs", 0.3), "overshoot_pct": ("abs", 3.0)}
+# The project's own row: every saturated device at VDS - VDSAT >= 50 mV (op bench, schematic only).
+SAT_ROW = ("sat_margin_mv", ("min", 50.0, 0.0))
+NEEDED = (*MARGINS, SAT_ROW[0])
+
+
+def limits(kit, spec=None):
+    """{figure: (sense, limit)} of the corner rows of the kit's locked specification (neither
+    stretch nor mismatch rows), the figure without its bench's name."""
+    path = Path(spec) if spec else kits.ROOT / kit.spec
+    try:
+        with open(path, "rb") as f:
+            table = tomllib.load(f)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BadInput(f"kit {kit.name}: cannot read its specification {path} ({error})") from None
+    found = {}
+    for row in table.get("spec", []):
+        if row.get("stretch") or row.get("samples"):
+            continue
+        if ("min" in row) == ("max" in row):
+            raise BadInput(f"{path}: row {row.get('name')} needs exactly one of min and max")
+        sense = "min" if "min" in row else "max"
+        found[str(row.get("figure", "")).split(".")[-1]] = (sense, float(row[sense]))
+    return found
+
+
+def rows(kit, spec=None):
+    """{figure: (sense, limit, margin)} of the rows the search holds, from the kit's locked
+    specification and the margins above, then the project's own saturation row."""
+    found = limits(kit, spec)
+    missing = [figure for figure in MARGINS if figure not in found]
+    if missing:
+        raise BadInput(f"kit {kit.name}: its specification has no corner row for {', '.join(missing)}, "
+                       f"which the search holds")
+    held = {}
+    for figure, (kind, size) in MARGINS.items():
+        sense, limit = found[figure]
+        held[figure] = (sense, limit, size if kind == "abs" else size * abs(limit))
+    return {**held, SAT_ROW[0]: SAT_ROW[1]}
+
+
 # What a search can maximise: the least over the corners of a figure of the ac bench.
 SCORES = ("bw_ghz", "bw_ratio")
 DEFAULT_SCORE = ("bw_ghz",)
@@ -41,9 +81,12 @@ DEFAULT_SCORE = ("bw_ghz",)
 BATCH_TIMEOUT_S = 1800
 
 # The searched sizes of the committed topology: (device, key, low, high, step), lengths at the
-# kit's least. Steps put every drawn size on the 5 nm grid. bounds() raises each low to the
-# layout's least size from kits.py; the highs are the search's own choice (tests/test_search.py
-# builds the layout at both ends).
+# kit's least. Steps put every drawn size on the kit's grid (5 nm on SG13G2, 10 nm on SKY130); a
+# tuple in place of low, high and step
+# lists the only values a size can take (the widths at which SKY130's resistor is drawn).
+# bounds() raises each low to the layout's least size from kits.py; the highs are the search's
+# own choice (tests/test_search.py builds the netlist, and on SG13G2 the layout, at both ends).
+SKY130_RES_W = (0.69, 1.41, 2.85, 5.73)
 SPACE = {
     "sg13g2": [
         ("m1", "ng", 10, 28, 1),            # fingers of 2 um
@@ -55,8 +98,23 @@ SPACE = {
         ("mp", "finger_um", 0.5, 5.0, 0.005),   # mp1 and mp2, 8 fingers
         ("mtail", "finger_um", 0.5, 6.0, 0.005),  # 4 fingers
     ],
+    "sky130": [
+        ("m1", "ng", 20, 60, 2),            # fingers of 1.38 um, an even count (two halves)
+        ("rl", "l_um", 0.51, 6.0, 0.01),
+        ("rl", "w_um", SKY130_RES_W),
+        ("mhdr", "ng", 8, 24, 1),           # fingers of 5 um
+        ("rf1", "l_um", 0.51, 4.0, 0.01),
+        ("rf1", "w_um", SKY130_RES_W),
+        ("rf2", "l_um", 1.0, 10.0, 0.01),
+        ("rf2", "w_um", SKY130_RES_W),
+        ("m2", "finger_um", 0.42, 6.0, 0.01),   # m2a and m2b, 4 fingers, 2 units
+        ("mp", "finger_um", 0.42, 4.0, 0.01),   # mp1 and mp2, 8 fingers
+        ("mtail", "finger_um", 0.42, 6.0, 0.01),  # 4 fingers
+    ],
 }
-FINGER_UM = {"m1": 2.0, "mhdr": 3.97}
+# M1 and the header keep their finger width; the search moves their finger count. The tables of
+# the pre-design are taken at M1's finger width.
+FINGER_UM = {"sg13g2": {"m1": 2.0, "mhdr": 3.97}, "sky130": {"m1": 1.38, "mhdr": 5.0}}
 GROUPS = {"m2": ("m2a", "m2b"), "mp": ("mp1", "mp2"), "mtail": ("mtail",)}
 # devices whose sizes the parametric netlist takes from .param lines
 PARAM_DEVICES = ("m1", "rl", "mhdr", "rf1", "rf2", "m2a", "m2b", "mp1", "mp2", "mtail")
@@ -66,9 +124,16 @@ RESISTORS = ("rl", "rf1", "rf2", "rt")
 VARY_KEYS = ("l_um", "w_um", "finger_um")
 
 
+def choices(entry):
+    """The values an entry may take when it lists them, else None."""
+    return entry[2] if len(entry) == 3 else None
+
+
 def entries(kit, extra=()):
     """SPACE of the kit with extra (name, key, low, high, step) entries: an entry of the same name
     and key takes the place of SPACE's, a new one is added at the end."""
+    if kit.name not in SPACE:
+        raise BadInput(f"kit {kit.name}: no search space yet")
     out = list(SPACE[kit.name])
     for entry in extra:
         found = [i for i, e in enumerate(out) if e[:2] == tuple(entry[:2])]
@@ -83,10 +148,16 @@ def bounds(kit, extra=()):
     """The search's entries with each low raised to the layout's least size (kits.py, layout)."""
     rules = kit.layout
     out = []
-    for name, key, low, high, step in entries(kit, extra):
+    for entry in entries(kit, extra):
+        if choices(entry):
+            least = rules.get("res_w_min_um", 0)
+            out.append((*entry[:2], tuple(v for v in entry[2] if v >= least - 1e-9)))
+            continue
+        name, key, low, high, step = entry
         member = GROUPS.get(name, (name,))[0]
         if key == "ng":
             low = max(low, rules.get("least_ng", {}).get(member, 1))
+            low += (low - entry[2]) % step
         elif key == "l_um":
             least = rules.get("res_l_min_um", 0) if member in RESISTORS else rules.get("mos_l_min_um", 0)
             low = max(low, rules.get("least_l_um", {}).get(member, 0), least)
@@ -103,10 +174,11 @@ def apply(design, point, kit, extra=()):
     """A copy of design with the searched sizes of point (in the entries' order) written in."""
     d = {k: (dict(v) if isinstance(v, dict) else v) for k, v in design.items()}
     dev = {name: dict(v) for name, v in design["devices"].items()}
+    fingers = FINGER_UM[kit.name]
     for (name, key, *_), value in zip(entries(kit, extra), point):
-        if name in FINGER_UM and key == "ng":
+        if name in fingers and key == "ng":
             dev[name]["ng"] = int(value)
-            dev[name]["w_um"] = round(FINGER_UM[name] * int(value), 6)
+            dev[name]["w_um"] = round(fingers[name] * int(value), 6)
         elif key in ("l_um", "w_um"):
             for member in GROUPS.get(name, (name,)):
                 dev[member][key] = round(value, 6)
@@ -122,7 +194,7 @@ def point_of(design, kit, extra=()):
     dev = design["devices"]
     out = []
     for name, key, *_ in entries(kit, extra):
-        if name in FINGER_UM and key == "ng":
+        if name in FINGER_UM[kit.name] and key == "ng":
             out.append(dev[name]["ng"])
         elif key in ("l_um", "w_um"):
             out.append(dev[GROUPS.get(name, (name,))[0]][key])
@@ -138,28 +210,33 @@ def param_devices(design):
 
 
 def params_of(design):
-    """{.param name: value in SI} for the parametric netlist."""
+    """{.param name: value} for the parametric netlist, lengths in the kit's instance unit (metres
+    on SG13G2, micrometres on SKY130)."""
+    scale = 1e-6 / kits.kit(design["kit"]).scale
     out = {}
     for name in param_devices(design):
         d = design["devices"][name]
-        out[f"{name}_w"] = d["w_um"] * 1e-6
-        out[f"{name}_l"] = d["l_um"] * 1e-6
+        out[f"{name}_w"] = d["w_um"] * scale
+        out[f"{name}_l"] = d["l_um"] * scale
         if "ng" in d:
             out[f"{name}_ng"] = d["ng"]
     return out
 
 
-def parametric_cell(text, names=PARAM_DEVICES):
+def parametric_cell(text, names=PARAM_DEVICES, kit_name="sg13g2"):
     """The rendered cell netlist with the sizes of the devices names replaced by {NAME_w},
-    {NAME_l}, {NAME_ng}."""
+    {NAME_l}, {NAME_ng}; on SKY130 also the junctions that follow from them (netlist.JUNCTIONS).
+    Every bar of a resistor drawn as bars in parallel (xNAME, xNAME_2, ...) takes the sizes."""
     lines = []
     for line in text.splitlines():
-        m = re.match(r"(?i)^x(\w+)\s", line)
+        m = re.match(r"(?i)^x(\w+?)(_\d+)?\s", line)
         if m and m[1].lower() in names:
             name = m[1].lower()
             line, n_w = re.subn(r"\bw=\S+", f"w={{{name}_w}}", line)
             line, n_l = re.subn(r"\bl=\S+", f"l={{{name}_l}}", line)
-            line = re.sub(r"\bng=\S+", f"ng={{{name}_ng}}", line)
+            line = re.sub(r"\b(ng|nf)=\S+", lambda found: f"{found[1]}={{{name}_ng}}", line)
+            if kit_name == "sky130" and re.search(r"\bad=", line):
+                line = re.sub(r"\bad=\S+ as=\S+ pd=\S+ ps=\S+ nrd=\S+ nrs=\S+", netlist.junction_expressions(name), line)
             if not (n_w and n_l):
                 raise BadInput(f"the cell netlist line of {name} has no w= and l= to parametrise: {line}")
         lines.append(line)
@@ -170,7 +247,9 @@ def _blocks(kit):
     """(circuit lines of the ac bench, [control blocks of the sat, ac and op benches])."""
     blocks, circuit = [], None
     for bench in ("sat", "ac", "op"):
-        text = (kits.ROOT / "benches" / kit.name / f"{bench}.sp").read_text()
+        # the shared bench bodies (benches/common/) written in; the batch brings its own cell
+        text = "\n".join(sim.read_deck(kits.ROOT / "benches" / kit.name / f"{bench}.sp",
+                                         replaced=(f"tia_{kit.name}",))) + "\n"
         m = re.search(r"(?ims)^\.control\s*$(.*?)^\.endc\s*$", text)
         if not m:
             raise BadInput(f"benches/{kit.name}/{bench}.sp has no .control block")
@@ -221,7 +300,7 @@ class Runner:
     def run(self, designs, template_text):
         """{corner: [figures dict or an error text, per design]}. Every design of a batch has the
         devices of the one template_text was rendered from."""
-        cell = parametric_cell(template_text, param_devices(designs[0]))
+        cell = parametric_cell(template_text, param_devices(designs[0]), self.kit.name)
         work = Path(tempfile.mkdtemp(prefix="batch_", dir=self.folder))
         cell_file = work / f"tia_{self.kit.name}.spice"
         cell_file.write_text(cell)
@@ -270,7 +349,7 @@ def least(per_corner, figure):
     return min(values)
 
 
-def judge(per_corner, score=DEFAULT_SCORE, floors=None):
+def judge(per_corner, held, score=DEFAULT_SCORE, floors=None):
     """(state, values, constraints, reason) of one trial from {corner: figures or error text}.
 
     state: 'failed' (a figure missing or garbled, or an ngspice error: never scored),
@@ -281,20 +360,21 @@ def judge(per_corner, score=DEFAULT_SCORE, floors=None):
     ranks trials that miss.
     """
     floors = floors or {}
+    overshoot_limit = held["overshoot_pct"][1]
     for corner, got in per_corner.items():
         if isinstance(got, str):
             return "failed", None, None, f"{corner}: {got}"
     for corner, got in per_corner.items():
         if got.get("overshoot_pct") is None:
             return "rejected", None, None, f"{corner}: the step rings on or diverges (overshoot_pct failed)"
-        if got["overshoot_pct"] > OVERSHOOT_LIMIT:
-            return "rejected", None, None, f"{corner}: overshoot {got['overshoot_pct']:.1f} % past {OVERSHOOT_LIMIT:g} %"
+        if got["overshoot_pct"] > overshoot_limit:
+            return "rejected", None, None, f"{corner}: overshoot {got['overshoot_pct']:.1f} % past {overshoot_limit:g} %"
     for corner, got in per_corner.items():
-        for name in (*NEEDED, *score, *floors):
+        for name in (*held, *score, *floors):
             if got.get(name) is None or not math.isfinite(got[name]):
                 return "failed", None, None, f"{corner}: {name} missing or failed"
     constraints = []
-    for name, (sense, limit, margin) in MARGINS.items():
+    for name, (sense, limit, margin) in held.items():
         for got in per_corner.values():
             v = got[name]
             excess = (limit + margin - v) if sense == "min" else (v - (limit - margin))
@@ -330,9 +410,14 @@ def worst(per_corner, figure, sense):
 # --- the two sizing faults, as their scripts in tests/faults/ edit the sizing file ----------------
 
 def rf1_half(design):
-    """Rf1 at half its resistance: body width doubled, length kept (body and heads both halve)."""
+    """Rf1 at half its resistance. SG13G2: body width doubled, length kept (body and heads both
+    halve). SKY130, whose generator draws five widths only: a second equal bar in parallel."""
     d = {**design, "devices": {k: dict(v) for k, v in design["devices"].items()}}
-    d["devices"]["rf1"]["w_um"] = round(2 * d["devices"]["rf1"]["w_um"], 6)
+    rf1 = d["devices"]["rf1"]
+    if design["kit"] == "sky130":
+        rf1["parallel"] = 2 * rf1.get("parallel", 1)
+    else:
+        rf1["w_um"] = round(2 * rf1["w_um"], 6)
     return d
 
 
@@ -355,6 +440,17 @@ def _progress(done, total, best, score):
         print("\r" + text, end="\n" if done == total else "", file=sys.stderr, flush=True)
 
 
+def suggest(trial, entry):
+    """One size of a trial: a listed value, a whole count, or a float on the entry's step."""
+    label = f"{entry[0]}_{entry[1]}"
+    if choices(entry):
+        return trial.suggest_categorical(label, list(choices(entry)))
+    name, key, low, high, step = entry
+    if key == "ng":
+        return trial.suggest_int(label, low, high, step=step)
+    return trial.suggest_float(label, low, high, step=step)
+
+
 def run_search(kit, start, corners, trials, batch, seed, jobs, folder, score=DEFAULT_SCORE, floors=None, extra=()):
     """Search from the design start.
 
@@ -368,8 +464,6 @@ def run_search(kit, start, corners, trials, batch, seed, jobs, folder, score=DEF
     import optuna
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    if kit.name not in SPACE:
-        raise BadInput(f"kit {kit.name}: no search space yet")
     floors = dict(floors or {})
     space = bounds(kit, extra)
     with warnings.catch_warnings():
@@ -378,23 +472,33 @@ def run_search(kit, start, corners, trials, batch, seed, jobs, folder, score=DEF
         sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True)
     study = optuna.create_study(directions=["maximize"] * len(score), sampler=sampler)
     first = point_of(start, kit, extra)
-    for i, (name, key, low, high, _) in enumerate(space):
+    for i, entry in enumerate(space):
+        name, key = entry[:2]
+        listed = choices(entry)
+        if listed:
+            if not any(abs(first[i] - v) < 1e-9 for v in listed):
+                nearest = min(listed, key=lambda v: abs(v - first[i]))
+                print(f"size tia: the start's {name} {key} {first[i]:g} is none of the search's "
+                      f"{', '.join(f'{v:g}' for v in listed)}; its first trial takes {nearest:g}", file=sys.stderr)
+                first[i] = nearest
+            continue
+        low, high = entry[2:4]
         if not low <= first[i] <= high:
             clamped = min(max(first[i], low), high)
             print(f"size tia: the start's {name} {key} {first[i]:g} lies outside the search's {low:g} to {high:g}; "
                   f"its first trial takes {clamped:g}", file=sys.stderr)
             first[i] = clamped
-    study.enqueue_trial({f"{n}_{k}": v for (n, k, *_), v in zip(space, first)})
+    study.enqueue_trial({f"{entry[0]}_{entry[1]}": v for entry, v in zip(space, first)})
     _, template_text = netlist.render_data(start)
     runner = Runner(kit, corners, folder, jobs)
-    keys = [f"{name}@{c}" for name in MARGINS for c in corners] + [f"floor_{name}" for name in floors]
+    held = rows(kit)
+    keys = [f"{name}@{c}" for name in held for c in corners] + [f"floor_{name}" for name in floors]
     done, best, best_values, record, feasible = 0, None, None, [], []
     while done < trials:
         asked = [study.ask() for _ in range(min(batch, trials - done))]
         designs = []
         for t in asked:
-            point = [t.suggest_int(f"{n}_{k}", lo, hi) if k == "ng" else t.suggest_float(f"{n}_{k}", lo, hi, step=st)
-                     for n, k, lo, hi, st in space]
+            point = [suggest(t, entry) for entry in space]
             designs.append(apply(start, point, kit, extra))
         for d in designs:
             try:
@@ -404,7 +508,7 @@ def run_search(kit, start, corners, trials, batch, seed, jobs, folder, score=DEF
         results = runner.run(designs, template_text)
         for i, (t, d) in enumerate(zip(asked, designs)):
             per_corner = {c: results[c][i] for c in corners}
-            state, values, constraints, reason = judge(per_corner, score, floors)
+            state, values, constraints, reason = judge(per_corner, held, score, floors)
             t.set_user_attr("reason", reason)
             for key, v in zip(keys, constraints if state == "scored" else [1.0] * len(keys)):
                 t.set_constraint(key, v)

@@ -54,8 +54,9 @@ Q_TARGET = 1 / math.sqrt(2)
 GM2_ZERO_SHARE = 0.6     # gm2 at most this share of the zin-zeroing value
 GM_ID_MIRROR = 8.0       # S/A
 TAIL_VDS = 0.04          # V across the tail switch
-FINGER_UM = search.FINGER_UM    # M1 and the header: fixed fingers, the search moves ng
 NG = {"m2": 4, "mp": 8, "mtail": 4}
+# resistor body widths of the pre-design, um (SKY130's among the widths its generator draws)
+RES_W_UM = {"sg13g2": {"rl": 4.0, "rf": 1.0}, "sky130": {"rl": 2.85, "rf": 1.41}}
 # The packages whose versions a seeded search's trials depend on.
 SEARCH_PACKAGES = ("optuna", "numpy", "scipy", "spicelib")
 KEPT = ("minv_p", "minv_n", "mpu", "minvfs_p", "minvfs_n", "mfs_n", "mfs_p", "mrhold", "mchold")
@@ -95,17 +96,20 @@ def ohm(text, option):
 
 # --- tables ------------------------------------------------------------------------------------
 
-def load_tables(kit, names):
-    """{corner: npz dict} of the default grid of `saunter table`, in build/tables/KIT/default.
+def load_tables(kit, names, w_um):
+    """{corner: npz dict} of the default grid of `saunter table` at finger width w_um, in
+    build/tables/KIT/default.
 
-    The pre-design reads only that grid, so that it follows from its command line; tables that
-    are missing or of another grid are made again there (about a second a kit).
+    The pre-design reads only that grid, at the finger width M1 is drawn with, so that it follows
+    from its command line; tables that are missing or of another grid are made again there
+    (about a second a kit).
     """
     folder = kits.ROOT / "build" / "tables" / kit.name / "default"
     vmax = max(c.vdd for c in kits.corners(kit.name).values())
     grid = {"vgs": table.parse_range(f"0.1:{kit.vdd:g}:0.025", "--vgs", 0.025, vmax),
             "vds": table.parse_range(f"0.05:{kit.vdd:g}:0.05", "--vds", 0.05, vmax),
-            "l_um": np.array(table.parse_lengths(table.DEFAULT_L_UM[kit.name], kit))}
+            "l_um": np.array(table.parse_lengths(table.DEFAULT_L_UM[kit.name], kit)),
+            "w_um": np.array(w_um)}
 
     def matches(path):
         if not path.exists():
@@ -116,7 +120,8 @@ def load_tables(kit, names):
     stale = [n for n in names if not matches(folder / f"{n}.npz")]
     if stale:
         print(f"size tia: making the default tables of {', '.join(stale)} in {folder}", file=sys.stderr)
-        table.build(kit.name, corner_text=",".join(stale), out=folder, command=f"saunter table --kit {kit.name}")
+        table.build(kit.name, corner_text=",".join(stale), out=folder, w_text=f"{w_um:g}",
+                    command=f"saunter table --kit {kit.name} --w {w_um:g}")
     found = {}
     for name in names:
         with np.load(folder / f"{name}.npz") as t:
@@ -175,6 +180,17 @@ def _res_l_um(kit, r_ohm, w_um):
     return _grid(body * (w_um + kit.res_dw_um) / kit.res_sheet_ohm, kit.grid_um, kit.layout["res_l_min_um"])
 
 
+def _res_w(kit, r_ohm, preferred_um):
+    """The body width of a resistor of r_ohm: preferred_um where the kit draws any width; else the
+    narrowest width the kit draws, from preferred_um up, that leaves the heads under 70 % of
+    r_ohm (SKY130's heads are 372 ohm um), or the widest."""
+    widths = kit.layout.get("res_widths_um")
+    if not widths:
+        return preferred_um
+    fits = [w for w in sorted(widths) if w >= preferred_um - 1e-9 and kit.res_head_ohm_um / w < 0.7 * r_ohm]
+    return fits[0] if fits else max(widths)
+
+
 def _res_ohm(kit, w_um, l_um):
     return kit.res_sheet_ohm * l_um / (w_um + kit.res_dw_um) + kit.res_head_ohm_um / w_um
 
@@ -201,7 +217,8 @@ def resistor_spread(kit, names, folder):
 def predesign(kit, cpd, cload, zt_target, committed, folder):
     """(sizing file dict, estimates dict) from the tables; see the module's description."""
     corners = kits.corners(kit.name)
-    tabs = load_tables(kit, list(corners))
+    fingers = search.FINGER_UM[kit.name]
+    tabs = load_tables(kit, list(corners), fingers["m1"])
     tt = tabs["tt"]
     l_min = float(kit.layout["mos_l_min_um"])
     grid, least_finger = kit.grid_um, kit.layout["finger_w_min_um"]
@@ -214,8 +231,9 @@ def predesign(kit, cpd, cload, zt_target, committed, folder):
     m1 = at_gm_id(tt, "nmos", GM_ID_M1, k0)
     w1 = CGG_SHARE * cpd / m1["cgg"] * 1e6
     least = kit.layout
-    ng1 = max(2, round(w1 / FINGER_UM["m1"]), least.get("least_ng", {}).get("m1", 1))
-    w1 = ng1 * FINGER_UM["m1"]
+    ng1 = max(2, round(w1 / fingers["m1"]), least.get("least_ng", {}).get("m1", 1))
+    ng1 += ng1 % 2 if "m1" in least.get("even_ng", ()) else 0
+    w1 = ng1 * fingers["m1"]
     i1 = m1["id_w"] * w1 * 1e-6
     gm1 = m1["gm_id"] * i1
     # 2. load and header
@@ -223,9 +241,9 @@ def predesign(kit, cpd, cload, zt_target, committed, folder):
     r_load = theory.rout_ohm(vdd, m1["vgs"], i1)
     g_hdr = triode_s_per_m(tt, "pmos", vdd, k0)
     w_hdr = 1.0 / (HEADER_SHARE * r_load * g_hdr) * 1e6
-    ng_hdr = max(1, math.ceil(w_hdr / FINGER_UM["mhdr"]))
+    ng_hdr = max(1, math.ceil(w_hdr / fingers["mhdr"]))
     r_l = (1 - HEADER_SHARE) * r_load
-    rl_w = 4.0
+    rl_w = _res_w(kit, (1 - HEADER_SHARE) * r_load, RES_W_UM[kit.name]["rl"])
     rl_l = max(_res_l_um(kit, r_l, rl_w), least.get("least_l_um", {}).get("rl", 0))
     # output conductance: M1's gds is a fraction of gm at this length; take the table's
     j = int(np.argmin(np.abs(tt["vds"] - m1["vgs"])))
@@ -274,12 +292,12 @@ def predesign(kit, cpd, cload, zt_target, committed, folder):
         x = x_new
     rf1, rf2 = RF1_SHARE * rf, (1 - RF1_SHARE) * rf
     gm2 = x / rf2
-    rf_w = 1.0
+    rf1_w, rf2_w = (_res_w(kit, r, RES_W_UM[kit.name]["rf"]) for r in (rf1, rf2))
     zin = theory.zin_ohm(gm1, ro, rf1, rf2, gm2)
-    if min(rf1, rf2, gm2, zin) <= 0 or rf1 - kit.res_head_ohm_um / rf_w <= 0:
+    if min(rf1, rf2, gm2, zin) <= 0 or rf1 - kit.res_head_ohm_um / rf1_w <= 0:
         raise BadInput(f"--zt {zt_target:.4g} ohm: the pre-design needs Rf1 {rf1:.4g} ohm, Rf2 {rf2:.4g} ohm and "
                        f"gm2 {gm2:.4g} S for it, which a {kit.resistor} of positive body length cannot draw")
-    rf1_l, rf2_l = _res_l_um(kit, rf1, rf_w), _res_l_um(kit, rf2, rf_w)
+    rf1_l, rf2_l = _res_l_um(kit, rf1, rf1_w), _res_l_um(kit, rf2, rf2_w)
 
     # 5. pair, mirror, tail
     w2 = gm2 / (m1["gm_id"] * m1["id_w"]) * 1e6
@@ -290,11 +308,12 @@ def predesign(kit, cpd, cload, zt_target, committed, folder):
     w_tail = 2 * i2 / (TAIL_VDS * g_tail) * 1e6
 
     dev = copy.deepcopy(committed["devices"])
-    dev["m1"] = _mos("nmos", FINGER_UM["m1"], ng1, l_min, grid, least_finger, dummies=dev["m1"].get("dummies", 1))
-    dev["mhdr"] = _mos("pmos", FINGER_UM["mhdr"], ng_hdr, l_min, grid, least_finger)
-    dev["rl"] = {"kind": kit.resistor, "w_um": rl_w, "l_um": round(rl_l, 6)}
-    dev["rf1"] = {"kind": kit.resistor, "w_um": rf_w, "l_um": round(rf1_l, 6)}
-    dev["rf2"] = {"kind": kit.resistor, "w_um": rf_w, "l_um": round(rf2_l, 6)}
+    dev["m1"] = _mos("nmos", fingers["m1"], ng1, l_min, grid, least_finger, dummies=dev["m1"].get("dummies", 1))
+    dev["mhdr"] = _mos("pmos", fingers["mhdr"], ng_hdr, l_min, grid, least_finger)
+    res_kind = dev["rl"]["kind"]
+    dev["rl"] = {"kind": res_kind, "w_um": rl_w, "l_um": round(rl_l, 6)}
+    dev["rf1"] = {"kind": res_kind, "w_um": rf1_w, "l_um": round(rf1_l, 6)}
+    dev["rf2"] = {"kind": res_kind, "w_um": rf2_w, "l_um": round(rf2_l, 6)}
     lf = least.get("least_finger_um", {})
     # the pair no narrower than the search's low, so that its gm2_quarter can be drawn
     pair_least = {name: max(least_finger, lf.get(name, 0), least.get("search_least_finger_um", {}).get(name, 0))
@@ -314,7 +333,7 @@ def predesign(kit, cpd, cload, zt_target, committed, folder):
         "gm2_rf2": x, "zt_ohm": theory.zt_ohm(gm1, ro, rf1, rf2, gm2),
         "zin_ohm": theory.zin_ohm(gm1, ro, rf1, rf2, gm2), "cin_f": cin, "cl_f": cl, "cf_f": cf,
         "pair_id_a": i2, "resistor_low_corner": low, "resistor_low_ratio": spread[low],
-        "gm2_largest_corner": fast, "rf1_l_um_drawn": rf1_l, "rf1_ohm_drawn": _res_ohm(kit, rf_w, rf1_l),
+        "gm2_largest_corner": fast, "rf1_l_um_drawn": rf1_l, "rf1_ohm_drawn": _res_ohm(kit, rf1_w, rf1_l),
         "table_tt": f"{tt['command']} ({tt['date']}, ngspice {tt['ngspice']})",
     }
     return design, estimates
@@ -323,9 +342,13 @@ def predesign(kit, cpd, cload, zt_target, committed, folder):
 # --- closed forms against ngspice on one netlist ------------------------------------------------
 
 def resistor_params(design, names=("rl", "rf1", "rf2")):
-    """{NAME_w, NAME_l: size} of the resistors, for the op decks' copies of them."""
+    """{NAME_w, NAME_l, NAME_bars: size} of the resistors, for the op decks' copies of them, in the
+    kit's instance unit."""
+    kit = kits.kit(design["kit"])
     d = design["devices"]
-    return {f"{name}_{key}": f"{d[name][key + '_um']}u" for name in names for key in ("w", "l")}
+    out = {f"{name}_{key}": kit.length(d[name][key + "_um"]) for name in names for key in ("w", "l")}
+    out.update({f"{name}_bars": d[name].get("parallel", 1) for name in names})
+    return out
 
 
 def simulate(kit, design, cell_file, folder, corner="tt"):
@@ -533,9 +556,7 @@ def run(args):
     # the start, the search's options and the corners, all before any simulation
     committed_path = designs / kit.name / "tia.json"
     if args.start:
-        _, start = netlist.load(args.start)
-        if start["kit"] != kit.name:
-            raise BadInput(f"--start {args.start}: kit {start['kit']!r}, not {kit.name}")
+        _, start = netlist.load(args.start, kit.name, "--start")
         netlist.render_data(start, source=args.start)
         _differing_packages(start, args.start)
     _, committed = netlist.load(committed_path)
@@ -665,18 +686,27 @@ def fault_edits(design, kit):
 
 
 def fault_figures(runner, designs, kit, names):
-    """[{fault: (least figure, corner) or the refusal text}] for each design, in one batch."""
+    """[{fault: (least figure, corner) or the refusal text}] for each design.
+
+    A batch shares one netlist's devices, and rf1_half on SKY130 adds a resistor bar, so the
+    edits run in one batch for each set of devices they render to.
+    """
     edits = [fault_edits(d, kit) for d in designs]
-    batch = [(i, name, e[name]) for i, e in enumerate(edits) for name, _ in FAULTS if not isinstance(e[name], str)]
-    _, text = netlist.render_data(designs[0])
-    results = runner.run([d for _, _, d in batch], text) if batch else {}
     out = [{name: e[name] for name, _ in FAULTS if isinstance(e[name], str)} for e in edits]
-    for k, (i, name, _) in enumerate(batch):
-        figure = dict(FAULTS)[name]
-        try:
-            out[i][name] = search.worst({c: results[c][k] for c in names}, figure, "min")
-        except BadInput as error:
-            out[i][name] = f"failed: {error}"
+    batches = {}
+    for i, e in enumerate(edits):
+        for name, _ in FAULTS:
+            if not isinstance(e[name], str):
+                devices = tuple(re.findall(r"(?m)^x(\S+)", netlist.render_data(e[name])[1]))
+                batches.setdefault(devices, []).append((i, name, e[name]))
+    for batch in batches.values():
+        _, text = netlist.render_data(batch[0][2])
+        results = runner.run([d for _, _, d in batch], text)
+        for k, (i, name, _) in enumerate(batch):
+            try:
+                out[i][name] = search.worst({c: results[c][k] for c in names}, dict(FAULTS)[name], "min")
+            except BadInput as error:
+                out[i][name] = f"failed: {error}"
     return out
 
 
@@ -745,9 +775,10 @@ def _search(kit, start, names, args, work):
         fault = fault_figures(runner, [design], kit, names)[0]
         written = {name: (value if isinstance(value, str) else {dict(FAULTS)[name]: value[0], "corner": value[1]})
                    for name, value in fault.items()}
+    spec = search.limits(kit)
     print(f"  the written design (*): rf1_half would leave {_fault_text(_pair(written['rf1_half'], 'zt_dbohm'), 'dBohm')} "
-          f"(row: at least 54); gm2_quarter would leave {_fault_text(_pair(written['gm2_quarter'], 'bw_ghz'), 'GHz')} "
-          f"(row: at least 2.5)")
+          f"(row: at least {spec['zt_dbohm'][1]:g}); gm2_quarter would leave "
+          f"{_fault_text(_pair(written['gm2_quarter'], 'bw_ghz'), 'GHz')} (row: at least {spec['bw_ghz'][1]:g})")
 
     # the enable bench, once, on the written design
     _, text = netlist.render_data(design)
@@ -763,9 +794,10 @@ def _search(kit, start, names, args, work):
         settle[corner] = got.get("settle_ns")
     runner.processes += len(names)
     worst_settle = max((v, c) for c, v in settle.items() if v is not None) if all(settle.values()) else (None, None)
-    print(f"  enable bench: settle {worst_settle[0]} ns at {worst_settle[1]} (row: at most 30)")
+    settle_limit = spec["settle_ns"][1]
+    print(f"  enable bench: settle {worst_settle[0]} ns at {worst_settle[1]} (row: at most {settle_limit:g})")
     out.update({
-        "best": design if worst_settle[0] is not None and worst_settle[0] <= 30 else None,
+        "best": design if worst_settle[0] is not None and worst_settle[0] <= settle_limit else None,
         "figures_per_corner": {c: {k: per_corner[c].get(k) for k in shown} for c in names},
         "worst_bw_ghz": bw, "worst_bw_corner": at, "least_bw_ratio": ratio, "least_bw_ratio_corner": ratio_at,
         "settle_ns": settle, "pareto": pareto_record,

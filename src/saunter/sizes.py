@@ -47,6 +47,8 @@ def check(data, source):
     for name, d in devices.items():
         if not isinstance(d, dict):
             raise SizeError(f"{source}: devices.{name} is not a JSON object")
+        if d.get("kind") not in MOS_KINDS + RES_KINDS:
+            raise SizeError(f"{source}: devices.{name} kind {d.get('kind')!r} is none of {', '.join(MOS_KINDS + RES_KINDS)}")
         if d.get("kind") in MOS_KINDS + RES_KINDS:
             for key in ("w_um", "l_um"):
                 if key not in d:
@@ -77,6 +79,13 @@ def check(data, source):
                 raise SizeError(f"{source}: {name} finger width w_um/ng = {finger:.3f} um is under the least "
                                 f"{rules['finger_w_min_um']:g} um")
         elif kind in RES_KINDS:
+            widths = rules.get("res_widths_um")
+            if widths and not any(abs(d["w_um"] - w) < 1e-9 for w in widths):
+                raise SizeError(f"{source}: {name} w_um {d['w_um']:g} um is not a width the {kit.name} resistor "
+                                f"is drawn at ({', '.join(f'{w:g}' for w in widths)} um)")
+            bars = d.get("parallel", 1)
+            if isinstance(bars, bool) or not isinstance(bars, int) or bars < 1:
+                raise SizeError(f"{source}: devices.{name}.parallel {bars!r} is not a whole number, 1 or more")
             for key, least in (("w_um", "res_w_min_um"), ("l_um", "res_l_min_um")):
                 if not on_grid(d[key], grid):
                     off(name, key, d[key])
@@ -95,6 +104,10 @@ def check(data, source):
         d = devices.get(name)
         if d and d["l_um"] < least - 1e-9:
             raise SizeError(f"{source}: {name} l_um {d['l_um']:g} um is under the layout's least {least:g} um for {name}")
+    for name in rules.get("even_ng", ()):
+        d = devices.get(name)
+        if d and d.get("ng", 1) % 2:
+            raise SizeError(f"{source}: {name} ng {d.get('ng', 1)} is odd; the layout draws {name} in two equal halves")
     for pair in rules.get("pairs", ()):
         present = [devices[n] for n in pair if n in devices]
         if len(present) == len(pair):

@@ -190,9 +190,7 @@ def main(argv=None):
 def run(args):
     if args.jobs < 1:
         raise BadInput(f"--jobs {args.jobs}: must be 1 or more")
-    raw, design = netlist.load(args.design)
-    if design["kit"] != KIT:
-        raise BadInput(f"--design {args.design}: kit {design['kit']!r}; the study is of {KIT} only")
+    raw, design = netlist.load(args.design, KIT, "--design")
     if args.stamp:
         stamp = Path(args.stamp).read_text().strip() if Path(args.stamp).is_file() else None
         if stamp != hashlib.sha256(raw).hexdigest():

@@ -56,7 +56,8 @@ OP_TERMS = {
 MAGNITUDES = ("id", "gm", "gds", "vth", "vdsat")
 
 DEFAULT_L_UM = {"sg13g2": "0.13,0.18,0.25,0.5,1,2", "sky130": "0.15,0.18,0.25,0.5,1,2"}
-# Width of the swept devices, um, one finger: the M1 finger of the SG13G2 core is 2 um.
+# Default width of the swept devices, um, one finger (--w): the M1 finger of the SG13G2 core.
+# Tables are taken at the finger width a design draws, because of the narrow-width effect.
 TABLE_W_UM = 2.0
 
 
@@ -112,11 +113,11 @@ def _op_names(kit):
     return sorted({name for terms in OP_TERMS[kit.family].values() for name, _ in terms})
 
 
-def deck(kit, corner, lengths, vgs, vds):
+def deck(kit, corner, lengths, vgs, vds, w_um=TABLE_W_UM):
     """The ngspice deck of one corner: both devices, every length, one nested dc sweep each."""
     saves = ["v(dn)", "v(gn)"] + [f"{_op_path(kit, inst, dev)}[{name}]"
                                   for inst, dev in (("xn", kit.nmos), ("xp", kit.pmos)) for name in _op_names(kit)]
-    w = kit.length(TABLE_W_UM)
+    w = kit.length(w_um)
     lines = [f"* saunter table {kit.name} {corner.name}",
              *kits.model_lines(kit.name, corner),
              f".temp {corner.temp!r}",
@@ -205,14 +206,14 @@ class _Ngspice:
             return Runner.run(netlist, cwd=folder, stdout=console, stderr=subprocess.STDOUT)
 
 
-def run_corner(kit, corner, lengths, vgs, vds, folder):
+def run_corner(kit, corner, lengths, vgs, vds, folder, w_um=TABLE_W_UM):
     """Sweep both devices at every length in one ngspice process; return the corner's arrays."""
     folder = Path(folder).resolve()
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(kits.spiceinit(kit.name))
-    (folder / "deck.sp").write_text(deck(kit, corner, lengths, vgs, vds))
+    (folder / "deck.sp").write_text(deck(kit, corner, lengths, vgs, vds, w_um))
     code = _Ngspice.run(folder / "deck.sp", folder)
     log = "".join(p.read_text(errors="replace") for p in (folder / "deck.log", folder / "console.log") if p.exists())
     bad = sim.errors(log) + ([f"exit code {code}"] if code else [])
@@ -225,7 +226,7 @@ def run_corner(kit, corner, lengths, vgs, vds, folder):
             raise BadInput(f"ngspice wrote no {path.name} at {kit.name} {corner.name}; see {folder / 'deck.log'}")
         per_l.append(read_sweep(path, kit, vgs, vds))
     arrays = {key: np.stack([p[key] for p in per_l]) for key in per_l[0]}
-    return derive(arrays, TABLE_W_UM)
+    return derive(arrays, w_um)
 
 
 def model_loads(log):
@@ -233,12 +234,12 @@ def model_loads(log):
     return len(re.findall(r"(?m)^Circuit: ", log)) - len(re.findall(r"(?m)^Reset re-loads circuit", log))
 
 
-def summary(kit, corner, table, lengths, vgs, vds):
+def summary(kit, corner, table, lengths, vgs, vds, w_um=TABLE_W_UM):
     """Lines: for each device and L, gm/ID and fT at the summary's current densities, VDS = VDD/2."""
     j = int(np.argmin(np.abs(vds - corner.vdd / 2)))
     head = "  ".join(f"{d:>5g} uA/um: gm/ID  fT GHz" for d in SUMMARY_ID_W)
     lines = [f"{kit.name} {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C), "
-             f"W {TABLE_W_UM:g} um, VDS {vds[j]:g} V", f"  device  L um   {head}"]
+             f"W {w_um:g} um, VDS {vds[j]:g} V", f"  device  L um   {head}"]
     for dev in ("nmos", "pmos"):
         for k, l_um in enumerate(lengths):
             id_w = table[f"{dev}_id_w"][k, j]
@@ -264,7 +265,24 @@ def _progress(done, total, label):
     print(f"\r{label} [{bar}] {done}/{total} corners", end="\n" if done == total else "", file=sys.stderr, flush=True)
 
 
-def build(kit_name, vgs_text=None, vds_text=None, l_text=None, corner_text=None, out=None, jobs=None, command=""):
+def parse_width(text, kit):
+    """--w: one finger width in um, on the kit's grid and no narrower than the layout draws."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise BadInput(f"--w {text!r}: not a width in um") from None
+    least = kit.layout.get("finger_w_min_um", kit.grid_um)
+    if not math.isfinite(value) or value < least - 1e-9 or value > 100:
+        raise BadInput(f"--w {text}: outside {least:g} um to 100 um, the {kit.name} finger widths a table serves")
+    steps = value / kit.grid_um
+    if abs(steps - round(steps)) > 1e-6:
+        below, above = math.floor(steps) * kit.grid_um, math.ceil(steps) * kit.grid_um
+        raise BadInput(f"--w {text}: off the {kit.grid_um * 1000:g} nm grid; nearest {below:.3f} um or {above:.3f} um")
+    return value
+
+
+def build(kit_name, vgs_text=None, vds_text=None, l_text=None, corner_text=None, out=None, jobs=None, command="",
+          w_text=None):
     """Check every input, sweep every corner asked, and write OUT/CORNER.npz for each."""
     try:
         kit = kits.kit(kit_name)
@@ -278,6 +296,7 @@ def build(kit_name, vgs_text=None, vds_text=None, l_text=None, corner_text=None,
     if vgs.size < 2 or vds.size < 2:
         raise BadInput("--vgs and --vds each need at least two points")
     lengths = parse_lengths(l_text or DEFAULT_L_UM[kit_name], kit)
+    w_um = parse_width(w_text, kit) if w_text is not None else TABLE_W_UM
     names = corner_text.split(",") if corner_text else list(found)
     for name in names:
         if name not in found:
@@ -296,7 +315,7 @@ def build(kit_name, vgs_text=None, vds_text=None, l_text=None, corner_text=None,
     date = datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds")
 
     def one(name):
-        return name, run_corner(kit, found[name], lengths, vgs, vds, out / "runs" / name)
+        return name, run_corner(kit, found[name], lengths, vgs, vds, out / "runs" / name, w_um)
 
     tables, done = {}, 0
     _progress(0, len(names), f"table {kit_name}")
@@ -318,7 +337,7 @@ def build(kit_name, vgs_text=None, vds_text=None, l_text=None, corner_text=None,
             temporary.append((Path(path), out / f"{name}.npz"))
             with os.fdopen(handle, "wb") as f:
                 np.savez(f, kit=kit_name, corner=name, process=c.process, vdd=c.vdd, temp=c.temp, res=c.res, cap=c.cap,
-                         nmos_model=kit.nmos, pmos_model=kit.pmos, w_um=TABLE_W_UM, l_um=np.array(lengths),
+                         nmos_model=kit.nmos, pmos_model=kit.pmos, w_um=w_um, l_um=np.array(lengths),
                          vgs=vgs, vds=vds, ngspice=version, date=date, command=command, **tables[name])
         for path, final in temporary:
             os.chmod(path, 0o644)
@@ -326,7 +345,7 @@ def build(kit_name, vgs_text=None, vds_text=None, l_text=None, corner_text=None,
     finally:
         for path, _ in temporary:
             path.unlink(missing_ok=True)
-    return kit, found, names, tables, lengths, vgs, vds, out
+    return kit, found, names, tables, lengths, vgs, vds, out, w_um
 
 
 def add_parser(commands):
@@ -341,6 +360,7 @@ def add_parser(commands):
     parser.add_argument("--vgs", metavar="A:B[:STEP]", help="gate-source magnitudes, V (default 0.1:VDD:0.025)")
     parser.add_argument("--vds", metavar="A:B[:STEP]", help="drain-source magnitudes, V (default 0.05:VDD:0.05)")
     parser.add_argument("--l", metavar="L1,L2,...", help="lengths, um (default: six from the kit's least)")
+    parser.add_argument("--w", metavar="UM", help=f"finger width of both devices, um (default {TABLE_W_UM:g})")
     parser.add_argument("--corners", metavar="NAMES", help="corner names, comma-separated (default: every corner of the specification)")
     parser.add_argument("--out", metavar="DIR", help="folder for CORNER.npz (default build/tables/KIT)")
     parser.add_argument("--jobs", type=int, metavar="N", help="corners run at once (default: up to the cores)")
@@ -351,9 +371,9 @@ def run(args):
     if args.jobs is not None and args.jobs < 1:
         raise BadInput(f"--jobs {args.jobs}: must be 1 or more")
     command = "saunter table " + " ".join(sys.argv[2:] if sys.argv[1:2] == ["table"] else sys.argv[1:])
-    kit, found, names, tables, lengths, vgs, vds, out = build(
-        args.kit, args.vgs, args.vds, args.l, args.corners, args.out, args.jobs, command)
+    kit, found, names, tables, lengths, vgs, vds, out, w_um = build(
+        args.kit, args.vgs, args.vds, args.l, args.corners, args.out, args.jobs, command, args.w)
     for name in names:
-        print("\n".join(summary(kit, found[name], tables[name], lengths, vgs, vds)))
+        print("\n".join(summary(kit, found[name], tables[name], lengths, vgs, vds, w_um)))
     print(f"wrote {len(names)} tables to {out}")
     return 0

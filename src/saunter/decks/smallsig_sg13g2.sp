@@ -3,16 +3,19 @@
 * cpd on IN, cload on OUT. Prints each device figure the closed forms take (SI units) and
 * zt_ohm = |v(out)|, zin_ohm = |v(in)| at 10 MHz. Rf carries no DC current in the cell, so
 * rf1_ohm and rf2_ohm come from copies of Rf1 and Rf2 (sizes rf1_w, rf1_l, rf2_w, rf2_l, from
-* saunter) with 10 uA through each.
+* saunter) with 10 uA through each, divided by the bars drawn in parallel (rf1_bars, rf2_bars).
 .include ../../../cells/tia_sg13g2.spice
 .param vdd=1.2 cpd=150f cload=50f
 * g2en=0 holds G2EN low, for the stage without the gm2 cell
 .param g2en=1
-.param rf1_w=1u rf1_l=0.5u rf2_w=1u rf2_l=2.31u
+.param rf1_w=1u rf1_l=0.5u rf2_w=1u rf2_l=2.31u rf1_bars=1 rf2_bars=1
 xr1 r1 0 0 rppd w={rf1_w} l={rf1_l} b=0 m=1
 ir1 0 r1 dc 10u
 xr2 r2 0 0 rppd w={rf2_w} l={rf2_l} b=0 m=1
 ir2 0 r2 dc 10u
+* the bar counts as voltages, for the control block
+vbars1 bars1 0 {rf1_bars}
+vbars2 bars2 0 {rf2_bars}
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 vg2en g2en 0 {g2en*vdd}
@@ -23,8 +26,8 @@ cpd in 0 {cpd}
 cload out 0 {cload}
 .control
 op
-let rf1_ohm = v(r1)/10u
-let rf2_ohm = v(r2)/10u
+let rf1_ohm = v(r1)/10u/v(bars1)
+let rf2_ohm = v(r2)/10u/v(bars2)
 print rf1_ohm rf2_ohm
 let vdd_v = v(vdd)
 let vout_v = v(out)

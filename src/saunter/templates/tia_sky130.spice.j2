@@ -2,20 +2,19 @@
     tia_sky130.spice.j2: SKY130 TIA core and its offset hold
     ---------------------------------------------------------------------------
     Sizes come from designs/sky130/tia.json only. The kit sets scale=1e-6, so w and l are
-    written in plain micrometres. The kit's MOS subcircuits leave the junction areas at zero,
-    so ad, as, pd and ps are written as the kit's xschem symbols compute them (0.29 um of
-    diffusion per side, drains shared between finger pairs). -#}
+    written in plain micrometres. junctions() writes ad, as, pd, ps, nrd and nrs (saunter's
+    netlist.py), which the kit's MOS subcircuits would leave at zero. A resistor with
+    "parallel": N is N equal bars, xNAME, xNAME_2 and so on. -#}
 {%- set d = devices -%}
 {%- macro mos(name, drain, gate, source, bulk, model) -%}
-{%- set w = d[name].w_um -%}
-{%- set nf = d[name].ng -%}
-{%- set wf = w / nf -%}
-{%- set nd = ((nf + 1) / 2)|int -%}
-{%- set ns = ((nf + 2) / 2)|int -%}
-x{{ name }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ model }} w={{ "%.3f"|format(w) }} l={{ "%.3f"|format(d[name].l_um) }} nf={{ nf }} ad={{ "%.5g"|format(nd * wf * 0.29) }} as={{ "%.5g"|format(ns * wf * 0.29) }} pd={{ "%.5g"|format(2 * nd * (wf + 0.29)) }} ps={{ "%.5g"|format(2 * ns * (wf + 0.29)) }} nrd={{ "%.5g"|format(0.29 / w) }} nrs={{ "%.5g"|format(0.29 / w) }} sa=0 sb=0 sd=0
+x{{ name }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ model }} w={{ "%.3f"|format(d[name].w_um) }} l={{ "%.3f"|format(d[name].l_um) }} nf={{ d[name].ng }} {{ junctions(d[name].w_um, d[name].ng) }} sa=0 sb=0 sd=0
 {%- endmacro -%}
 {%- macro res(name, a, b) -%}
-x{{ name }} {{ a }} {{ b }} VSS sky130_fd_pr__res_high_po w={{ "%.3f"|format(d[name].w_um) }} l={{ "%.3f"|format(d[name].l_um) }}
+{%- for bar in range(d[name].parallel|default(1)) %}
+{%- if not loop.first %}
+{% endif -%}
+x{{ name }}{{ "_%d"|format(bar + 1) if bar else "" }} {{ a }} {{ b }} VSS sky130_fd_pr__res_high_po w={{ "%.3f"|format(d[name].w_um) }} l={{ "%.3f"|format(d[name].l_um) }}
+{%- endfor %}
 {%- endmacro -%}
 {%- set n = "sky130_fd_pr__nfet_01v8" -%}
 {%- set p = "sky130_fd_pr__pfet_01v8" %}
@@ -50,8 +49,14 @@ x{{ name }} {{ a }} {{ b }} VSS sky130_fd_pr__res_high_po w={{ "%.3f"|format(d[n
 * resistive tail: G2EN switch in deep triode
 {{ mos("mtail", "tail", "G2EN", "VSS", "VSS", n) }}
 {%- endif %}
+{%- if d.mrhold.kind == "nmos" %}
+* offset hold: REF follows OUT through mrhold (long NMOS, gate at VDD) onto the MOS capacitor mchold.
+* A PMOS with its gate at VSS, as on SG13G2, sits below threshold at OUT near 0.9 V (15 Mohm to 6 Gohm).
+{{ mos("mrhold", "OUT", "VDD", "REF", "VSS", n) }}
+{%- else %}
 * offset hold: REF follows OUT through mrhold (long PMOS, gate at VSS) onto the MOS capacitor mchold
 {{ mos("mrhold", "OUT", "VSS", "REF", "VDD", p) }}
+{%- endif %}
 {{ mos("mchold", "VSS", "REF", "VSS", "VSS", n) }}
 * FS high closes the transmission gate across mrhold for the fast-settle window
 {{ mos("minvfs_p", "fsb", "FS", "VDD", "VDD", p) }}

@@ -2,8 +2,8 @@
 
 An inductorless common-source transimpedance amplifier (TIA) with resistive feedback and gm2
 bandwidth extension, with an offset hold (REF) and a burst-mode sequencer that enables it.
-saunter sizes it, simulates it in ngspice, lays it out and signs it off on IHP SG13G2. The
-SKY130 block has its locked specification and no design yet.
+saunter sizes it, simulates it in ngspice, lays it out and signs it off on IHP SG13G2. On
+SKY130 the block is sized by the same command and held on the schematic; its layout follows.
 
 ## 1. Set-up
 
@@ -43,8 +43,9 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 every check that failed stands in `signoff/pending`, the one list of rows, parts and faults not
 yet met or built; it exits 0, so a green `make test` is not a sign-off. `make signoff` (the last
 stage of `make test`) runs `signoff run` for the configuration of every locked limits file and
-prints that list. Today SG13G2 ends OPEN (its LEF view and the rf1_half fault stand open) and
-SKY130 has no configuration, which its `block:tia_sky130` row allows.
+prints that list. Today SG13G2 ends OPEN (its LEF view and the rf1_half fault stand open), and
+SKY130 ends OPEN with every row met on the schematic and none judged after extraction, because
+it has no layout yet (`layout = ""`).
 
 ## 3. Commands
 
@@ -88,9 +89,9 @@ binding row with a margin for extraction and each `--floor` as constraints that 
 sampler, and searches more sizes with `--vary`. It prints the Pareto table of its feasible
 trials with the zt that the fault rf1_half and the bw that gm2_quarter would leave, writes the
 best trial or the one `--pick` names, and runs the enable bench on it. It writes into
-`designs/KIT` only with `--force`, and there only `tia.json`. The committed
-`designs/sg13g2/tia.json` records the command that wrote it; `designs/sg13g2/attempts/` holds
-the study's other sizing files. A run that fails removes its run folder under `build/sim`
+`designs/KIT` only with `--force`, and there only `tia.json`. Each committed
+`designs/KIT/tia.json` records the command that wrote it. The search's limits and margins come
+from the kit's locked specification. A run that fails removes its run folder under `build/sim`
 unless `--keep` is given.
 
     saunter netlist --design FILE --out DIR
@@ -116,9 +117,11 @@ status of each command is given below.
   comparison with ngspice, `search.py` the search (`decks/` its operating-point decks), `fit.py`
   the two-pole fit, `study.py` the bandwidth-extension study, `sizes.py` the drawn-size rules,
   `netlist.py` renders `templates/tia_KIT.spice.j2`
-- `designs/KIT/tia.json`: the committed sizing of each kit
+- `designs/KIT/tia.json`: the committed sizing of each kit; `designs/KIT/attempts/` holds the
+  sizing files of recorded attempts
 - `cells/`: netlists generated from `designs/` by `make netlists` (the header names the generator)
-- `benches/KIT/`: ngspice decks that `signoff` runs (op, ac, enable)
+- `benches/KIT/`: ngspice decks that `signoff` runs (op, ac, enable) and the search's sat deck;
+  the op and ac decks of both kits include their sources and measurements from `benches/common/`
 - `rtl/sequencer.v`: the burst-mode sequencer; `rtl/tb/` its self-checking Icarus bench
   (`make rtl-test`); `make rtl` builds `build/rtl/sequencer.so` for d_cosim with `ngspice vlnggen`
 - `layout/sg13g2/tia.py`: KLayout script for the SG13G2 layout
