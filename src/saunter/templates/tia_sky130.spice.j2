@@ -58,9 +58,11 @@ x{{ name }}{{ "_%d"|format(bar + 1) if bar else "" }} {{ a }} {{ b }} VSS sky130
 {{ mos("mrhold", "OUT", "VSS", "REF", "VDD", p) }}
 {%- endif %}
 {{ mos("mchold", "VSS", "REF", "VSS", "VSS", n) }}
-* FS high closes the transmission gate across mrhold for the fast-settle window
+* FS high closes the transmission gate across mrhold for the fast-settle window. mfs_p sits in
+* its own n-well tied to OUT: with the well at VDD, body effect leaves both halves below
+* threshold at OUT near 0.94 V (ss, -40 C, 1.62 V), and REF stalls 150 mV short of OUT.
 {{ mos("minvfs_p", "fsb", "FS", "VDD", "VDD", p) }}
 {{ mos("minvfs_n", "fsb", "FS", "VSS", "VSS", n) }}
 {{ mos("mfs_n", "OUT", "FS", "REF", "VSS", n) }}
-{{ mos("mfs_p", "OUT", "fsb", "REF", "VDD", p) }}
+{{ mos("mfs_p", "OUT", "fsb", "REF", "OUT", p) }}
 .ends {{ cell }}
