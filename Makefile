@@ -14,7 +14,7 @@ SAUNTER = $(PYTHON) -m saunter.cli
 # The venv is made only when PYTHON is the default one inside it.
 PYDEPS := $(if $(filter .venv/bin/python,$(PYTHON)),venv)
 
-.PHONY: venv netlists gds gds-sg13g2 pytest signoff test demo clean rtl rtl-test tables bench-table bench-search study
+.PHONY: venv netlists gds gds-sg13g2 gds-sky130 pytest signoff test demo clean rtl rtl-test tables bench-table bench-search study
 
 venv: .venv/.installed
 .venv/.installed: pyproject.toml constraints.txt
@@ -25,7 +25,7 @@ venv: .venv/.installed
 netlists: $(PYDEPS)
 	for design in designs/*/tia.json; do $(SAUNTER) netlist --design "$$design" --out cells/; done
 
-gds: gds-sg13g2
+gds: gds-sg13g2 gds-sky130
 gds-sg13g2: build/gds/tia_sg13g2.gds
 build/gds/tia_sg13g2.gds: layout/sg13g2/tia.py designs/sg13g2/tia.json src/saunter/sizes.py src/saunter/kits.py
 	mkdir -p $(@D)
@@ -34,6 +34,14 @@ build/gds/tia_sg13g2.gds: layout/sg13g2/tia.py designs/sg13g2/tia.json src/saunt
 	tmp=$$(mktemp -d); status=0; \
 	TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sg13g2/tia.py \
 	  -rd design=designs/sg13g2/tia.json -rd out=$@ || status=$$?; rm -rf "$$tmp"; exit $$status
+
+gds-sky130: build/gds/tia_sky130.gds
+build/gds/tia_sky130.gds: layout/sky130/tia.tcl designs/sky130/tia.json src/saunter/sizes.py src/saunter/kits.py
+	mkdir -p $(@D)
+	SIZING=designs/sky130/tia.json OUT=$@ PYTHON=$(PYTHON) magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sky130/tia.tcl </dev/null >$(@D)/tia_sky130.log 2>&1 \
+	  || { tail -5 $(@D)/tia_sky130.log >&2; exit 1; }
+	grep '^tia.tcl: wrote' $(@D)/tia_sky130.log
 
 # gm/ID, fT and Cgg tables of both kits at every corner, on a grid small enough for CI
 # (50 mV in VGS, 100 mV in VDS, three lengths); `saunter table --kit KIT` alone gives the full one.
