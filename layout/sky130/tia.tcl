@@ -138,6 +138,7 @@ proc clear {layer x0 y0 x1 y1 net space} {
         if {$other eq $net && $a0 == $x0 && $a1 == $x1} continue
         if {$other eq $net && $a0 < $x1 && $x0 < $a1 && $b0 < $y1 && $y0 < $b1 && $layer eq "m2"} continue
         if {$a0 < $x1 + $space && $x0 < $a1 + $space && $b0 < $y1 + $space && $y0 < $b1 + $space} {
+            if {[info exists ::env(TIA_DEBUG)]} {puts "blocked $layer $x0 $y0 $x1 $y1 $net by $s"}
             return 0
         }
     }
@@ -200,7 +201,7 @@ proc pitch {l nf} {
 # strips alternate S and D from the left. rail: the net whose strips run to the row's rail, and
 # rail_y the rail's edge. A S strip on another net joins a M2 track beyond the far gate heads.
 # Returns the device's x extent.
-proc mos {name kind w l nf x_left y_edge side nets rail rail_y {dummy 0}} {
+proc mos {name kind w l nf x_left y_edge side nets rail rail_y {dummy 0} {s_riser 1}} {
     lassign $nets net_s net_d net_g
     set wf [expr {$w / $nf}]
     set dx [pitch $l $nf]
@@ -285,7 +286,7 @@ proc mos {name kind w l nf x_left y_edge side nets rail rail_y {dummy 0}} {
     }
     if {[llength $s_strips]} {
         keep m2 $tx0 [expr {$s_track - 185}] $tx1 [expr {$s_track + 185}] $net_s
-        terminal $net_s track $side [expr {$tx0 + 140}] [expr {$tx1 - 140}] $s_track
+        if {$s_riser} {terminal $net_s track $side [expr {$tx0 + 140}] [expr {$tx1 - 140}] $s_track}
     }
     terminal $net_g bar $side [expr {$mx0 + 160}] [expr {$mx1 - 160}] $near_y
     return [list [expr {$cx - $half}] [expr {$cx + $half}]]
@@ -328,9 +329,9 @@ snap internal
 set RAIL_TOP -1200
 set x 0
 set nrow {}
-proc nplace {name w l nf nets {dummy 0}} {
+proc nplace {name w l nf nets {dummy 0} {s_riser 1}} {
     global x GAP RAIL_TOP nrow
-    set extent [mos $name nfet $w $l $nf $x 0 1 $nets VSS $RAIL_TOP $dummy]
+    set extent [mos $name nfet $w $l $nf $x 0 1 $nets VSS $RAIL_TOP $dummy $s_riser]
     lappend nrow [list $name {*}$extent]
     set x [expr {[lindex $extent 1] + $GAP}]
     return $extent
@@ -360,11 +361,15 @@ set order [string repeat ABBA [expr {[sz m2a units] / 2}]]
 set pair_x0 $x
 for {set k 0} {$k < [string length $order]} {incr k} {
     if {[string index $order $k] eq "A"} {
-        nplace m2a_$k $unit_w [sz m2a l] $unit_ng {tail a OUT}
+        nplace m2a_$k $unit_w [sz m2a l] $unit_ng {tail a OUT} 0 0
     } else {
-        nplace m2b_$k $unit_w [sz m2a l] $unit_ng {tail OUT MID}
+        nplace m2b_$k $unit_w [sz m2a l] $unit_ng {tail OUT MID} 0 0
     }
 }
+# one tail track under all units, with one riser where there is room
+set pair_x1 [expr {$x - $GAP}]
+keep m2 [expr {$pair_x0 + 100}] [expr {-275 - 400 - 185}] [expr {$pair_x1 - 100}] [expr {-275 - 400 + 185}] tail
+terminal tail track 1 [expr {$pair_x0 + 240}] [expr {$pair_x1 - 240}] [expr {-275 - 400}]
 nplace m2_dummy_r [expr {$pair_wf * [sz m2a dummies]}] [sz m2a l] [sz m2a dummies] {VSS VSS VSS} 1
 nplace m1_r [expr {$m1_wf * $m1_ng}] [sz m1 l] $m1_ng {VSS OUT IN}
 nplace m1_dummy_r $dummy_m1 [sz m1 l] [sz m1 dummies] {VSS VSS VSS} 1
