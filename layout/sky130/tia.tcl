@@ -44,7 +44,7 @@ sys.path.insert(0, sys.argv[1])
 from saunter import sizes
 path = sys.argv[2]
 def fail(message):
-    sys.stderr.write(message + "\n")
+    print("error", message)
     sys.exit(2)
 try:
     raw = open(path, "rb").read()
@@ -85,9 +85,11 @@ for name in sorted(expected):
               d.get("parallel", 1)]
     print(" ".join(str(f) for f in fields))
 }
-if {[catch {exec $python -c $reader [file join $root src] $design 2>@1} text]} {
-    set lines [split [string trim $text] "\n"]
-    fail [lindex $lines end]
+# Magic keeps the child's stderr to itself, so the reader reports on stdout
+if {[catch {exec $python -c $reader [file join $root src] $design} text]} {
+    set found [lsearch -inline [split $text "\n"] "error *"]
+    if {$found eq ""} {set found "error $python could not read $design: [lindex [split $text "\n"] end]"}
+    fail [string range $found 6 end]
 }
 foreach line [split [string trim $text] "\n"] {
     if {[lindex $line 0] eq "sha256"} {

@@ -111,10 +111,9 @@ KITS = {
                 # the widths the kit's generator draws res_high_po at (design review R26)
                 "res_widths_um": (0.35, 0.69, 1.41, 2.85, 5.73),
                 "pairs": (("m2a", "m2b"),), "units": ("m2a", "m2b"), "dummies": ("m1", "m2a", "m2b"),
-                # least sizes of layout/sky130/tia.tcl, clean in DRC and LVS when built at the ends
-                # of the search space: every finger draws at the kit's 0.42 um, a res_high_po under
-                # 0.51 um leaves a body under 0.35 um (P+poly.1a), and m1 or a pair under four
-                # fingers leaves its risers no room
+                # least sizes of layout/sky130/tia.tcl: it is clean in DRC and LVS with every size
+                # at these values at once and at the ends of the search space
+                # (tests/test_layout_sky130.py); smaller ones are not drawn
                 "least_finger_um": {"m1": 0.42, "m2a": 0.42, "m2b": 0.42, "mp1": 0.42, "mp2": 0.42, "mtail": 0.42},
                 # four times the least drawable pair finger, so that gm2_quarter can be drawn (R25)
                 "search_least_finger_um": {"m2a": 1.68, "m2b": 1.68},
