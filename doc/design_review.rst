@@ -221,11 +221,12 @@ repository shows.
      - SKY130 part 1 sets ``layout = ""``, so drc, lvs, pex, lef, rebuilt and the faults judge
        nothing, and signoff fails the nine pending rows under which nothing fails.
      - serious
-     - signoff/tia_sky130.toml sets ``layout = ""`` and lists no fault; its drc, lvs, pex, lef,
-       rebuilt and fault rows are left out of signoff/pending, saying so in its header, while
-       the lock keeps them for step 5, part 2. Every binding row is held on the schematic.
-     - ``signoff run signoff/tia_sky130.toml`` in every CI run: SIGNOFF OPEN with every
-       ROW/schematic item passed
+     - Part 1 set ``layout = ""`` and left the drc, lvs, pex, lef, rebuilt and fault rows out of
+       signoff/pending while the lock kept them. Part 2 draws the layout
+       (layout/sky130/tia.tcl), lists the three faults, and keeps only the lef and rebuilt rows
+       pending until the views step.
+     - ``signoff run signoff/tia_sky130.toml`` in every CI run on the extracted layout;
+       tests/test_layout_sky130.py
    * - R24
      - Re-sizing undoes a catch
      - A design at 57.1 dBohm at ss_hot_rlow keeps about 55.1 dBohm with Rf1 halved, so
@@ -259,8 +260,8 @@ repository shows.
        netlist and layout.
      - test_sizes.py ``test_sky130_resistor_only_at_the_widths_its_generator_draws``;
        test_search.py ``test_sky130_sizing_faults_render_at_the_ends_of_the_space``,
-       ``test_sky130_rf1_half_halves_the_resistance``, ``test_fault_script_edits_by_key``.
-       The layout of the second bar comes with step 5, part 2.
+       ``test_sky130_rf1_half_halves_the_resistance``, ``test_fault_script_edits_by_key``;
+       test_layout_sky130.py draws the second bar and passes drc and lvs with it.
    * - R27
      - Verify's schematic fallback simulated the committed design
      - After ``size tia --out designs/sg13g2 --force``, or with

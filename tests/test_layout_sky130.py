@@ -40,7 +40,7 @@ def drc_lvs(tmp_path, design, gds, label):
     _, text = netlist.render_data(design)
     schematic = tmp_path / f"{label}.spice"
     schematic.write_text(text)
-    name = f"layout_sky130_{label}_{os.getpid()}"
+    name = f"layout_sky130_{label}"
     config = tmp_path / f"{name}.toml"
     config.write_text("\n".join([
         'include = "signoff/tia_sky130.limits.toml"',

@@ -2,8 +2,8 @@
 
 An inductorless common-source transimpedance amplifier (TIA) with resistive feedback and gm2
 bandwidth extension, with an offset hold (REF) and a burst-mode sequencer that enables it.
-saunter sizes it, simulates it in ngspice, lays it out and signs it off on IHP SG13G2. On
-SKY130 the block is sized by the same command and held on the schematic; its layout follows.
+saunter sizes it, simulates it in ngspice, lays it out and signs it off on IHP SG13G2 and
+SKY130.
 
 ## 1. Set-up
 
@@ -125,6 +125,9 @@ status of each command is given below.
 - `rtl/sequencer.v`: the burst-mode sequencer; `rtl/tb/` its self-checking Icarus bench
   (`make rtl-test`); `make rtl` builds `build/rtl/sequencer.so` for d_cosim with `ngspice vlnggen`
 - `layout/sg13g2/tia.py`: KLayout script for the SG13G2 layout
+- `layout/sky130/tia.tcl`: Magic Tcl script for the SKY130 layout, built by `make gds-sky130`
+  (`SIZING=FILE OUT=GDS magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+  layout/sky130/tia.tcl`) from the kit's device generators
 - `signoff/`: configurations, the locked `*.limits.toml` specifications, and `pending`
 - `tools/signoff_all.sh`: runs `signoff run` for every limits file, then prints `signoff/pending`;
   `tools/bench_table.py` and `tools/bench_search.py`: the benchmarks

@@ -68,7 +68,8 @@ grid and within the layout's limits (section 10); the netlist and the layout ref
 | designs/KIT/ | the committed sizing files |
 | cells/ | netlists generated from designs/ |
 | benches/KIT/ | the ngspice decks that signoff runs: op, ac, enable |
-| layout/sg13g2/ | tia.py, KLayout Python with the kit's PCells; SKY130's Magic Tcl is to come |
+| layout/sg13g2/ | tia.py, KLayout Python with the kit's PCells |
+| layout/sky130/ | tia.tcl, Magic Tcl with the kit's device generators |
 | rtl/ | the sequencer and its Icarus bench (tb/) |
 | signoff/ | the configurations, the locked limits files, and pending |
 | tests/ | pytest; cases/ holds inputs the project writes, faults/ the deliberate-bug patches |
@@ -143,8 +144,13 @@ the enable bench through d_cosim with Verilator.
 ## 10. Layout and drawn sizes
 
 - SG13G2: `klayout -zz -r layout/sg13g2/tia.py` draws the cell from the sizing file with the
-  kit's PCells; the script draws the wires, vias, taps and the guard ring. SKY130: Magic Tcl,
-  to come.
+  kit's PCells; the script draws the wires, vias, taps and the guard ring. SKY130: `magic
+  -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+  layout/sky130/tia.tcl` (sizing file and output in SIZING and OUT) does the same with the
+  kit's Magic device generators. It places the NMOS devices and the resistors in one row over
+  the guard ring's bottom side (the VSS rail), the PMOS devices in a row under the VDD tap strip
+  and mfs_p in its own n-well tapped to OUT, and joins every terminal to its net's M4 bus in the
+  band between the rows by an M3 riser.
 - M1 in fingers with dummies; the gm2 pair common-centroid with dummies; a closed guard ring;
   every port labelled on metal in the top cell.
 - Drawn-size rules, one place per kit (`kits.py`, field `layout`, and `grid_um`; checked by
