@@ -28,6 +28,9 @@ KNOWN_MISSES = {
     # BSIM4 gives no noise density at the operating point; the deck's long-channel 4kT (2/3) gm for
     # M1 reads low at 0.15 um where the pre-design runs M1 at high current density.
     "sky130:predesign:noise_ua": "0.353 uA against 0.519 uA simulated (ratio 0.68)",
+    # The committed SKY130 design: the two-pole form lumps every capacitance at IN and OUT and
+    # leaves out Rf's own capacitance and the mirror pole.
+    "sky130:start:two_pole_bw_ghz": "two-pole bw 4.575 GHz against 3.060 GHz simulated (ratio 1.495)",
 }
 STARTS = {kit: ROOT / "designs" / kit / "tia.json" for kit in ("sg13g2", "sky130")}
 

@@ -1,7 +1,7 @@
 * smallsig: operating point and 10 MHz impedances of tia_sg13g2 for saunter's closed forms
 * Same instance and drive as benches/sg13g2/ac.sp: EN and G2EN high, FS low, 1 A AC into IN,
-* cpd on IN, cload on OUT. Prints each device figure the closed forms take (SI units) and
-* zt_ohm = |v(out)|, zin_ohm = |v(in)| at 10 MHz. Rf carries no DC current in the cell, so
+* cpd on IN, cload on OUT. Prints each device figure the closed forms take (SI units), the
+* supply current idd_a, and zt_ohm = |v(out)|, zin_ohm = |v(in)| at 10 MHz. Rf carries no DC current in the cell, so
 * rf1_ohm and rf2_ohm come from copies of Rf1 and Rf2 (sizes rf1_w, rf1_l, rf2_w, rf2_l, from
 * saunter) with 10 uA through each, divided by the bars drawn in parallel (rf1_bars, rf2_bars).
 .include ../../../cells/tia_sg13g2.spice
@@ -33,7 +33,8 @@ let vdd_v = v(vdd)
 let vout_v = v(out)
 let vmid_v = v(xdut.mid)
 let vtail_v = v(xdut.tail)
-print vdd_v vout_v vmid_v vtail_v
+let idd_a = -i(vsup)
+print vdd_v vout_v vmid_v vtail_v idd_a
 let m1_gm = @n.xdut.xm1.nsg13_lv_nmos[gm]
 let m1_gds = @n.xdut.xm1.nsg13_lv_nmos[gds]
 let m1_id = @n.xdut.xm1.nsg13_lv_nmos[ids]

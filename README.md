@@ -55,6 +55,7 @@ The make targets below are the usual entry points.
 |---|---|
 | `make demo` | builds the SG13G2 netlist and layout and prints the ac figures at tt after extraction (`signoff sim ... ac --corner tt`) |
 | `make study` | after `make signoff`: the bandwidth-extension study of the committed design and its extraction into `build/study/bw/study.md` |
+| `python -m saunter.opoint --design FILE` | the operating point, gm2 against the value that zeroes zin, and each saturated device's headroom at every corner, into `build/opoint/KIT/opoint.md` |
 | `make tables` | `saunter table` for both kits at every corner, on a small grid |
 | `make bench-table`, `make bench-search` | the benchmarks of doc/performance.md |
 
@@ -115,7 +116,8 @@ status of each command is given below.
 - `src/saunter/`: the Python package; `kits.py` holds each kit's devices and corner model lines,
   `table.py` the tables, `theory.py` the closed forms, `size_tia.py` the pre-design and its
   comparison with ngspice, `search.py` the search (`decks/` its operating-point decks), `fit.py`
-  the two-pole fit, `study.py` the bandwidth-extension study, `sizes.py` the drawn-size rules,
+  the two-pole fit, `study.py` the bandwidth-extension study, `opoint.py` the operating point at
+  every corner, `sizes.py` the drawn-size rules,
   `netlist.py` renders `templates/tia_KIT.spice.j2`
 - `designs/KIT/tia.json`: the committed sizing of each kit; `designs/KIT/attempts/` holds the
   sizing files of recorded attempts
@@ -130,6 +132,7 @@ status of each command is given below.
   `tools/bench_table.py` and `tools/bench_search.py`: the benchmarks
 - `tests/`: pytest; `tests/cases/` holds the inputs the tests read; `tests/faults/` the
   deliberate-bug patches and scripts that signoff's faults check plants
-- `doc/`: the architecture, design notes, reports and the review table (`design_review.rst`)
+- `doc/`: the architecture, the design notes of each kit (`design-notes-sg13g2.md`,
+  `design-notes-sky130.md`), reports and the review table (`design_review.rst`)
 - `constraints.txt`: the pinned Python packages
 - `build/`: everything built (GDS, signoff logs, `spec/values.csv`); never committed

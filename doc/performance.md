@@ -2,7 +2,7 @@
 
 Measured figures of saunter's own runs. Each names the command and the commit it ran on.
 
-## `saunter table`: one ngspice process per corner against one per length
+## 1. `saunter table`: one ngspice process per corner against one per length
 
 Command: `make bench-table` on commit 6c41735, four runs in a row on this machine (8 cores, the
 runs pinned to two with `taskset -c 0,1`, two workers, one ngspice thread each). The sweep is the
@@ -28,7 +28,7 @@ one load per corner grows with the load time and the number of lengths; on these
 sweeps themselves take a large share. Not measured: the full `sky130.lib.spice` with every
 device, and grids finer than the default.
 
-## `saunter size tia`: the search's batches against one trial a process
+## 2. `saunter size tia`: the search's batches against one trial a process
 
 Command: `make bench-search` on the work tree that became the commit adding src/saunter/search.py
 (one run, pinned to two cores with `taskset -c 0,1`, two workers, one ngspice thread each). The
@@ -44,5 +44,20 @@ Ratio 1.19. On SG13G2 a process reads its models in about 0.1 s, and in a batch 
 still pays three resets (one before each bench's block), so batching saves little here; the
 saving grows with the kit's load time. The default search, 60 trials at seven corners, is 420
 evaluations in 42 processes; the committed design's 150 trials were 1050 evaluations in 105
-processes and about 3.6 minutes with two workers on an 8-core machine (not pinned). Not
-measured: SKY130, which has no search space yet.
+processes and about 3.6 minutes with two workers on an 8-core machine (not pinned).
+
+The same bench on SKY130 (`taskset -c 0,1 python tools/bench_search.py batch|single sky130`,
+timed with /usr/bin/time, one run each on the work tree that became the commit of the SKY130
+design, with two other jobs on other cores of the machine) drew 20 trials in the SKY130 search
+space with the same seed. The table below gives its counts and times.
+
+| mode | ngspice processes | trials scored | wall, s |
+|---|---|---|---|
+| batches of 10 (the search's way) | 14 | 17 | 24.80 |
+| one trial a process | 140 | 17 | 41.45 |
+
+Ratio 1.67. The SKY130 search of the committed design (300 trials at seven corners, 2100
+evaluations) ran in 210 processes for the search and 23 for the written design's checks, in 6
+min 31 s of wall time on two cores (`taskset -c 0,1`, `--jobs 2`, 170 % of a core, 640 s of user
+time). The same run at one trial a process would take 2100 processes; at the ratio above that is
+about 11 minutes, an estimate that was not run.

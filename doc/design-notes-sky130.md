@@ -1,0 +1,261 @@
+# Design notes: tia_sky130
+
+The SKY130 transimpedance amplifier core and its offset hold, as sized in
+`designs/sky130/tia.json`. That file is the output of
+
+    saunter size tia --kit sky130 --cpd 150f --cload 50f --zt 54dB --trials 300 --seed 8 --score bw --floor bw_ratio=1.2 --pick 129 --jobs 2 --out designs/sky130 --force
+
+with the fixed devices (inverters, hold and fast-settle gate) taken from the sizing file it
+replaced. The topology is that of tia_sg13g2 (doc/design-notes-sg13g2.md, section 1) drawn in
+sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__res_high_po only, with the
+pins IN OUT REF EN FS G2EN VDD VSS. The layout is not drawn yet, so every figure here is of the
+schematic (cells/tia_sky130.spice). Sources: Groeneveld, "Bandwidth extension and noise
+cancelling for TIAs", sections 3.3, 4.2, 4.2.1 and 4.2.2.
+
+## 1. Circuit
+
+The devices and their sizes are listed below. Resistances are at tt from the kit fit of
+src/saunter/kits.py (358 ohm/sq, 0.083 um width bias, 372 ohm um of heads).
+
+| device | role | size (total W / L, fingers) |
+|---|---|---|
+| m1 | common-source input, gate IN, drain OUT | 30.36 um / 0.15 um, 22 fingers of 1.38 um, one dummy finger each end |
+| rl | load, hd to OUT | w 2.85 um, l 1.01 um: 254 ohm |
+| mhdr | EN header, VDD to hd (PMOS, gate enb) | 90 um / 0.15 um, 18 fingers |
+| rf1 | feedback IN to MID | w 2.85 um, l 0.68 um: 214 ohm |
+| rf2 | feedback MID to OUT | w 1.41 um, l 4.12 um: 1252 ohm |
+| m2a, m2b | gm2 pair: gates OUT and MID, drains a and OUT | 15.04 um / 0.15 um each, 4 fingers, two units, common centroid |
+| mp1, mp2 | PMOS mirror, diode on a, output into OUT | 15.2 um / 0.15 um each, 8 fingers |
+| mtail | resistive tail and G2EN switch | 7.4 um / 0.15 um, 4 fingers, gate G2EN |
+| mpu | pulls the mirror node a to VDD while EN is low | 1 um / 0.15 um, gate EN |
+| minv_p, minv_n | EN inverter for the header gate | 2 um and 1 um / 0.15 um |
+| mrhold | hold resistor OUT to REF (NMOS, gate VDD) | 0.42 um / 15 um |
+| mchold | hold capacitor on REF (NMOS, source and drain at VSS) | 6 um / 6 um |
+| mfs_n, mfs_p | fast-settle gate across mrhold | 4 um and 8 um / 0.15 um, 2 and 4 fingers; mfs_p in its own n-well at OUT |
+| minvfs_p, minvfs_n | FS inverter | 1 um and 0.5 um / 0.15 um |
+
+### 1.1 The resistive tail
+
+At 1.8 V a saturated tail fits above the pair, so both tails were sized by hand and compared on
+the schematic. The saturated tail (designs/sky130/attempts/current_source_tail.json) mirrors a
+bias branch whose current a 0.35 um x 10 um res_high_po sets from hd, with G2EN switching the
+branch; the resistive tail is mtail in deep triode with its gate on G2EN, as on SG13G2. Both
+files share M1, the load, the feedback and the mirror of the hand sizing of commit 01fa000. The
+table below gives the worst figure of each over the seven corners (`signoff sim
+signoff/tia_sky130.toml ac` and `op` with `--schematic --samples 0`, on configurations naming each
+file's netlist).
+
+| tail | pair (W per device) | worst bw (GHz) | least bw_ratio | worst zt (dBohm) | worst noise (uA) | greatest idd (mA) |
+|---|---|---|---|---|---|---|
+| resistive | 12.24 um | 2.004 (ss_hot_rhigh) | 1.354 (ss_hot_rlow) | 62.25 | 0.251 | 4.55 |
+| saturated | 48 um | 1.558 (ss_hot_rhigh) | 1.232 (ss_hot_rlow) | 62.43 | 0.212 | 4.17 |
+
+The saturated tail holds the pair's current over the corners, but the pair then runs at a low
+overdrive to leave the tail its VDSAT at 1.62 V, and the attempt draws it four times as wide.
+Its bandwidth at ss_hot_rhigh is 22 % lower and its least bw_ratio 0.12 lower. The resistive
+tail was kept, and the search sizes it.
+
+### 1.2 Offset hold and fast settle
+
+REF follows OUT through mrhold onto mchold while FS is low. A PMOS hold with its gate at VSS,
+as on SG13G2, sits below threshold with OUT near 0.95 V (15 Mohm to 6 Gohm over the corners), so
+mrhold is an NMOS with its gate at VDD (177 kohm to 8.8 Mohm at 0.42 um / 10 um). Lengths of
+19.9 um and more leave the continuous models' bins at ss, so 15 um is drawn.
+
+The fast-settle gate first used 2 um halves with mfs_p's well at VDD. At ss, -40 C and 1.62 V
+both halves then sit below threshold (mfs_n by VDD - OUT, mfs_p by its body effect), and REF
+stalled at 0.78 V against OUT at 0.94 V. mfs_p now has its own n-well tied to OUT, which
+removes its body effect. The width then trades conduction at the cold crossing against the
+charge that the gate throws onto REF when FS falls. The table below gives settle_ns for
+candidate sizes on the sizes of the earlier search's trial 191 (`signoff sim
+signoff/tia_sky130.toml enable --schematic --samples 0`, at the seven corners and at ss_hot_rhigh
+and ss_hot_rlow with `--at temp=-40 --at vdd=1.62,1.98`). "failed" means that REF was still
+outside 1 % at 150 ns.
+
+| mfs_p (well) | mfs_n | cold crossings (rhigh 1.62, 1.98; rlow 1.62, 1.98) | corners (tt, ss_rhigh, ss_rlow, ff_rlow, ff_rhigh, sf, fs) |
+|---|---|---|---|
+| 2 um (VDD) | 2 um | failed, -, failed, - | all 17.1 |
+| 8 um (OUT) | 2 um | failed, 17.2, 17.2, 17.2 | all 17.2 |
+| 8 um (OUT) | 4 um | 17.3, 17.2, 17.2, 17.2 | all 17.2 |
+| 12 um (OUT) | 4 um | 17.3, 17.3, 17.3, 17.2 | all 17.2 to 17.3 |
+| 12 um (OUT) | 12 um | 17.3, 67.7, 17.3, 40.0 | 69.5 and 76.2 at ff, 81.6 at sf |
+| 16 um (OUT) | 16 um | failed, 133.6, 17.5, 122.5 | 85.6 at tt, 105.6 and 107.9 at ff, failed at sf |
+
+With 8 um and 4 um on those sizes, REF 8 ns after FS falls lies between -0.6 % (cold crossing,
+where REF is still short of OUT) and +0.4 % (ss_hot_rlow) of its final value, inside the 1 %
+band. The committed sizes keep these halves; section 7 gives their settling at the crossings. Note that
+the n-well of mfs_p hangs on OUT, and its junction to the substrate is not in the device model.
+
+## 2. Operating point
+
+The operating point of the schematic (dark input, EN and G2EN high) at each corner is given
+below, from `python -m saunter.opoint --design designs/sky130/tia.json` (the op deck of `saunter
+size tia` and benches/sky130/sat.sp). gm2 is (4.30) with the mirror's gain on m2a's side.
+
+| corner | VDD (V) | OUT (V) | tail (mV) | I(m1) (mA) | I(pair, each) (mA) | idd (mA) | gm2 (mS) | zeroing gm2 (mS) | share |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.80 | 1.022 | 132 | 2.42 | 0.523 | 3.39 | 3.81 | 6.28 | 0.61 |
+| ss_hot_rhigh | 1.62 | 0.989 | 122 | 1.70 | 0.344 | 2.34 | 2.76 | 5.00 | 0.55 |
+| ss_hot_rlow | 1.62 | 1.022 | 139 | 2.01 | 0.390 | 2.73 | 2.92 | 6.16 | 0.47 |
+| ff_cold_rlow | 1.98 | 1.048 | 143 | 3.39 | 0.803 | 4.86 | 5.29 | 8.27 | 0.64 |
+| ff_cold_rhigh | 1.98 | 1.011 | 124 | 2.81 | 0.694 | 4.11 | 5.07 | 6.84 | 0.74 |
+| sf | 1.80 | 0.990 | 131 | 2.47 | 0.545 | 3.47 | 3.83 | 6.28 | 0.61 |
+| fs | 1.80 | 1.054 | 132 | 2.36 | 0.501 | 3.30 | 3.77 | 6.28 | 0.60 |
+
+The supply current is largest at ff_cold_rlow, 4.86 mA against the 8 mA row (tt 3.39 mA). The
+headroom of each saturated device at ss_hot_rhigh (1.62 V, 85 C) is given below. VDSAT is
+BSIM4's vdsat, and the voltages are those of the model's inner nodes. tests/test_sat_margin.py
+holds the least margin at 50 mV at every corner; the least over the corners is mp2's 255 mV at
+ss_hot_rlow.
+
+| device | VGS (V) | VDS (V) | VDSAT (V) | margin (mV) |
+|---|---|---|---|---|
+| m1 | 0.981 | 0.972 | 0.197 | 775 |
+| m2a | 0.864 | 0.510 | 0.136 | 374 |
+| m2b | 0.863 | 0.860 | 0.136 | 724 |
+| mp1 | 0.972 | 0.963 | 0.335 | 628 |
+| mp2 | 0.974 | 0.615 | 0.314 | 301 |
+
+mtail and mhdr are switches in triode by design.
+
+## 3. gm2 against the value that zeroes zin
+
+zin = (Ro + Rf1 + Rf2 - gm2 Rf2 Ro) / (gm Ro + 1) is zero at gm2 = (Ro + Rf1 + Rf2) / (Ro Rf2).
+The share of that value reached by gm2 is the last column of the table in section 2. It is at
+most 0.74, at ff_cold_rhigh, where the transfer peaks 0.55 dB and the step overshoots 10.6 % on
+the schematic. The pre-design allows itself 0.6; the search trades the excess for bandwidth at
+the slow corners, and the peaking and overshoot rows hold it with their margins.
+
+## 4. Closed forms against ngspice
+
+`saunter size tia` computes each closed form from the operating point at tt and prints it
+beside ngspice on the same netlist. The table below is from the command that wrote the
+committed design (kept in `size_tia.closed_form_tt` of the sizing file).
+
+| figure | closed form | ngspice | ratio |
+|---|---|---|---|
+| zt (ohm) | 1268 | 1226 | 1.034 |
+| zin (ohm) | 179.5 | 221.5 | 0.810 |
+| input pole (GHz) | 3.755 | 3.060 | 1.227 |
+| two-pole bw (GHz) | 4.575 | 3.060 | 1.495 |
+| peaking (dB) | 0.347 | 0.250 | 1.392 |
+| noise (uA) | 0.230 | 0.303 | 0.759 |
+
+zt agrees within 4 %. The two-pole model overstates bw by half, because it lumps every
+capacitance at OUT and IN and leaves out Rf's own capacitance and the mirror pole at a. The
+noise estimate takes M1's channel noise as the long-channel 4kT (2/3) gm, since BSIM4 reports no
+noise density at the operating point, and it misses a quarter of ngspice's figure.
+tests/test_size_tia.py holds each ratio within bounds (0.7 to 1.4 for bw); it lists this
+design's two-pole bw and the SKY130 pre-design's peaking and noise, which lie outside them, as
+known misses.
+
+## 5. Sizing by saunter size tia
+
+The search varies M1's finger count (20 to 60 fingers of 1.38 um, in steps of 2, so that M1
+can be drawn in two equal halves), RL's length, the header's finger count, Rf1's and Rf2's
+lengths, the resistor widths among those that the kit's generator draws (0.69, 1.41, 2.85 and
+5.73 um), and the finger widths of the pair (from 1.68 um, four times the least drawable
+finger), the mirror and the tail, on the 10 nm grid. Limits and margins come from
+signoff/tia_sky130.limits.toml (src/saunter/search.py, MARGINS). The run found 201 feasible
+trials of 300; its Pareto table, worst-corner bw against worst-corner bw_ratio, is given below
+in part, on the schematic, with the peaking at the crossing ss, -40 C, 1.98 V, resistors high
+(section 7) of each trial's sizes.
+
+| trial | worst bw (GHz) | least bw_ratio | least zt (dBohm) | rf1_half leaves zt | gm2_quarter leaves bw | crossing peak (dB) |
+|---|---|---|---|---|---|---|
+| 264 | 3.310 | 1.219 | 55.17 | 54.13 dBohm | 2.896 GHz | 1.30 |
+| 287 | 3.043 | 1.269 | 56.22 | 55.34 dBohm | 2.557 GHz | 0.90 |
+| 218 | 3.017 | 1.297 | 57.29 | 56.50 dBohm | 2.536 GHz | 1.73 |
+| 93 | 2.677 | 1.449 | 59.26 | 58.63 dBohm | 2.063 GHz | 1.52 |
+| 87 | 2.533 | 1.485 | 60.55 | 60.01 dBohm | 1.927 GHz | 1.81 |
+| 129 (written) | 2.441 | 1.486 | 59.91 | 59.33 dBohm | 1.839 GHz | 1.16 |
+
+The pick follows the rule of the SG13G2 design (doc/design-notes-sg13g2.md, section 7): the
+greatest least margin of bw, taken 7.4 % lower for extraction, and zt in ohms. Trial 87 wins it
+on the corners (95.5 %), but at the crossing ss, -40 C, 1.98 V, resistors high it peaks 1.81 dB,
+past the 1.5 dB row. Of the Pareto trials whose crossing peak keeps the search's 0.3 dB margin,
+trial 129 keeps the greatest least margin, 88.4 % in bw against 97.3 % in zt; 287 keeps 29.0 %
+(in zt). The 7.4 % is SG13G2's extraction loss, assumed here until the SKY130 layout is drawn.
+
+The run took 6 min 31 s on two cores (`taskset -c 0,1`, `--jobs 2`, 170 % of a core), in 210
+ngspice processes for the search and 23 more for the written design's checks (doc/performance.md,
+section 2).
+
+## 6. Rows on the schematic
+
+The figures below are from `signoff run -v signoff/tia_sky130.toml` on the working tree that
+became the commit of this design (`layout = ""`, so each row is judged on the schematic in its
+ROW/schematic item). The table gives the worst value of each row over the seven corners, or over
+the 30 mismatch samples at tt.
+
+| row | worst | where | limit |
+|---|---|---|---|
+| zt | 59.91 dBohm | ss_hot_rlow | >= 54 |
+| bw | 2.441 GHz | ss_hot_rhigh | >= 1.2 |
+| noise | 0.330 uA | ss_hot_rlow | <= 0.8 |
+| idd | 4.86 mA | ff_cold_rlow | <= 8 |
+| idd_off | 0.059 uA | fs | <= 10 |
+| peaking | 0.55 dB | ff_cold_rhigh | <= 1.5 |
+| overshoot | 10.55 % | ff_cold_rhigh | <= 25 |
+| settle | 17.235 ns | ss_hot_rhigh | <= 30 |
+| zt_mismatch | 61.55 dBohm | tt, sample 12 | >= 54 |
+| bw_mismatch | 2.997 GHz | tt, sample 11 | >= 1.2 |
+| peaking_mismatch | 0.32 dB | tt, sample 30 | <= 1.5 |
+| overshoot_mismatch | 8.37 % | tt, sample 30 | <= 25 |
+| bw_ratio (stretch) | 1.486 | ss_hot_rlow | >= 1.5 |
+
+Every binding row is met on the schematic. The bandwidth ratio of the gm2 cell at each corner is
+given below, from the same run's ac bench (bw with G2EN high over bw with it low).
+
+| corner | tt | ss_hot_rhigh | ss_hot_rlow | ff_cold_rlow | ff_cold_rhigh | sf | fs |
+|---|---|---|---|---|---|---|---|
+| bw_ratio | 1.636 | 1.576 | 1.486 | 1.663 | 1.779 | 1.637 | 1.632 |
+
+Only ss_hot_rlow stays under the stretch row's 1.5, by 0.014. SG13G2's committed design reaches
+1.204 at its worst corner on the schematic.
+
+## 7. Crossings
+
+The op, ac and enable benches ran once on the schematic at the crossings that the corners'
+ranges allow (`signoff sim signoff/tia_sky130.toml BENCH --schematic --samples 0`, with
+`--corner ss_hot_rhigh,ss_hot_rlow --at temp=-40 --at vdd=1.62,1.98` and `--corner
+ff_cold_rlow,ff_cold_rhigh --at temp=85 --at vdd=1.62`), on the committed sizes. Every binding
+row is met there, as the table below shows.
+
+| crossing | zt (dBohm) | bw (GHz) | noise (uA) | idd (mA) | idd_off (uA) | peak (dB) | overshoot (%) | settle (ns) | bw_ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.62 V, res high | 62.69 | 2.889 | 0.252 | 2.29 | 0.00002 | 0.32 | 7.9 | 17.25 | 1.561 |
+| ss, -40 C, 1.98 V, res high | 63.15 | 3.341 | 0.278 | 3.65 | 0.00008 | 1.16 | 14.9 | 17.22 | 1.733 |
+| ss, -40 C, 1.62 V, res low | 59.85 | 3.249 | 0.297 | 2.69 | 0.00002 | 0.08 | 5.7 | 17.23 | 1.488 |
+| ss, -40 C, 1.98 V, res low | 60.29 | 3.701 | 0.326 | 4.32 | 0.00008 | 0.49 | 10.1 | 17.20 | 1.646 |
+| ff, 85 C, 1.62 V, res low | 60.16 | 2.867 | 0.317 | 3.14 | 2.18 | 0.00 | 3.2 | 17.19 | 1.473 |
+| ff, 85 C, 1.62 V, res high | 63.04 | 2.575 | 0.268 | 2.68 | 2.18 | 0.05 | 5.0 | 17.21 | 1.566 |
+
+The peaking of 1.16 dB at ss, -40 C, 1.98 V with the resistors high is the largest of any corner
+or crossing, above ff_cold_rhigh's 0.55 dB: the cold slow process at the high supply gives the
+pair its largest share of M1's current. The largest off-state current, 2.2 uA at ff and 85 C,
+is the header's leakage, under the 10 uA row.
+
+## 8. Sizing faults on the schematic
+
+The search reports what the two sizing faults would leave on the written design. rf1_half (a
+second equal bar in parallel with Rf1) leaves 59.33 dBohm at ss_hot_rlow, and gm2_quarter (the
+pair at a quarter of its finger width) leaves 1.839 GHz at ss_hot_rhigh. Both meet their rows,
+so neither fault would be caught by the rows on this design. The design is not bent to catch
+them, and the layout's fault rows are judged once the layout is drawn.
+
+## 9. Kit and tools behind the figures
+
+The figures come from ngspice 45 with the sky130A continuous models under PDK_ROOT (sections
+`tt`, `ss`, `ff`, `sf`, `fs` and the res_high_po corners), `signoff` 1.6c and the Python packages
+of constraints.txt. The gm/ID tables of the pre-design were taken at the 1.38 um finger width
+that the search draws (`saunter table --kit sky130 --w 1.38`).
+
+## 10. Not done here
+
+- The layout, DRC, LVS and every row after extraction (part 2). The 7.4 % extraction loss of the
+  pick rule is SG13G2's.
+- The noise closed form uses the long-channel channel-noise estimate; no comparison against a
+  short-channel expression was made.
+- The crossings and the fast-settle sizing ran once, outside CI.
+- The n-well of mfs_p at OUT adds a junction to the substrate that the schematic does not model.
