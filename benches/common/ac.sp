@@ -16,6 +16,8 @@
 * Each figure that can fail is printed by one echo line, from a text set to its value or to
 * 'failed', so that no later line computes on a stale value. Such figures have 6 digits.
 * bw_hz, bw_off_hz, tail_max and tail_min are steps on the way, printed by meas.
+* Curves for saunter verify's plots go into the run folder: bode.txt (zt_db and phase in degrees
+* with G2EN high), step.txt (v(out)) and noise.txt (input noise density, A/sqrt(Hz)).
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
@@ -33,6 +35,8 @@ ac dec 100 10meg 50g
 let zt_db = db(v(out))
 let zt_dbohm = zt_db[0]
 print zt_dbohm
+let zt_deg = 180/pi*cph(v(out))
+wrdata bode.txt zt_db zt_deg
 let peak_db = vecmax(zt_db) - zt_dbohm
 print peak_db
 let zt_lim = zt_dbohm - 3
@@ -52,12 +56,15 @@ if bw_on > 0
   noise v(out) iin dec 50 10k $&bw_on
   let in_rms_ua_v = inoise_total*1e6
   set noise_txt = "$&in_rms_ua_v"
+  setplot noise1
+  wrdata noise.txt inoise_spectrum
 end
 echo "bw_ghz = $bw_txt"
 echo "in_rms_ua = $noise_txt"
 
 * step response from the operating point
 tran 1p 2n 0 1p
+wrdata step.txt v(out)
 let n_last = length(v(out)) - 1
 let v_start = v(out)[0]
 let v_final = v(out)[n_last]
