@@ -113,9 +113,9 @@ def test_mean_and_sigma_by_hand():
 
 
 def test_sigma_agrees_with_signoff_s_printed_sigma():
-    # mc5/sim.log is the output of `signoff sim ... ac --corner tt --samples 5` whose values are
+    # mc5/sim.txt is the output of `signoff sim ... ac --corner tt --samples 5` whose values are
     # mc5/values.csv; signoff prints each figure's sigma to three digits
-    log = (CASES / "mc5" / "sim.log").read_text()
+    log = (CASES / "mc5" / "sim.txt").read_text()
     line = next(line for line in log.splitlines() if line.startswith("ac tt mismatch:"))
     printed = {name: float(sigma) for name, sigma in re.findall(r"(\w+)=\S+?\(sigma ([^)]+)\)", line)}
     picks = sample_picks("mc5/values.csv", 5)
