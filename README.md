@@ -99,6 +99,34 @@ unless `--keep` is given.
 renders a sizing file into `DIR/CELL.spice` with the package's template for its kit; `make
 netlists` writes `cells/` this way.
 
+    saunter verify --kit KIT [--corners tt,ff,ss] [--mc N] [--design FILE] [--out DIR] [--jobs 3]
+
+renders the sizing file (default `designs/KIT/tia.json`) into `DIR/run/` and runs the op, ac and
+enable benches on it through `signoff sim`, in two calls: the corners asked with `--samples 0`,
+then N mismatch samples of the ac bench at tt. A process name selects every corner of that
+process (`ss` gives ss_hot_rhigh and ss_hot_rlow). The run's own configuration,
+`DIR/run/tia_KIT.toml`, includes the locked limits and names the rendered netlist. The layout's
+extraction is simulated only when its stamp is the sha256 of the sizing file and the configured
+schematic is the same netlist; otherwise the schematic is, and the first line of the output says
+which and why. verify prints the worst value of each row over the corners and where it fell (the
+least for a min row, the greatest for a max row), and the worst sample, mean and sigma of each
+mismatch row. It writes `DIR/table.md` with plots: Bode at each corner, step, input noise density,
+corner spread and sample histograms. DIR defaults to `build/verify/KIT`. verify judges nothing,
+because `signoff run` alone says whether a row is met. The timed run of doc/performance.md,
+section 3, is
+
+    .venv/bin/saunter verify --kit sg13g2 --corners tt,ff,ss --mc 40
+
+The layout structure check reads a GDS and its sizing file:
+
+    klayout -zz -r layout/structure.py -rd gds=build/gds/tia_sg13g2.gds -rd design=designs/sg13g2/tia.json
+
+It checks that m1's gates are symmetric about its centre and that the gm2 pair's A and B units
+share one centroid (within 10 nm), that each matched array ends in a dummy at each side (its
+first gate within 1.1 um), and that a closed p+ guard ring on the substrate surrounds every gate.
+Devices are told apart by the marks (TEXT 63/0) that the layout script writes. `make test` runs it
+on every built layout through tests/test_structure.py.
+
 Every command prints its options with `--help`; `python -m saunter` is the same command.
 Bad input gives one line on stderr naming the option or file, and writes nothing. The exit
 status of each command is given below.
@@ -115,7 +143,7 @@ status of each command is given below.
 - `src/saunter/`: the Python package; `kits.py` holds each kit's devices and corner model lines,
   `table.py` the tables, `theory.py` the closed forms, `size_tia.py` the pre-design and its
   comparison with ngspice, `search.py` the search (`decks/` its operating-point decks), `fit.py`
-  the two-pole fit, `study.py` the bandwidth-extension study, `sizes.py` the drawn-size rules,
+  the two-pole fit, `study.py` the bandwidth-extension study, `verify.py` the corner and mismatch table, `sizes.py` the drawn-size rules,
   `netlist.py` renders `templates/tia_KIT.spice.j2`
 - `designs/KIT/tia.json`: the committed sizing of each kit; `designs/KIT/attempts/` holds the
   sizing files of recorded attempts
@@ -124,7 +152,8 @@ status of each command is given below.
   the op and ac decks of both kits include their sources and measurements from `benches/common/`
 - `rtl/sequencer.v`: the burst-mode sequencer; `rtl/tb/` its self-checking Icarus bench
   (`make rtl-test`); `make rtl` builds `build/rtl/sequencer.so` for d_cosim with `ngspice vlnggen`
-- `layout/sg13g2/tia.py`: KLayout script for the SG13G2 layout
+- `layout/sg13g2/tia.py`: KLayout script for the SG13G2 layout; `layout/structure.py`: the
+  centroid, dummy and guard-ring check of a built layout
 - `signoff/`: configurations, the locked `*.limits.toml` specifications, and `pending`
 - `tools/signoff_all.sh`: runs `signoff run` for every limits file, then prints `signoff/pending`;
   `tools/bench_table.py` and `tools/bench_search.py`: the benchmarks

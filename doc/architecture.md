@@ -68,7 +68,7 @@ grid and within the layout's limits (section 10); the netlist and the layout ref
 | designs/KIT/ | the committed sizing files |
 | cells/ | netlists generated from designs/ |
 | benches/KIT/ | the ngspice decks that signoff runs: op, ac, enable |
-| layout/sg13g2/ | tia.py, KLayout Python with the kit's PCells; SKY130's Magic Tcl is to come |
+| layout/ | sg13g2/tia.py, KLayout Python with the kit's PCells; structure.py, the structure check; SKY130's Magic Tcl is to come |
 | rtl/ | the sequencer and its Icarus bench (tb/) |
 | signoff/ | the configurations, the locked limits files, and pending |
 | tests/ | pytest; cases/ holds inputs the project writes, faults/ the deliberate-bug patches |
@@ -95,8 +95,14 @@ Never committed: GDS, waveforms, raw files, extraction output, tables; all go un
   keeps its traceback and exits 3.
 - `python -m saunter.study` (`make study`): the bandwidth-extension study at every corner, two-pole
   fits with G2EN high and low, (4.28) and (4.29), node capacitances and the gm2 cell alone.
-- To come: `saunter size ctle`, `saunter verify` (corner and mismatch tables, worst values),
-  `saunter datasheet`.
+- `saunter verify --kit KIT [--corners tt,ff,ss] [--mc N] [--design FILE]`: the op, ac and enable
+  benches through `signoff sim` on a netlist rendered from the sizing file, with a configuration
+  of its own that includes the locked limits; the corners with `--samples 0`, then N mismatch
+  samples at tt (never samples times corners, design review R14). The extraction is used only
+  when the layout's stamp matches the sizing file (R6, R27). It prints the worst value of each
+  row and where it fell, with the samples' mean and sigma, and writes build/verify/KIT/table.md
+  with plots. It judges nothing.
+- To come: `saunter size ctle`, `saunter datasheet`.
 - Every command: `--help`, one-line errors, exit 0 on success, 1 when a binding row is missed,
   2 on bad input; outputs written under a temporary name and renamed when whole.
 
@@ -146,7 +152,9 @@ the enable bench through d_cosim with Verilator.
   kit's PCells; the script draws the wires, vias, taps and the guard ring. SKY130: Magic Tcl,
   to come.
 - M1 in fingers with dummies; the gm2 pair common-centroid with dummies; a closed guard ring;
-  every port labelled on metal in the top cell.
+  every port labelled on metal in the top cell. `layout/structure.py` checks the centroids, the
+  dummies and the ring on the built GDS against its sizing file (tests/test_structure.py, on
+  every built layout); its kit table holds SKY130's layer map for the Magic layout to come.
 - Drawn-size rules, one place per kit (`kits.py`, field `layout`, and `grid_um`; checked by
   `sizes.py`): every MOS length and finger width (w / ng) and every resistor w and l lies on the
   kit's 5 nm grid; least MOS length, finger width and resistor w and l; the pair's devices equal;
@@ -165,8 +173,10 @@ window; the settle row must fail); `rf1_half` (a script doubles Rf1's width in t
 file and rebuilds: Rf1 at half its resistance; zt); `gm2_quarter` (a script cuts the pair's
 fingers to a quarter on the grid and rebuilds; bw). Whether a sizing fault is caught depends on
 the design's margins; the design is never bent to catch one, and one that escapes stands in
-signoff/pending with the figure it leaves. To come: `rf_open` (the feedback resistor opened in
-the layout; lvs), `verify_fast_corner` (verify picks the wrong corner; its test).
+signoff/pending with the figure it leaves. `rf_open` (a patch of the layout script leaves Rf1's
+wire to IN undrawn; lvs) and `verify_fast_corner` (a patch makes verify's pick report the fast
+corner for the worst bandwidth; the pick's hand-picked test case) are built on SG13G2 and come to
+SKY130 with its layout.
 
 ## 12. CI and budgets
 
@@ -187,7 +197,7 @@ process per corner per batch; the supply current 8 mA at the worst corner.
 | 4 | `saunter size tia`: pre-design, closed forms against ngspice, batched search, rf1_half, gm2_quarter | built |
 | 4b | bandwidth-extension study on SG13G2, three attempts toward bw_ratio 1.5, the committed design from a Pareto table, gm2_quarter drawn and caught, the crossings, the review table | built; bw_ratio out of reach in this cell (signoff/pending) |
 | 5 | SKY130 block through layout and sign-off | to come |
-| 6 | `saunter verify`, verify_fast_corner, the layout structure check, rf_open | to come |
+| 6 | `saunter verify`, verify_fast_corner, the layout structure check, rf_open | built on SG13G2; SKY130's structure check and faults wait for its layout |
 | 7 | views: LEF, symbol, Verilog-A, datasheets | to come |
 | 8 | `saunter size ctle` and the stretch rows (bw_ratio, ctle_boost, eye) | to come |
 | 9 | next release: CTLE layout, limiting amplifier, gm2 trim DAC, 100 fF and 300 fF photodiodes | to come |

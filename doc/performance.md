@@ -2,7 +2,7 @@
 
 Measured figures of saunter's own runs. Each names the command and the commit it ran on.
 
-## `saunter table`: one ngspice process per corner against one per length
+## 1. `saunter table`: one ngspice process per corner against one per length
 
 Command: `make bench-table` on commit 6c41735, four runs in a row on this machine (8 cores, the
 runs pinned to two with `taskset -c 0,1`, two workers, one ngspice thread each). The sweep is the
@@ -28,7 +28,7 @@ one load per corner grows with the load time and the number of lengths; on these
 sweeps themselves take a large share. Not measured: the full `sky130.lib.spice` with every
 device, and grids finer than the default.
 
-## `saunter size tia`: the search's batches against one trial a process
+## 2. `saunter size tia`: the search's batches against one trial a process
 
 Command: `make bench-search` on the work tree that became the commit adding src/saunter/search.py
 (one run, pinned to two cores with `taskset -c 0,1`, two workers, one ngspice thread each). The
@@ -46,3 +46,26 @@ saving grows with the kit's load time. The default search, 60 trials at seven co
 evaluations in 42 processes; the committed design's 150 trials were 1050 evaluations in 105
 processes and about 3.6 minutes with two workers on an 8-core machine (not pinned). Not
 measured: SKY130, which has no search space yet.
+
+## 3. `saunter verify`: five corners and 40 mismatch samples
+
+The run below was timed on commit 76c5615, after the README's set-up (`make venv`, then
+`make rtl tables netlists gds` with `PDK_ROOT=/opt/pdk`), on this 8-core machine pinned to three
+cores while other work ran on the rest:
+
+    PDK_ROOT=/opt/pdk /usr/bin/time taskset -c 5-7 .venv/bin/saunter verify --kit sg13g2 --corners tt,ff,ss --mc 40
+
+The layout's stamp matched the committed sizing file, so every run simulated the extraction.
+`--corners tt,ff,ss` selects tt, ff_cold_rlow, ff_cold_rhigh, ss_hot_rhigh and ss_hot_rlow. The
+runs of each `signoff sim` call are given below.
+
+| part | ngspice runs | jobs |
+|---|---|---|
+| corners: op, ac and enable at five corners, `--samples 0` | 15 | 3 |
+| mismatch: ac at tt and 40 samples | 41 | 3 |
+| whole command, with extraction, table and nine plots | 56 | 3 |
+
+The whole command took 97.8 s of wall time and 239.9 s of user time (/usr/bin/time); the two
+calls were not timed apart. One run with these options multiplied samples
+by corners (design review R14) would have been 40 samples at five corners, 200 ac runs. Not
+measured: the same command on two cores, as CI has, and on SKY130.
