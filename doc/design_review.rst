@@ -78,8 +78,9 @@ repository shows.
      - After re-sizing, verify extracts the old GDS and reports the old zt for the new design.
      - serious
      - layout/sg13g2/tia.py writes build/gds/tia_sg13g2.stamp, the sha256 of the sizing file.
-       Its use by ``saunter verify`` is step 6.
-     - No test of the stamp yet. Step 6.
+       ``saunter verify`` simulates the extraction only when the stamp is that of the sizing file
+       given and the configured schematic is its rendered netlist, and says which it ran.
+     - test_verify.py ``test_extraction_only_for_the_stamped_design``
    * - R7
      - rf1_half may escape at a small Rf1
      - With Rf1 at 100 ohm and Rf2 at 550 ohm, halving Rf1 moves zt from 55.03 to
@@ -146,8 +147,10 @@ repository shows.
      - ``--corners tt,ff,ss --mc 40`` became 200 mismatch runs, and the fault's test would add
        about 34 min to CI.
      - serious
-     - Not handled yet. ``saunter verify`` is step 6.
-     - None yet. Step 6.
+     - ``saunter verify`` makes two ``signoff sim`` calls: the corners with ``--samples 0``, then
+       the samples of the ac bench at tt alone. ``--corners tt,ff,ss --mc 40`` is 56 runs and
+       took 98 s on three cores. The fault's test reads committed values and simulates nothing.
+     - doc/performance.md, section 3; the verify_fast_corner fault (about 1 s in ``signoff run``)
    * - R15
      - Step 1 was several issues and needed step 2's output
      - About 15 device groups, three benches, the configuration and CI fell in one issue, and
@@ -267,8 +270,11 @@ repository shows.
        ``--design build/demo/tia.json``, ``signoff sim --schematic`` takes the configured cells/
        netlist and reports the old design's figures for the new.
      - serious
-     - Not handled yet. ``saunter verify`` is step 6.
-     - None yet. Step 6.
+     - ``saunter verify`` renders the sizing file it is given into its own run folder and runs
+       ``signoff sim`` through a configuration of its own there, which includes the locked limits
+       and names that netlist. The schematic cells/ file is never simulated for another design.
+     - test_verify.py ``test_a_re_sized_file_shows_its_own_figure`` (Rf2 lengthened, one corner,
+       two samples: zt rises by more than 1 dB over the committed design's)
 
 2. Second review
 ----------------

@@ -501,6 +501,24 @@ lower f0 by 6 to 9 % against the schematic, G2EN high and low, and move Q by at 
 | sf | 3.16 | 0.798 | 3.69 | 0.545 | 3.499 | 2.713 | 1.290 |
 | fs | 3.21 | 0.804 | 3.75 | 0.550 | 3.572 | 2.794 | 1.278 |
 
+### 8.1 Cost of the common-centroid input device
+
+m1 is drawn as one plain array: 14 fingers in one PCell between a dummy finger at each end, on
+the left of the gm2 pair (`layout/sg13g2/tia.py`, and the structure check's line "centroid m1").
+No common-centroid split of m1 exists in this layout, so a variant drawing m1 as one plain array
+is the committed layout itself, and its bandwidth cost is zero by construction. That comparison
+was not run. The common-centroid part of the layout is the gm2 pair (A B B A). A variant with the
+order string of the layout script changed to A A B B was drawn (`make gds-sg13g2` in a copy of
+commit 76c5615); the structure check fails it (centroids 2040 nm apart), and
+`signoff sim signoff/tia_sg13g2.toml ac --samples 0` refuses its extraction because OUT and REF
+are shorted: the pair's gate straps and OUT stubs assume the A B B A order. The pair's cost in
+bandwidth was therefore not measured either. The committed layout's extracted bandwidth, from
+`signoff sim signoff/tia_sg13g2.toml ac --samples 0` on commit 76c5615, is given below.
+
+| corner | tt | ss_hot_rhigh | ss_hot_rlow | ff_cold_rlow | ff_cold_rhigh | sf | fs |
+|---|---|---|---|---|---|---|---|
+| bw (GHz) | 3.523 | 2.757 | 3.024 | 4.375 | 3.984 | 3.496 | 3.569 |
+
 ## 9. Faults on the committed design
 
 The same run planted each fault in a copy of the project and rebuilt what it touches. The table
