@@ -22,6 +22,7 @@ class InputError(Exception):
 
 # ---------------------------------------------------------------- kits
 # layers as (layer, datatype); distances in nm
+#   tap        the layer of the guard ring's diffusion: SG13G2 draws it in Activ, SKY130 in tap
 #   marks      text layer naming each device, unit and dummy (written by the layout script)
 #   matched    device groups whose fingers share one centroid: a pair is drawn common-centroid,
 #              a single device is symmetric about its own centre
@@ -30,7 +31,8 @@ class InputError(Exception):
 KITS = {
     "sg13g2": {
         "top": "tia_sg13g2",
-        "layers": {"active": (1, 0), "poly": (5, 0), "pplus": (14, 0), "nwell": (31, 0), "marks": (63, 0)},
+        "layers": {"active": (1, 0), "tap": (1, 0), "poly": (5, 0), "pplus": (14, 0), "nwell": (31, 0),
+                   "marks": (63, 0)},
         "matched": (("m1",), ("m2a", "m2b")),
         "arrays": {"m1": ("m1",), "m2": ("m2a", "m2b")},
         # two steps of the 5 nm grid
@@ -44,7 +46,8 @@ KITS = {
     # below for the marks. Its entry is ready for that layout; until it exists the check fails.
     "sky130": {
         "top": "tia_sky130",
-        "layers": {"active": (65, 20), "poly": (66, 20), "pplus": (94, 20), "nwell": (64, 20), "marks": (83, 44)},
+        "layers": {"active": (65, 20), "tap": (65, 44), "poly": (66, 20), "pplus": (94, 20), "nwell": (64, 20),
+                   "marks": (83, 44)},
         "matched": (("m1", "m2a", "m2b"), ("m2a", "m2b")),
         "arrays": {"m1": ("m1",), "m2": ("m2a", "m2b")},
         "centroid_tol_nm": 10,
@@ -218,7 +221,7 @@ def check_dummies(all_fingers, fingers_of, devices, kit):
 
 
 def check_ring(layout, top, kit, all_fingers):
-    ring = (region(layout, top, kit, "active") & region(layout, top, kit, "pplus")) - region(layout, top, kit, "nwell")
+    ring = (region(layout, top, kit, "tap") & region(layout, top, kit, "pplus")) - region(layout, top, kit, "nwell")
     closed = [p for p in ring.merged().each() if p.holes() > 0]
     if not closed:
         report(False, "guard ring", "no closed p+ ring on the substrate")
