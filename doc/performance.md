@@ -61,3 +61,26 @@ evaluations) ran in 210 processes for the search and 23 for the written design's
 min 31 s of wall time on two cores (`taskset -c 0,1`, `--jobs 2`, 170 % of a core, 640 s of user
 time). The same run at one trial a process would take 2100 processes; at the ratio above that is
 about 11 minutes, an estimate that was not run.
+
+## 3. `saunter verify`: five corners and 40 mismatch samples
+
+The run below was timed on commit 76c5615, after the README's set-up (`make venv`, then
+`make rtl tables netlists gds` with `PDK_ROOT=/opt/pdk`), on this 8-core machine pinned to three
+cores while other work ran on the rest:
+
+    PDK_ROOT=/opt/pdk /usr/bin/time taskset -c 5-7 .venv/bin/saunter verify --kit sg13g2 --corners tt,ff,ss --mc 40
+
+The layout's stamp matched the committed sizing file, so every run simulated the extraction.
+`--corners tt,ff,ss` selects tt, ff_cold_rlow, ff_cold_rhigh, ss_hot_rhigh and ss_hot_rlow. The
+runs of each `signoff sim` call are given below.
+
+| part | ngspice runs | jobs |
+|---|---|---|
+| corners: op, ac and enable at five corners, `--samples 0` | 15 | 3 |
+| mismatch: ac at tt and 40 samples | 41 | 3 |
+| whole command, with extraction, table and nine plots | 56 | 3 |
+
+The whole command took 97.8 s of wall time and 239.9 s of user time (/usr/bin/time); the two
+calls were not timed apart. One run with these options multiplied samples
+by corners (design review R14) would have been 40 samples at five corners, 200 ac runs. Not
+measured: the same command on two cores, as CI has, and on SKY130.
