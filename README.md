@@ -55,6 +55,7 @@ The make targets below are the usual entry points.
 |---|---|
 | `make demo` | builds the SG13G2 netlist and layout and prints the ac figures at tt after extraction (`signoff sim ... ac --corner tt`) |
 | `make study` | after `make signoff`: the bandwidth-extension study of the committed design and its extraction into `build/study/bw/study.md` |
+| `python -m saunter.opoint --design FILE` | the operating point, gm2 against the value that zeroes zin, and each saturated device's headroom at every corner, into `build/opoint/KIT/opoint.md` |
 | `make tables` | `saunter table` for both kits at every corner, on a small grid |
 | `make bench-table`, `make bench-search` | the benchmarks of doc/performance.md |
 
@@ -99,6 +100,34 @@ unless `--keep` is given.
 renders a sizing file into `DIR/CELL.spice` with the package's template for its kit; `make
 netlists` writes `cells/` this way.
 
+    saunter verify --kit KIT [--corners tt,ff,ss] [--mc N] [--design FILE] [--out DIR] [--jobs 3]
+
+renders the sizing file (default `designs/KIT/tia.json`) into `DIR/run/` and runs the op, ac and
+enable benches on it through `signoff sim`, in two calls: the corners asked with `--samples 0`,
+then N mismatch samples of the ac bench at tt. A process name selects every corner of that
+process (`ss` gives ss_hot_rhigh and ss_hot_rlow). The run's own configuration,
+`DIR/run/tia_KIT.toml`, includes the locked limits and names the rendered netlist. The layout's
+extraction is simulated only when its stamp is the sha256 of the sizing file and the configured
+schematic is the same netlist; otherwise the schematic is, and the first line of the output says
+which and why. verify prints the worst value of each row over the corners and where it fell (the
+least for a min row, the greatest for a max row), and the worst sample, mean and sigma of each
+mismatch row. It writes `DIR/table.md` with plots: Bode at each corner, step, input noise density,
+corner spread and sample histograms. DIR defaults to `build/verify/KIT`. verify judges nothing,
+because `signoff run` alone says whether a row is met. The timed run of doc/performance.md,
+section 3, is
+
+    .venv/bin/saunter verify --kit sg13g2 --corners tt,ff,ss --mc 40
+
+The layout structure check reads a GDS and its sizing file:
+
+    klayout -zz -r layout/structure.py -rd gds=build/gds/tia_sg13g2.gds -rd design=designs/sg13g2/tia.json
+
+It checks that m1's gates are symmetric about its centre and that the gm2 pair's A and B units
+share one centroid (within 10 nm), that each matched array ends in a dummy at each side (its
+first gate within 1.1 um), and that a closed p+ guard ring on the substrate surrounds every gate.
+Devices are told apart by the marks (TEXT 63/0) that the layout script writes. `make test` runs it
+on every built layout through tests/test_structure.py.
+
 Every command prints its options with `--help`; `python -m saunter` is the same command.
 Bad input gives one line on stderr naming the option or file, and writes nothing. The exit
 status of each command is given below.
@@ -115,7 +144,8 @@ status of each command is given below.
 - `src/saunter/`: the Python package; `kits.py` holds each kit's devices and corner model lines,
   `table.py` the tables, `theory.py` the closed forms, `size_tia.py` the pre-design and its
   comparison with ngspice, `search.py` the search (`decks/` its operating-point decks), `fit.py`
-  the two-pole fit, `study.py` the bandwidth-extension study, `sizes.py` the drawn-size rules,
+  the two-pole fit, `study.py` the bandwidth-extension study, `opoint.py` the operating point at
+  every corner, `verify.py` the corner and mismatch table, `sizes.py` the drawn-size rules,
   `netlist.py` renders `templates/tia_KIT.spice.j2`
 - `designs/KIT/tia.json`: the committed sizing of each kit; `designs/KIT/attempts/` holds the
   sizing files of recorded attempts
@@ -128,11 +158,13 @@ status of each command is given below.
 - `layout/sky130/tia.tcl`: Magic Tcl script for the SKY130 layout, built by `make gds-sky130`
   (`SIZING=FILE OUT=GDS magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
   layout/sky130/tia.tcl`) from the kit's device generators
+- `layout/structure.py`: the centroid, dummy and guard-ring check of a built layout
 - `signoff/`: configurations, the locked `*.limits.toml` specifications, and `pending`
 - `tools/signoff_all.sh`: runs `signoff run` for every limits file, then prints `signoff/pending`;
   `tools/bench_table.py` and `tools/bench_search.py`: the benchmarks
 - `tests/`: pytest; `tests/cases/` holds the inputs the tests read; `tests/faults/` the
   deliberate-bug patches and scripts that signoff's faults check plants
-- `doc/`: the architecture, design notes, reports and the review table (`design_review.rst`)
+- `doc/`: the architecture, the design notes of each kit (`design-notes-sg13g2.md`,
+  `design-notes-sky130.md`), reports and the review table (`design_review.rst`)
 - `constraints.txt`: the pinned Python packages
 - `build/`: everything built (GDS, signoff logs, `spec/values.csv`); never committed
