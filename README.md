@@ -44,8 +44,8 @@ every check that failed stands in `signoff/pending`, the one list of rows, parts
 yet met or built; it exits 0, so a green `make test` is not a sign-off. `make signoff` (the last
 stage of `make test`) runs `signoff run` for the configuration of every locked limits file and
 prints that list. Today SG13G2 ends OPEN (its LEF view and the rf1_half fault stand open), and
-SKY130 ends OPEN with every row met on the schematic and none judged after extraction, because
-it has no layout yet (`layout = ""`).
+SKY130 meets every binding row after extraction, with its LEF view and the rf1_half and
+gm2_quarter faults standing open.
 
 ## 3. Commands
 
