@@ -140,7 +140,6 @@ proc clear {layer x0 y0 x1 y1 net space} {
         if {$other eq $net && $a0 == $x0 && $a1 == $x1} continue
         if {$other eq $net && $a0 < $x1 && $x0 < $a1 && $b0 < $y1 && $y0 < $b1 && $layer eq "m2"} continue
         if {$a0 < $x1 + $space && $x0 < $a1 + $space && $b0 < $y1 + $space && $y0 < $b1 + $space} {
-            if {[info exists ::env(TIA_DEBUG)]} {puts "blocked $layer $x0 $y0 $x1 $y1 $net by $s"}
             return 0
         }
     }
