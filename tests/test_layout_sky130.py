@@ -58,14 +58,7 @@ def drc_lvs(tmp_path, design, gds, label):
 
 
 def ends(end):
-    point = []
-    for entry in search.bounds(SKY):
-        listed = search.choices(entry)
-        if listed:
-            point.append(min(listed) if end == "low" else max(listed))
-        else:
-            point.append(entry[2] if end == "low" else entry[3])
-    return search.apply(DESIGN, point, SKY)
+    return search.at_end(DESIGN, SKY, end)
 
 
 def least():

@@ -359,14 +359,7 @@ def test_sky130_apply_and_point_of_are_inverse():
 
 
 def _ends(end):
-    point = []
-    for entry in search.bounds(SKY):
-        listed = search.choices(entry)
-        if listed:
-            point.append(min(listed) if end == "low" else max(listed))
-        else:
-            point.append(entry[2] if end == "low" else entry[3])
-    return search.apply(SKY_DESIGN, point, SKY)
+    return search.at_end(SKY_DESIGN, SKY, end)
 
 
 @pytest.mark.parametrize("end", ["low", "high"])

@@ -189,6 +189,18 @@ def apply(design, point, kit, extra=()):
     return d
 
 
+def at_end(design, kit, end):
+    """A copy of design with every searched size at the low or the high end of the space."""
+    point = []
+    for entry in bounds(kit):
+        listed = choices(entry)
+        if listed:
+            point.append(min(listed) if end == "low" else max(listed))
+        else:
+            point.append(entry[2] if end == "low" else entry[3])
+    return apply(design, point, kit)
+
+
 def point_of(design, kit, extra=()):
     """The searched sizes of a design, in the entries' order (the start of the search)."""
     dev = design["devices"]

@@ -8,8 +8,9 @@ The SKY130 transimpedance amplifier core and its offset hold, as sized in
 with the fixed devices (inverters, hold and fast-settle gate) taken from the sizing file it
 replaced. The topology is that of tia_sg13g2 (doc/design-notes-sg13g2.md, section 1) drawn in
 sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__res_high_po only, with the
-pins IN OUT REF EN FS G2EN VDD VSS. The layout is not drawn yet, so every figure here is of the
-schematic (cells/tia_sky130.spice). Sources: Groeneveld, "Bandwidth extension and noise
+pins IN OUT REF EN FS G2EN VDD VSS. Sections 1 to 8 give figures of the schematic
+(cells/tia_sky130.spice); sections 9 to 12 give the layout (layout/sky130/tia.tcl) and its
+figures after extraction with wire resistance and capacitance. Sources: Groeneveld, "Bandwidth extension and noise
 cancelling for TIAs", sections 3.3, 4.2, 4.2.1 and 4.2.2.
 
 ## 1. Circuit
@@ -244,14 +245,91 @@ pair at a quarter of its finger width) leaves 1.839 GHz at ss_hot_rhigh. Both me
 so neither fault would be caught by the rows on this design. The design is not bent to catch
 them, and the layout's fault rows are judged once the layout is drawn.
 
-## 9. Kit and tools behind the figures
+## 9. Layout
+
+layout/sky130/tia.tcl draws the cell in Magic from the sizing file with the kit's device
+generators (`make gds-sky130`, build/gds/tia_sky130.gds and its stamp). From bottom to top the
+cell holds the guard ring's bottom side, which is the VSS rail and the only substrate tap; the
+NMOS row with the resistors; a band of one M4 bus per net; and the PMOS row under the VDD tap
+strip. The floorplan is given below.
+
+| band | content |
+|---|---|
+| NMOS row | minv_n, minvfs_n, mtail, rl, rf2, rf1, dummy, m1 half, dummy A B B A dummy, m1 half, dummy, mfs_n, mrhold, mchold |
+| bus band | IN G2EN MID tail REF OUT hd a FS EN enb fsb VDD, 0.8 um pitch on M4 |
+| PMOS row | minv_p, minvfs_p, mhdr, mp2, mp1, mpu in the VDD n-well; mfs_p in its own n-well tapped to OUT |
+
+M1 is drawn in two equal halves about the common-centroid pair, so the pair and M1 share one
+centroid, and each matched array ends in a dummy at both sides. Every port is labelled on metal
+in the top cell. The cell measures 87.85 um x 30.98 um, of which the 18 fingers of the 5 um wide
+header set the width. tests/test_layout_sky130.py builds it at the committed design, at both ends
+of the search space, with every size at the layout's least, and with both sizing faults, and runs
+signoff's drc and lvs on each.
+
+## 10. After extraction
+
+The figures below are from `signoff run -v signoff/tia_sky130.toml` on the working tree that
+became the commit merging the layout (`parasitics = "rc"`: 215.3 fF and 2861 resistors of
+wiring). drc (the KLayout deck and Magic's full rules), lvs and pex pass. The table gives the
+worst value of each row over the seven corners, or over the 30 mismatch samples at tt, beside
+the schematic's (section 6).
+
+| row | extracted | where | schematic | limit |
+|---|---|---|---|---|
+| zt | 60.53 dBohm | ss_hot_rlow | 59.91 dBohm | >= 54 |
+| bw | 1.791 GHz | ss_hot_rhigh | 2.441 GHz | >= 1.2 |
+| noise | 0.283 uA | ss_hot_rlow | 0.330 uA | <= 0.8 |
+| idd | 3.98 mA | ff_cold_rlow | 4.86 mA | <= 8 |
+| idd_off | 0.073 uA | fs | 0.059 uA | <= 10 |
+| peaking | 0.94 dB | ff_cold_rhigh | 0.55 dB | <= 1.5 |
+| overshoot | 13.39 % | ff_cold_rhigh | 10.55 % | <= 25 |
+| settle | 17.503 ns | ss_hot_rhigh | 17.235 ns | <= 30 |
+| zt_mismatch | 62.05 dBohm | tt, sample 28 | 61.55 dBohm | >= 54 |
+| bw_mismatch | 2.179 GHz | tt, sample 25 | 2.997 GHz | >= 1.2 |
+| peaking_mismatch | 0.65 dB | tt, sample 26 | 0.32 dB | <= 1.5 |
+| overshoot_mismatch | 11.13 % | tt, sample 26 | 8.37 % | <= 25 |
+| bw_ratio (stretch) | 1.294 | ss_hot_rlow | 1.486 | >= 1.5 |
+
+Every binding row is met after extraction. Extraction takes 27 % of the bandwidth at
+ss_hot_rhigh, far more than the 7.4 % of SG13G2 that the pick rule assumed (section 5); with 27 %
+the rule still picks trial 129 among the trials that pass the crossing. The bus band and the
+risers put 62.5 fF of wiring on OUT in the layout of the earlier trial-191 sizing (its report of
+the layout work), against 50 fF of load. zt rises by 0.5 dB and idd falls by 18 % because Magic's
+resistance extraction adds 18 to 31 ohm at each res_high_po terminal in series with the device,
+whose model already holds its heads (372 ohm um in the fit of section 1); whether that is counted
+twice was not settled. The peaking rises by 0.4 dB and the least bw_ratio falls from 1.486 to
+1.294; which node's wiring does that was not separated.
+
+## 11. Cost of the common-centroid input device
+
+M1's two halves sit one at each side of the pair, so that M1 and the pair share one centroid.
+The variant layout/sky130/m1_one_array.patch draws the two halves side by side left of the pair
+instead, with the same dummies, and was built and extracted in a copy of the tree (drc, lvs and
+pex pass; 84.97 um x 31.07 um, as the committed layout). The table below gives the ac bench on
+each extraction at the seven corners (`signoff sim signoff/tia_sky130.toml ac --samples 0`, one
+run each, on the sizes of this commit).
+
+| corner | bw, common centroid (GHz) | bw, one array (GHz) | cost | bw_ratio, common centroid | bw_ratio, one array |
+|---|---|---|---|---|---|
+| tt | 2.209 | 2.214 | 0.25 % | 1.388 | 1.375 |
+| ss_hot_rhigh | 1.791 | 1.795 | 0.22 % | 1.356 | 1.344 |
+| ss_hot_rlow | 2.025 | 2.029 | 0.21 % | 1.294 | 1.283 |
+| ff_cold_rlow | 2.695 | 2.702 | 0.28 % | 1.413 | 1.399 |
+| ff_cold_rhigh | 2.394 | 2.401 | 0.28 % | 1.491 | 1.474 |
+| sf | 2.219 | 2.225 | 0.26 % | 1.385 | 1.372 |
+| fs | 2.195 | 2.200 | 0.23 % | 1.390 | 1.376 |
+
+The split costs a quarter of a percent of bandwidth at every corner, and zt moves by under
+0.01 dB. With the split, bw_ratio is 0.011 to 0.017 higher and the peaking 0.01 to 0.03 dB lower.
+
+## 13. Kit and tools behind the figures
 
 The figures come from ngspice 45 with the sky130A continuous models under PDK_ROOT (sections
 `tt`, `ss`, `ff`, `sf`, `fs` and the res_high_po corners), `signoff` 1.6c and the Python packages
 of constraints.txt. The gm/ID tables of the pre-design were taken at the 1.38 um finger width
 that the search draws (`saunter table --kit sky130 --w 1.38`).
 
-## 10. Not done here
+## 14. Not done here
 
 - The layout, DRC, LVS and every row after extraction (part 2). The 7.4 % extraction loss of the
   pick rule is SG13G2's.
