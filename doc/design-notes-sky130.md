@@ -322,6 +322,39 @@ run each, on the sizes of this commit).
 The split costs a quarter of a percent of bandwidth at every corner, and zt moves by under
 0.01 dB. With the split, bw_ratio is 0.011 to 0.017 higher and the peaking 0.01 to 0.03 dB lower.
 
+## 12. Faults and crossings after extraction
+
+The sign-off run of section 10 planted each fault in a copy of the tree and rebuilt what it
+touches (netlist and layout for the sizing faults). The table below gives what each left.
+
+| fault | edit | row | figure left | result |
+|---|---|---|---|---|
+| rf1_half | a second equal res_high_po bar in parallel with Rf1 | zt | 59.96 dBohm at ss_hot_rlow | escaped |
+| gm2_quarter | pair fingers 3.76 to 0.94 um, ng and units kept | bw | 1.491 GHz at ss_hot_rhigh | escaped |
+| sequencer_skip_fs | the sequencer skips its fast-settle window | settle | no settle value in 7 of 7 runs | caught |
+| rf_open | Rf1's end at IN left off the IN bus in the layout script | lvs | (added after this run) | |
+
+Both sizing faults escape because the design holds wide margins on zt and bw; it is not bent to
+catch them, and both stand in signoff/pending with these figures (design review R24).
+
+The op, ac and enable benches ran once on the extraction at the crossings, as in section 7
+(`signoff sim signoff/tia_sky130.toml BENCH --samples 0` with the same `--corner` and `--at`
+options, without `--schematic`). Every binding row is met there, as the table below shows.
+
+| crossing | zt (dBohm) | bw (GHz) | noise (uA) | idd (mA) | idd_off (uA) | peak (dB) | overshoot (%) | settle (ns) | bw_ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.62 V, res high | 63.11 | 2.078 | 0.200 | 1.95 | 0.0001 | 0.56 | 10.0 | 17.55 | 1.335 |
+| ss, -40 C, 1.98 V, res high | 63.61 | 2.332 | 0.222 | 3.06 | 0.0002 | 1.43 | 16.5 | 17.42 | 1.437 |
+| ss, -40 C, 1.62 V, res low | 60.45 | 2.368 | 0.247 | 2.23 | 0.0001 | 0.33 | 8.3 | 17.53 | 1.279 |
+| ss, -40 C, 1.98 V, res low | 60.94 | 2.629 | 0.274 | 3.53 | 0.0002 | 0.90 | 13.2 | 17.41 | 1.373 |
+| ff, 85 C, 1.62 V, res low | 60.75 | 2.152 | 0.273 | 2.67 | 2.16 | 0.11 | 6.0 | 17.41 | 1.296 |
+| ff, 85 C, 1.62 V, res high | 63.45 | 1.894 | 0.221 | 2.33 | 2.16 | 0.25 | 7.5 | 17.42 | 1.361 |
+
+The peaking at ss, -40 C, 1.98 V with the resistors high, 1.43 dB, is 0.07 dB under the row:
+this crossing, outside the seven corners, is where the design has least room. On the layout of
+the earlier trial-191 sizing the enable bench failed at ss, -40 C, 1.62 V (REF 1.6 % short of its
+final value when FS fell); on this sizing it settles there in 17.55 ns, 0.5 ns after FS falls.
+
 ## 13. Kit and tools behind the figures
 
 The figures come from ngspice 45 with the sky130A continuous models under PDK_ROOT (sections
