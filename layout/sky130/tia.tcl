@@ -7,11 +7,11 @@
 #
 # Floorplan, bottom to top, inside a p+ guard ring (VSS):
 #   NMOS row   minv_n | minvfs_n | mtail | rl rf2 rf1 | dummy m1/2 | dummy A B B A dummy | m1/2 dummy |
-#              mfs_n | mrhold | mchold    (diffusion bottoms on one line, gates up, VSS sources down
-#              onto the ring's bottom side)
-#   bus band   one M4 bus a net, over the gap between the rows
-#   PMOS row   minv_p | minvfs_p | mhdr | mp2 | mp1 | mpu  in the VDD n-well, VDD tap strip on top;
-#              mfs_p in its own n-well, tapped to OUT (diffusion tops on one line, gates down)
+#              mchold | mfs_p | mfs_n | mrhold    (diffusion bottoms on one line, gates up, VSS
+#              sources down onto the ring's bottom side; mfs_p in its own n-well, tapped to OUT)
+#   bus band   one M4 bus a net, over the gap between the rows; REF has none
+#   PMOS row   minv_p | minvfs_p | mhdr | mp2 | mp1 | mpu  in the VDD n-well, VDD tap strip on top
+#              (diffusion tops on one line, gates down)
 # Devices come from the kit's generators; the script draws the gate bars (li, mcon, M1), the drain
 # tracks (M2), the risers (M3) up or down to the buses (M4), the taps and the ring.
 # Coordinates are integer nanometres, multiples of 5.
@@ -201,8 +201,10 @@ proc pitch {l nf} {
 # One MOS device. side: +1 with gates up (NMOS row), -1 with gates down (PMOS row). nets: S D G;
 # strips alternate S and D from the left. rail: the net whose strips run to the row's rail, and
 # rail_y the rail's edge. A S strip on another net joins a M2 track beyond the far gate heads.
-# Returns the device's x extent.
-proc mos {name kind w l nf x_left y_edge side nets rail rail_y {dummy 0} {s_riser 1}} {
+# Nets in local get no track or riser here: their S strips and gate bars are left in local_strips
+# and local_bars for the caller to join. Returns the device's x extent.
+proc mos {name kind w l nf x_left y_edge side nets rail rail_y {dummy 0} {local {}}} {
+    global local_strips local_bars
     lassign $nets net_s net_d net_g
     set wf [expr {$w / $nf}]
     set dx [pitch $l $nf]
@@ -285,11 +287,17 @@ proc mos {name kind w l nf x_left y_edge side nets rail rail_y {dummy 0} {s_rise
         keep m2 $tx0 [expr {$cy - 185}] $tx1 [expr {$cy + 185}] $net_d
         terminal $net_d track $side [expr {$tx0 + 140}] [expr {$tx1 - 140}] $cy
     }
-    if {[llength $s_strips]} {
+    if {[llength $s_strips] && $net_s in $local} {
+        foreach sx $s_strips {lappend local_strips($net_s) [list $sx $s_track]}
+    } elseif {[llength $s_strips]} {
         keep m2 $tx0 [expr {$s_track - 185}] $tx1 [expr {$s_track + 185}] $net_s
-        if {$s_riser} {terminal $net_s track $side [expr {$tx0 + 140}] [expr {$tx1 - 140}] $s_track}
+        terminal $net_s track $side [expr {$tx0 + 140}] [expr {$tx1 - 140}] $s_track
     }
-    terminal $net_g bar $side [expr {$mx0 + 160}] [expr {$mx1 - 160}] $near_y
+    if {$net_g in $local} {
+        lappend local_bars($net_g) [list $mx0 $mx1 $near_y]
+    } else {
+        terminal $net_g bar $side [expr {$mx0 + 160}] [expr {$mx1 - 160}] $near_y
+    }
     return [list [expr {$cx - $half}] [expr {$cx + $half}]]
 }
 
@@ -330,9 +338,9 @@ snap internal
 set RAIL_TOP -1200
 set x 0
 set nrow {}
-proc nplace {name w l nf nets {dummy 0} {s_riser 1}} {
+proc nplace {name w l nf nets {dummy 0} {local {}}} {
     global x GAP RAIL_TOP nrow
-    set extent [mos $name nfet $w $l $nf $x 0 1 $nets VSS $RAIL_TOP $dummy $s_riser]
+    set extent [mos $name nfet $w $l $nf $x 0 1 $nets VSS $RAIL_TOP $dummy $local]
     lappend nrow [list $name {*}$extent]
     set x [expr {[lindex $extent 1] + $GAP}]
     return $extent
@@ -362,9 +370,9 @@ set order [string repeat ABBA [expr {[sz m2a units] / 2}]]
 set pair_x0 $x
 for {set k 0} {$k < [string length $order]} {incr k} {
     if {[string index $order $k] eq "A"} {
-        nplace m2a_$k $unit_w [sz m2a l] $unit_ng {tail a OUT} 0 0
+        nplace m2a_$k $unit_w [sz m2a l] $unit_ng {tail a OUT} 0 tail
     } else {
-        nplace m2b_$k $unit_w [sz m2a l] $unit_ng {tail OUT MID} 0 0
+        nplace m2b_$k $unit_w [sz m2a l] $unit_ng {tail OUT MID} 0 tail
     }
 }
 # one tail track under all units, with one riser where there is room
@@ -375,10 +383,49 @@ nplace m2_dummy_r [expr {$pair_wf * [sz m2a dummies]}] [sz m2a l] [sz m2a dummie
 nplace m1_r [expr {$m1_wf * $m1_ng}] [sz m1 l] $m1_ng {VSS OUT IN}
 nplace m1_dummy_r $dummy_m1 [sz m1 l] [sz m1 dummies] {VSS VSS VSS} 1
 
-nplace mfs_n [sz mfs_n w] [sz mfs_n l] [sz mfs_n ng] {REF OUT FS}
-nplace mrhold [sz mrhold w] [sz mrhold l] [sz mrhold ng] {REF OUT VDD}
-nplace mchold [sz mchold w] [sz mchold l] [sz mchold ng] {VSS VSS REF}
+# ---- hold group: mchold, mfs_p, mfs_n, mrhold. REF has no bus: the sources of the transmission
+# gate and mrhold share one short M2 track beyond the far gate heads, which rises over mchold's
+# own gate to its bar. Its wiring capacitance slows the fast-settle window at ss and -40 C.
+nplace mchold [sz mchold w] [sz mchold l] [sz mchold ng] {VSS VSS REF} 0 REF
+
+# mfs_p in the NMOS row, in its own n-well with an n+ tap on OUT at its left
+set fs_wf [expr {[sz mfs_p w] / [sz mfs_p ng]}]
+set well_x0 $x
+set tap_x0 [expr {$well_x0 + 300}]
+set tap_x1 [expr {$tap_x0 + 900}]
+set fs_extent [mos mfs_p pfet [sz mfs_p w] [sz mfs_p l] [sz mfs_p ng] [expr {$tap_x1 + 300}] 0 1 \
+                   {REF OUT fsb} none $RAIL_TOP 0 REF]
+set well_x1 [expr {[lindex $fs_extent 1] + 100}]
+rect nwell $well_x0 -720 $well_x1 [expr {$fs_wf + 720}]
+rect nsd $tap_x0 0 $tap_x1 $fs_wf
+rect nsc [expr {$tap_x0 + 130}] 200 [expr {$tap_x0 + 300}] [expr {$fs_wf - 200}]
+rect li [expr {$tap_x0 + 50}] 50 [expr {$tap_x1 - 50}] [expr {$fs_wf - 50}]
+rect mcon [expr {$tap_x0 + 560}] 200 [expr {$tap_x0 + 730}] [expr {$fs_wf - 200}]
+rect m1 $tap_x0 0 $tap_x1 $fs_wf
+via1 [expr {$tap_x0 + 300}] [expr {$fs_wf / 2}] OUT
+keep m2 [expr {$tap_x0 + 170}] [expr {$fs_wf / 2 - 185}] [expr {[lindex $fs_extent 0] + 240}] [expr {$fs_wf / 2 + 185}] OUT
+set x [expr {$well_x1 + $GAP}]
+
+nplace mfs_n [sz mfs_n w] [sz mfs_n l] [sz mfs_n ng] {REF OUT FS} 0 REF
+nplace mrhold [sz mrhold w] [sz mrhold l] [sz mrhold ng] {REF OUT VDD} 0 REF
 set n_x1 [expr {$x - $GAP}]
+
+# REF: the source track, and a drop from mchold's bar over its gate
+lassign [lindex $local_bars(REF) 0] bar_x0 bar_x1 bar_y
+set drop_x [expr {($bar_x0 + $bar_x1) / 10 * 5}]
+set xs {}
+set ys {}
+foreach strip $local_strips(REF) {
+    lappend xs [lindex $strip 0]
+    lappend ys [lindex $strip 1]
+}
+set ref_x0 [expr {min($drop_x, [tcl::mathfunc::min {*}$xs]) - 140}]
+set ref_x1 [expr {[tcl::mathfunc::max {*}$xs] + 140}]
+set ref_y0 [expr {[tcl::mathfunc::min {*}$ys] - 185}]
+set ref_y1 [expr {[tcl::mathfunc::max {*}$ys] + 185}]
+keep m2 $ref_x0 $ref_y0 $ref_x1 $ref_y1 REF
+via1 $drop_x $bar_y REF x
+keep m2 [expr {$drop_x - 140}] $ref_y0 [expr {$drop_x + 140}] [expr {$bar_y + 160}] REF
 
 # ---- bus band
 set n_top 0
@@ -386,7 +433,7 @@ foreach t $terminals {
     lassign $t net kind side xa xb y
     if {$side > 0 && $y > $n_top} {set n_top $y}
 }
-set BUSES {IN G2EN MID tail REF OUT hd a FS EN enb fsb VDD}
+set BUSES {IN G2EN MID tail OUT hd a FS EN enb fsb VDD}
 set BUS_PITCH 800
 set band_y0 [expr {$n_top + 1400}]
 set i 0
@@ -398,7 +445,7 @@ set band_y1 [expr {$bus_y([lindex $BUSES end]) + 200}]
 
 # ---- PMOS row: diffusion tops at y_p, gates down; VDD tap strip above
 set wf_max 0
-foreach name {minv_p minvfs_p mhdr mp2 mp1 mpu mfs_p} {
+foreach name {minv_p minvfs_p mhdr mp2 mp1 mpu} {
     set wf_max [expr {max($wf_max, [sz $name w] / [sz $name ng])}]
 }
 set y_p [expr {$band_y1 + 1400 + $wf_max + 320 + 145}]
@@ -428,21 +475,6 @@ rect li [expr {$p_x0 + 200}] [expr {$VDD_Y0 + 50}] [expr {$p_x1 - 200}] [expr {$
 rect mcon [expr {$p_x0 + 400}] [expr {$VDD_Y0 + 560}] [expr {$p_x1 - 400}] [expr {$VDD_Y0 + 730}]
 rect m1 [expr {$p_x0 + 200}] $VDD_Y0 [expr {$p_x1 - 200}] $VDD_Y1
 terminal VDD pad -1 [expr {$p_x0 + 600}] [expr {$p_x1 - 600}] [expr {$VDD_Y0 + 450}] [expr {$p_x0 + 600}]
-
-# mfs_p in its own n-well, 1.27 um (nwell.2a) and more from the VDD well, tapped to OUT
-set x [expr {$p_x1 + 300 + 1400 + 300}]
-set fs_x0 $x
-set fs_extent [pplace mfs_p {REF OUT fsb} none]
-set fs_x1 [lindex $fs_extent 1]
-set tap_y0 [expr {$y_p + 1300}]
-set tap_y1 [expr {$tap_y0 + 900}]
-rect nwell [expr {$fs_x0 - 300}] [expr {$y_p - $wf_max - 320 - 700}] [expr {$fs_x1 + 300}] [expr {$tap_y1 + 500}]
-rect nsd [expr {$fs_x0 + 200}] $tap_y0 [expr {$fs_x1 - 200}] $tap_y1
-rect nsc [expr {$fs_x0 + 400}] [expr {$tap_y0 + 130}] [expr {$fs_x1 - 400}] [expr {$tap_y0 + 300}]
-rect li [expr {$fs_x0 + 200}] [expr {$tap_y0 + 50}] [expr {$fs_x1 - 200}] [expr {$tap_y1 - 50}]
-rect mcon [expr {$fs_x0 + 400}] [expr {$tap_y0 + 560}] [expr {$fs_x1 - 400}] [expr {$tap_y0 + 730}]
-rect m1 [expr {$fs_x0 + 200}] $tap_y0 [expr {$fs_x1 - 200}] $tap_y1
-terminal OUT pad -1 [expr {$fs_x0 + 600}] [expr {$fs_x1 - 600}] [expr {$tap_y0 + 450}] [expr {$fs_x0 + 600}]
 
 # ---- risers: M3 from each terminal to its bus, leftmost free place first; the narrowest
 # ranges are placed first
@@ -500,9 +532,9 @@ foreach net $BUSES {
 
 # ---- guard ring: p+ tap, li and M1, on VSS; its bottom side is the NMOS row's rail
 set ring_x0 [expr {min(0, $p_x0) - 1500}]
-set ring_x1 [expr {max($n_x1, $fs_x1) + 1500}]
+set ring_x1 [expr {max($n_x1, $p_x1) + 1500}]
 set ring_y0 [expr {$RAIL_TOP - 900}]
-set ring_y1 [expr {$tap_y1 + 1500}]
+set ring_y1 [expr {$VDD_Y1 + 1800}]
 set RING 900
 foreach {x0 y0 x1 y1} [list \
         $ring_x0 $ring_y0 $ring_x1 [expr {$ring_y0 + $RING}] \
@@ -527,10 +559,11 @@ proc pin {net layer x0 y0 x1 y1} {
     label $net c $layer
     port make
 }
-foreach net {IN OUT REF EN FS G2EN} {
+foreach net {IN OUT EN FS G2EN} {
     lassign $bus_box($net) x0 y0 x1 y1
     pin $net m4 $x0 $y0 [expr {$x0 + 800}] $y1
 }
+pin REF m2 [expr {$ref_x1 - 800}] $ref_y0 $ref_x1 $ref_y1
 pin VDD m1 [expr {$p_x0 + 200}] $VDD_Y0 [expr {$p_x0 + 1200}] $VDD_Y1
 pin VSS m1 $ring_x0 $ring_y0 [expr {$ring_x0 + 1000}] [expr {$ring_y0 + $RING}]
 
