@@ -42,8 +42,9 @@ KITS = {
         "dummy_reach_nm": 1100,
         "grid_nm": 5,
     },
-    # SKY130 is drawn in Magic (layout/sky130/tia.tcl); its GDS is written with the text layer
-    # below for the marks. Its entry is ready for that layout; until it exists the check fails.
+    # SKY130 is drawn in Magic (layout/sky130/tia.tcl), which adds the marks on the kit's text
+    # layer after writing the GDS. M1 is drawn in two halves about the pair, so all three share
+    # one centroid.
     "sky130": {
         "top": "tia_sky130",
         "layers": {"active": (65, 20), "tap": (65, 44), "poly": (66, 20), "pplus": (94, 20), "nwell": (64, 20),
@@ -51,8 +52,10 @@ KITS = {
         "matched": (("m1", "m2a", "m2b"), ("m2a", "m2b")),
         "arrays": {"m1": ("m1",), "m2": ("m2a", "m2b")},
         "centroid_tol_nm": 10,
-        "dummy_reach_nm": 1100,
-        "grid_nm": 10,
+        # the dummy is a device of its own: the generator's diffusion and li ties beyond the end
+        # gates and 145 nm between the two gate bars give 1380 nm
+        "dummy_reach_nm": 1400,
+        "grid_nm": 5,
     },
 }
 

@@ -14,12 +14,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "structure"
 SMALL = CASES / "small.json"
+SMALL_SKY130 = CASES / "small_sky130.json"
 KLAYOUT = shutil.which("klayout")
 pytestmark = pytest.mark.skipif(KLAYOUT is None, reason="klayout is not on PATH")
-# every kit's built layout; SKY130's is drawn in Magic and has not landed (signoff/pending)
-LAYOUTS = [("sg13g2", "build/gds/tia_sg13g2.gds"),
-           pytest.param("sky130", "build/gds/tia_sky130.gds",
-                        marks=pytest.mark.xfail(reason="the SKY130 layout is not drawn yet", strict=True))]
+# every kit's built layout
+LAYOUTS = [("sg13g2", "build/gds/tia_sg13g2.gds"), ("sky130", "build/gds/tia_sky130.gds")]
 
 
 def check(gds, design=SMALL):
@@ -36,11 +35,11 @@ def lines(stdout):
 def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("structure")
 
-    def draw(variant):
-        out = folder / f"{variant}.gds"
+    def draw(variant, kit="sg13g2"):
+        out = folder / f"{kit}_{variant}.gds"
         if not out.exists():
             subprocess.run([KLAYOUT, "-zz", "-r", str(CASES / "build.py"), "-rd", f"variant={variant}",
-                            "-rd", f"out={out}"], check=True, capture_output=True, timeout=120)
+                            "-rd", f"out={out}", "-rd", f"kit={kit}"], check=True, capture_output=True, timeout=120)
         return out
     return draw
 
@@ -87,6 +86,54 @@ def test_finger_width_off_the_sizing_file_fails(drawn, tmp_path):
     path.write_text(json.dumps(design))
     code, out, _ = check(drawn("good"), path)
     assert code == 1 and lines(out)["fingers m1"].startswith("FAIL"), out
+
+
+# ---------------------------------------------------------------- SKY130
+
+def test_sky130_good_layout_shares_one_centroid(drawn):
+    # m1's gates at 1820, 2300 and 13990, 14470 nm; A at 5460, 5940 and 10350, 10830; B at 7090,
+    # 7570, 8720, 9200: each sums to 32580, mean 8145 nm. m1 is 2 um high from 500 nm, the pair
+    # 3 um from 0, so both centre on 1500 nm.
+    status, out, err = check(drawn("good", "sky130"), SMALL_SKY130)
+    assert status == 0, out + err
+    assert ("m1 at (8145.0, 1500.0) nm (2 units), m2a at (8145.0, 1500.0) nm (2 units), "
+            "m2b at (8145.0, 1500.0) nm (2 units); 0.0 nm apart") in lines(out)["centroid m1/m2a/m2b"]
+    assert "1380 nm from the end gate (at most 1400 nm)" in lines(out)["dummies m2 left"]
+
+
+@pytest.mark.parametrize("variant, check_name, status, words", [
+    # m1_1 moved 30 nm right: m1's centroid 8160 nm, 15 nm from the pair's against 10 nm
+    ("m1_past", "centroid m1/m2a/m2b", 1, "m1 at (8160.0, 1500.0) nm"),
+    ("m1_inside", "centroid m1/m2a/m2b", 0, "5.0 nm apart"),
+    # m1 lifted 15 nm off the pair's line
+    ("m1_high_past", "centroid m1/m2a/m2b", 1, "m1 at (8145.0, 1515.0) nm"),
+    # one unit off by 15 nm and the other by 5 nm, in both orders: the farther one counts
+    ("a_past_b_inside", "centroid m1/m2a/m2b", 1, "m2a at (8160.0, 1500.0) nm (2 units), m2b at (8150.0"),
+    ("b_past_a_inside", "centroid m1/m2a/m2b", 1, "m2a at (8150.0, 1500.0) nm (2 units), m2b at (8160.0"),
+    # the dummy of m1's left side 1405 nm away against 1400 nm, then 1395 nm
+    ("dummy_past", "dummies m1 left", 1, "1405 nm from the end gate"),
+    ("dummy_inside", "dummies m1 left", 0, "1395 nm from the end gate"),
+    ("no_dummy", "dummies m2 right", 1, "of m1_1, not a m2 dummy"),
+    ("cut_ring", "guard ring", 1, "no closed p+ ring"),
+])
+def test_sky130_each_defect_and_tolerance(drawn, variant, check_name, status, words):
+    code, out, err = check(drawn(variant, "sky130"), SMALL_SKY130)
+    assert code == status, out + err
+    line = lines(out)[check_name]
+    assert line.startswith("PASS" if status == 0 else "FAIL") and words in line, line
+    if variant.startswith(("a_past", "b_past")):
+        assert "15.0 nm apart" in line, line
+
+
+@pytest.mark.parametrize("w_um, passed", [(8.02, False), (8.016, True)])
+def test_sky130_finger_width_one_grid_step(drawn, tmp_path, w_um, passed):
+    # 2005 nm fingers against 2000 nm drawn are one 5 nm grid step off; 2004 nm are not
+    design = json.loads(SMALL_SKY130.read_text())
+    design["devices"]["m1"]["w_um"] = w_um
+    path = tmp_path / "wide.json"
+    path.write_text(json.dumps(design))
+    code, out, _ = check(drawn("good", "sky130"), path)
+    assert (code == 0) == passed and lines(out)["fingers m1"].startswith("PASS" if passed else "FAIL"), out
 
 
 @pytest.mark.parametrize("what", ["no_gds", "garbled_gds", "no_design", "garbled_design", "nokit"])

@@ -14,6 +14,7 @@
 #              (diffusion tops on one line, gates down)
 # Devices come from the kit's generators; the script draws the gate bars (li, mcon, M1), the drain
 # tracks (M2), the risers (M3) up or down to the buses (M4), the taps and the ring.
+# Each device is named by a text mark on the kit's text layer (83/44).
 # Coordinates are integer nanometres, multiples of 5.
 
 # ---------------------------------------------------------------- errors and arguments
@@ -104,6 +105,52 @@ proc sz {name key} {
     return [dict get $size($name) $key]
 }
 
+# Magic writes no text on the kit's text layer (83/44), so the device marks are added to the top
+# cell of the written GDS afterwards; readers such as layout/structure.py tell devices apart by them.
+set marker {
+import struct, sys
+path, top = sys.argv[1], sys.argv[2].encode()
+marks = sys.argv[3:]
+data = open(path, "rb").read()
+
+def real8(raw):
+    sign = -1 if raw[0] & 0x80 else 1
+    exponent = (raw[0] & 0x7F) - 64
+    mantissa = int.from_bytes(raw[1:], "big") / float(1 << 56)
+    return sign * mantissa * 16.0 ** exponent
+
+def record(kind, payload=b""):
+    return struct.pack(">HH", 4 + len(payload), kind) + payload
+
+out = bytearray()
+pos, scale, current, done = 0, None, None, False
+while pos + 4 <= len(data):
+    size, kind = struct.unpack(">HH", data[pos:pos + 4])
+    if size < 4:
+        break
+    body = data[pos + 4:pos + size]
+    if kind == 0x0305:
+        scale = 1e-9 / real8(body[8:16])
+    elif kind == 0x0606:
+        current = body.rstrip(b"\0")
+    elif kind == 0x0700 and current == top:
+        for k in range(0, len(marks), 3):
+            text = marks[k].encode()
+            if len(text) % 2:
+                text += b"\0"
+            x, y = (int(round(int(v) * scale)) for v in marks[k + 1:k + 3])
+            out += record(0x0C00) + record(0x0D02, struct.pack(">h", 83)) + record(0x1602, struct.pack(">h", 44))
+            out += record(0x1003, struct.pack(">ii", x, y)) + record(0x1906, text) + record(0x1100)
+        done = True
+    out += data[pos:pos + size]
+    pos += size
+out += data[pos:]
+if not done or scale is None:
+    print(f"no cell {top.decode()} in {path}")
+    sys.exit(1)
+open(path, "wb").write(out)
+}
+
 # ---------------------------------------------------------------- drawing primitives
 
 proc um {v} {
@@ -172,11 +219,18 @@ proc via3 {x y net} {
 set RISER_HALF 170
 set RISER_SPACE 300
 set GAP 900                ;# between the extents of neighbours in a row
+set DUMMY_GAP 20             ;# between a dummy's extent and its array's
 set terminals {}           ;# {net kind side x_lo x_hi y x_via} for the risers
+set marks {}               ;# {text x y} naming each device on the text layer
 
 proc terminal {net kind side xa xb y {xv {}}} {
     global terminals
     lappend terminals [list $net $kind $side $xa $xb $y $xv]
+}
+
+proc mark {text x y} {
+    global marks
+    lappend marks [list $text $x $y]
 }
 
 proc makecell {generator args} {
@@ -215,6 +269,7 @@ proc mos {name kind w l nf x_left y_edge side nets rail rail_y {dummy 0} {local 
     set cell [makecell sky130_fd_pr__${kind}_01v8 w [expr {$wf / 1000.0}] l [expr {$l / 1000.0}] nf $nf \
                   guard 0 viagate 0 topc 1 botc 1]
     place $cell $cx $cy
+    mark $name $cx $cy
 
     # gate heads: alternate bottom (even fingers) and top below 0.26 um with more than one finger
     set alternate [expr {$nf > 1 && $l < 260}]
@@ -313,6 +368,7 @@ proc resistor {name w l bars x_left y_bottom net_bottom net_top} {
         set x [expr {$x_left + $half + $b * (2 * $half + 600)}]
         place $cell $x $cy
         lappend xs $x
+        mark [expr {$bars > 1 ? "${name}_$b" : $name}] $x $cy
     }
     set pad [expr {max($w / 2 - 150, 0)}]
     set x0 [expr {$x_left + 170}]
@@ -338,9 +394,9 @@ snap internal
 set RAIL_TOP -1200
 set x 0
 set nrow {}
-proc nplace {name w l nf nets {dummy 0} {local {}}} {
+proc nplace {name w l nf nets {dummy 0} {local {}} {y_edge 0}} {
     global x GAP RAIL_TOP nrow
-    set extent [mos $name nfet $w $l $nf $x 0 1 $nets VSS $RAIL_TOP $dummy $local]
+    set extent [mos $name nfet $w $l $nf $x $y_edge 1 $nets VSS $RAIL_TOP $dummy $local]
     lappend nrow [list $name {*}$extent]
     set x [expr {[lindex $extent 1] + $GAP}]
     return $extent
@@ -354,34 +410,45 @@ foreach {name bottom top} {rl OUT hd rf2 OUT MID rf1 IN MID} {
     set x [expr {[lindex $extent 1] + $GAP}]
 }
 
-# M1 in two equal halves about the pair, each with its dummy at the outer end
+# M1 in two equal halves about the pair, each with its dummy at the outer end. M1 and the pair
+# are centred on one line, so that they share their centroid in y as well as in x.
 set m1_ng [expr {[sz m1 ng] / 2}]
 set m1_wf [expr {[sz m1 w] / [sz m1 ng]}]
 set dummy_m1 [expr {$m1_wf * [sz m1 dummies]}]
-nplace m1_dummy_l $dummy_m1 [sz m1 l] [sz m1 dummies] {VSS VSS VSS} 1
-nplace m1_l [expr {$m1_wf * $m1_ng}] [sz m1 l] $m1_ng {VSS OUT IN}
-
-# the pair, common-centroid: dummy, A B B A (twice for four units), dummy; tails on one track
 set unit_ng [expr {[sz m2a ng] / [sz m2a units]}]
 set unit_w [expr {[sz m2a w] / [sz m2a units]}]
 set pair_wf [expr {$unit_w / $unit_ng}]
-nplace m2_dummy_l [expr {$pair_wf * [sz m2a dummies]}] [sz m2a l] [sz m2a dummies] {VSS VSS VSS} 1
+set core_wf [expr {max($m1_wf, $pair_wf)}]
+set m1_y [expr {($core_wf - $m1_wf) / 10 * 5}]
+set pair_y [expr {($core_wf - $pair_wf) / 10 * 5}]
+
+nplace m1_dummy_l $dummy_m1 [sz m1 l] [sz m1 dummies] {VSS VSS VSS} 1 {} $m1_y
+set x [expr {$x - $GAP + $DUMMY_GAP}]
+nplace m1_0 [expr {$m1_wf * $m1_ng}] [sz m1 l] $m1_ng {VSS OUT IN} 0 {} $m1_y
+
+# the pair, common-centroid: dummy, A B B A (twice for four units), dummy; tails on one track
+nplace m2_dummy_l [expr {$pair_wf * [sz m2a dummies]}] [sz m2a l] [sz m2a dummies] {VSS VSS VSS} 1 {} $pair_y
+set x [expr {$x - $GAP + $DUMMY_GAP}]
 set order [string repeat ABBA [expr {[sz m2a units] / 2}]]
 set pair_x0 $x
 for {set k 0} {$k < [string length $order]} {incr k} {
     if {[string index $order $k] eq "A"} {
-        nplace m2a_$k $unit_w [sz m2a l] $unit_ng {tail a OUT} 0 tail
+        nplace m2a_$k $unit_w [sz m2a l] $unit_ng {tail a OUT} 0 tail $pair_y
     } else {
-        nplace m2b_$k $unit_w [sz m2a l] $unit_ng {tail OUT MID} 0 tail
+        nplace m2b_$k $unit_w [sz m2a l] $unit_ng {tail OUT MID} 0 tail $pair_y
     }
 }
+
 # one tail track under all units, with one riser where there is room
 set pair_x1 [expr {$x - $GAP}]
-keep m2 [expr {$pair_x0 + 100}] [expr {-275 - 400 - 185}] [expr {$pair_x1 - 100}] [expr {-275 - 400 + 185}] tail
-terminal tail track 1 [expr {$pair_x0 + 240}] [expr {$pair_x1 - 240}] [expr {-275 - 400}]
-nplace m2_dummy_r [expr {$pair_wf * [sz m2a dummies]}] [sz m2a l] [sz m2a dummies] {VSS VSS VSS} 1
-nplace m1_r [expr {$m1_wf * $m1_ng}] [sz m1 l] $m1_ng {VSS OUT IN}
-nplace m1_dummy_r $dummy_m1 [sz m1 l] [sz m1 dummies] {VSS VSS VSS} 1
+set tail_y [expr {$pair_y - 275 - 400}]
+keep m2 [expr {$pair_x0 + 100}] [expr {$tail_y - 185}] [expr {$pair_x1 - 100}] [expr {$tail_y + 185}] tail
+terminal tail track 1 [expr {$pair_x0 + 240}] [expr {$pair_x1 - 240}] $tail_y
+set x [expr {$x - $GAP + $DUMMY_GAP}]
+nplace m2_dummy_r [expr {$pair_wf * [sz m2a dummies]}] [sz m2a l] [sz m2a dummies] {VSS VSS VSS} 1 {} $pair_y
+nplace m1_1 [expr {$m1_wf * $m1_ng}] [sz m1 l] $m1_ng {VSS OUT IN} 0 {} $m1_y
+set x [expr {$x - $GAP + $DUMMY_GAP}]
+nplace m1_dummy_r $dummy_m1 [sz m1 l] [sz m1 dummies] {VSS VSS VSS} 1 {} $m1_y
 
 # ---- hold group: mchold, mfs_p, mfs_n, mrhold. REF has no bus: the sources of the transmission
 # gate and mrhold share one short M2 track beyond the far gate heads, which rises over mchold's
@@ -552,6 +619,7 @@ foreach {x0 y0 x1 y1} [list \
         rect mcon [expr {$x0 + 560}] [expr {$y0 + 1100}] [expr {$x0 + 730}] [expr {$y1 - 1100}]
     }
 }
+mark guard_ring [expr {($ring_x0 + $ring_x1) / 2}] [expr {$ring_y0 + $RING / 2}]
 
 # ---- ports: labels on the metal of each net, in the top cell
 proc pin {net layer x0 y0 x1 y1} {
@@ -575,6 +643,11 @@ file mkdir [file dirname $out]
 set stamp "[file rootname $out].stamp"
 set part "[file rootname $out]_part"
 gds write $part.gds
+set words {}
+foreach m $marks {lappend words {*}$m}
+if {[catch {exec $python -c $marker $part.gds tia_sky130 {*}$words} text]} {
+    crash "the device marks were not written: $text"
+}
 set f [open $stamp.part w]
 puts $f $digest
 close $f

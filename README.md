@@ -122,11 +122,18 @@ The layout structure check reads a GDS and its sizing file:
 
     klayout -zz -r layout/structure.py -rd gds=build/gds/tia_sg13g2.gds -rd design=designs/sg13g2/tia.json
 
-It checks that m1's gates are symmetric about its centre and that the gm2 pair's A and B units
-share one centroid (within 10 nm), that each matched array ends in a dummy at each side (its
-first gate within 1.1 um), and that a closed p+ guard ring on the substrate surrounds every gate.
-Devices are told apart by the marks (TEXT 63/0) that the layout script writes. `make test` runs it
-on every built layout through tests/test_structure.py.
+It checks that the gm2 pair's A and B units share one centroid (within 10 nm), that each matched
+array ends in a dummy at each side, and that a closed p+ guard ring on the substrate surrounds
+every gate. On SG13G2 m1 is one array whose gates must be symmetric about its centre. On SKY130
+m1 is drawn in two halves about the pair and must share the pair's centroid. Devices are told
+apart by the marks that the layout script writes on the kit's text layer. The kit values are
+given in the table below. `make test` runs the check on every built layout through
+tests/test_structure.py.
+
+| kit | marks | dummy's first gate from the array's end gate |
+|---|---|---|
+| SG13G2 | TEXT 63/0 | at most 1.1 um |
+| SKY130 | text 83/44 | at most 1.4 um |
 
 Every command prints its options with `--help`; `python -m saunter` is the same command.
 Bad input gives one line on stderr naming the option or file, and writes nothing. The exit
