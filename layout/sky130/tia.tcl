@@ -463,12 +463,13 @@ set tap_x1 [expr {$tap_x0 + 900}]
 set fs_extent [mos mfs_p pfet [sz mfs_p w] [sz mfs_p l] [sz mfs_p ng] [expr {$tap_x1 + 300}] 0 1 \
                    {REF OUT fsb} none $RAIL_TOP 0 REF]
 set well_x1 [expr {[lindex $fs_extent 1] + 100}]
-rect nwell $well_x0 -720 $well_x1 [expr {$fs_wf + 720}]
-rect nsd $tap_x0 0 $tap_x1 $fs_wf
-rect nsc [expr {$tap_x0 + 130}] 200 [expr {$tap_x0 + 300}] [expr {$fs_wf - 200}]
-rect li [expr {$tap_x0 + 50}] 50 [expr {$tap_x1 - 50}] [expr {$fs_wf - 50}]
-rect mcon [expr {$tap_x0 + 560}] 200 [expr {$tap_x0 + 730}] [expr {$fs_wf - 200}]
-rect m1 $tap_x0 0 $tap_x1 $fs_wf
+set tap_h [expr {max($fs_wf, 1000)}]
+rect nwell $well_x0 -720 $well_x1 [expr {$tap_h + 720}]
+rect nsd $tap_x0 0 $tap_x1 $tap_h
+rect nsc [expr {$tap_x0 + 130}] 200 [expr {$tap_x0 + 300}] [expr {$tap_h - 200}]
+rect li [expr {$tap_x0 + 50}] 50 [expr {$tap_x1 - 50}] [expr {$tap_h - 50}]
+rect mcon [expr {$tap_x0 + 560}] 200 [expr {$tap_x0 + 730}] [expr {$tap_h - 200}]
+rect m1 $tap_x0 0 $tap_x1 $tap_h
 via1 [expr {$tap_x0 + 300}] [expr {$fs_wf / 2}] OUT
 keep m2 [expr {$tap_x0 + 170}] [expr {$fs_wf / 2 - 185}] [expr {[lindex $fs_extent 0] + 240}] [expr {$fs_wf / 2 + 185}] OUT
 set x [expr {$well_x1 + $GAP}]
