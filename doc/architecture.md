@@ -155,13 +155,15 @@ the enable bench through d_cosim with Verilator.
   -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
   layout/sky130/tia.tcl` (sizing file and output in SIZING and OUT) does the same with the
   kit's Magic device generators. It places the NMOS devices and the resistors in one row over
-  the guard ring's bottom side (the VSS rail), the PMOS devices in a row under the VDD tap strip
-  and mfs_p in its own n-well tapped to OUT, and joins every terminal to its net's M4 bus in the
-  band between the rows by an M3 riser.
+  the guard ring's bottom side (the VSS rail), with mfs_p beside the hold devices in its own
+  n-well tapped to OUT, and the PMOS devices in a row under the VDD tap strip. Every terminal
+  joins its net's M4 bus in the band between the rows by an M3 riser, except REF, which stays
+  on one short M2 track under the hold devices and has no bus. The script then adds a text mark
+  naming each device on the kit's text layer (83/44), because Magic writes no text there.
 - M1 in fingers with dummies; the gm2 pair common-centroid with dummies; a closed guard ring;
   every port labelled on metal in the top cell. `layout/structure.py` checks the centroids, the
   dummies and the ring on the built GDS against its sizing file (tests/test_structure.py, on
-  every built layout); its kit table holds SKY130's layer map for the Magic layout to come.
+  every built layout); on SKY130 M1's two halves share the pair's centroid.
 - Drawn-size rules, one place per kit (`kits.py`, field `layout`, and `grid_um`; checked by
   `sizes.py`): every MOS length and finger width (w / ng) and every resistor w and l lies on the
   kit's 5 nm grid; least MOS length, finger width and resistor w and l; the pair's devices equal;
