@@ -236,6 +236,42 @@ or crossing, above ff_cold_rhigh's 0.55 dB: the cold slow process at the high su
 pair its largest share of M1's current. The largest off-state current, 2.2 uA at ff and 85 C,
 is the header's leakage, under the 10 uA row.
 
+### 7.1 The fast-settle window after extraction
+
+The fast-settle window closes about 0.2 ns before the schematic settles at the cold crossings, so
+the wiring on REF counts. REF first ran on its own M4 bus from the hold devices at the right end
+of the NMOS row to mfs_p in the PMOS row, beside the OUT bus. mfs_p is now placed in the NMOS
+row between mchold and mfs_n, in its own n-well tapped to OUT, and REF stays on one M2 track
+under the transmission gate and mrhold that rises over mchold's gate to its bar. REF has no bus.
+The wiring capacitance of REF in the extracted netlist is given below (coupling counted on both
+nets).
+
+| layout | REF total (fF) | to VSS (fF) | to OUT (fF) | to FS and fsb (fF) | all nets (fF) |
+|---|---|---|---|---|---|
+| REF on the M4 bus (df13a3c) | 25.2 | 8.9 | 11.2 | 3.3 | 215.3 |
+| REF local | 9.9 | 5.4 | 2.9 | 1.5 | 206.6 |
+
+The crossings of section 7 were simulated on the extraction with `signoff sim
+signoff/tia_sky130.toml enable --samples 0` and the same `--corner` and `--at` options. The
+table below gives settle_ns and REF's distance from its final value at the moment FS falls (read
+from a copy of each run's deck). On both layouts the supply current is the last signal to enter
+its band, and REF enters within 0.05 ns of FS falling.
+
+| crossing | settle (ns), M4 bus | settle (ns), local | REF at FS fall, M4 bus | REF at FS fall, local |
+|---|---|---|---|---|
+| ss, -40 C, 1.62 V, res high | 17.55 | 17.68 | -1.32 % | -0.91 % |
+| ss, -40 C, 1.98 V, res high | 17.42 | 17.49 | -1.81 % | -1.47 % |
+| ss, -40 C, 1.62 V, res low | 17.53 | 17.66 | -1.00 % | -0.63 % |
+| ss, -40 C, 1.98 V, res low | 17.41 | 17.47 | -1.68 % | -1.41 % |
+| ff, 85 C, 1.62 V, res low | 17.41 | 17.48 | -1.54 % | -1.21 % |
+| ff, 85 C, 1.62 V, res high | 17.42 | 17.50 | -1.64 % | -1.27 % |
+
+Local wiring brings REF 0.3 to 0.4 % closer to its final value when FS falls, but settle_ns
+rises by 0.07 to 0.12 ns, because the supply current enters its band later. REF is still
+outside its band when FS falls at four of the six crossings. It enters the band through the
+charge that the transmission gate leaves on it as FS falls, so the window keeps little margin
+there.
+
 ## 8. Sizing faults on the schematic
 
 The search reports what the two sizing faults would leave on the written design. rf1_half (a
