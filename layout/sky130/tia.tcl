@@ -219,7 +219,7 @@ proc via3 {x y net} {
 set RISER_HALF 170
 set RISER_SPACE 300
 set GAP 900                ;# between the extents of neighbours in a row
-set DUMMY_GAP 20             ;# between a dummy's extent and its array's
+set DUMMY_GAP 20           ;# between a dummy's extent and its array's; 145 nm between gate bars
 set terminals {}           ;# {net kind side x_lo x_hi y x_via} for the risers
 set marks {}               ;# {text x y} naming each device on the text layer
 
