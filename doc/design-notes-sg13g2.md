@@ -520,7 +520,7 @@ bandwidth was therefore not measured either. The committed layout's extracted ba
 | bw (GHz) | 3.523 | 2.757 | 3.024 | 4.375 | 3.984 | 3.496 | 3.569 |
 
 The SKY130 layout draws M1 in two halves, one at each side of the pair, and its cost is measured
-there (doc/design-notes-sky130.md, section 11): 0.2 % of the bandwidth at ss_hot_rhigh.
+there (doc/design-notes-sky130.md, section 11): it moves the bandwidth by less than 0.3 % either way.
 
 ## 9. Faults on the committed design
 

@@ -286,26 +286,30 @@ them, and the layout's fault rows are judged once the layout is drawn.
 layout/sky130/tia.tcl draws the cell in Magic from the sizing file with the kit's device
 generators (`make gds-sky130`, build/gds/tia_sky130.gds and its stamp). From bottom to top the
 cell holds the guard ring's bottom side, which is the VSS rail and the only substrate tap; the
-NMOS row with the resistors; a band of one M4 bus per net; and the PMOS row under the VDD tap
-strip. The floorplan is given below.
+NMOS row with the resistors and the hold group; a band of one M4 bus per net; and the PMOS row
+under the VDD tap strip. The floorplan is given below.
 
 | band | content |
 |---|---|
-| NMOS row | minv_n, minvfs_n, mtail, rl, rf2, rf1, dummy, m1 half, dummy A B B A dummy, m1 half, dummy, mfs_n, mrhold, mchold |
-| bus band | IN G2EN MID tail REF OUT hd a FS EN enb fsb VDD, 0.8 um pitch on M4 |
-| PMOS row | minv_p, minvfs_p, mhdr, mp2, mp1, mpu in the VDD n-well; mfs_p in its own n-well tapped to OUT |
+| NMOS row | minv_n, minvfs_n, mtail, rl, rf2, rf1, dummy, m1 half, dummy A B B A dummy, m1 half, dummy, then mchold, mfs_p, mfs_n, mrhold |
+| bus band | IN G2EN MID tail OUT hd a FS EN enb fsb VDD, 0.8 um pitch on M4 |
+| PMOS row | minv_p, minvfs_p, mhdr, mp2, mp1, mpu in the VDD n-well |
 
-M1 is drawn in two equal halves about the common-centroid pair, so the pair and M1 share one
-centroid, and each matched array ends in a dummy at both sides. Every port is labelled on metal
-in the top cell. The cell measures 87.85 um x 30.98 um, of which the 18 fingers of the 5 um wide
-header set the width. tests/test_layout_sky130.py builds it at the committed design, at both ends
-of the search space, with every size at the layout's least, and with both sizing faults, and runs
-signoff's drc and lvs on each.
+M1 is drawn in two equal halves about the common-centroid pair, and both are centred on one
+line, so the pair and M1 share one centroid. Each matched array ends in a dummy at both sides.
+mfs_p sits in the NMOS row in its own n-well tapped to OUT, and REF runs on one local M2 track
+(section 7.1). Every port is labelled on metal in the top cell, REF on that M2 track and the
+others on their M4 buses. The cell measures 86.77 um x 30.27 um (2655 um2), and the 18 fingers
+of the 5 um wide header set its width. Text marks on 83/44 name every device for
+layout/structure.py, which finds M1, m2a and m2b on one centroid, a dummy 1.38 um from each end
+of each matched array and a closed ring about all 85 gates. tests/test_layout_sky130.py builds
+the cell at the committed design, at both ends of the search space, with every size at the
+layout's least, and with both sizing faults, and runs signoff's drc and lvs on each.
 
 ## 10. After extraction
 
-The figures below are from `signoff run -v signoff/tia_sky130.toml` on the working tree that
-became the commit merging the layout (`parasitics = "rc"`: 215.3 fF and 2861 resistors of
+The figures below are from `signoff run -v -j 4 signoff/tia_sky130.toml` on the layout of the
+commit that merged the local REF wiring (`parasitics = "rc"`: 206.6 fF and 2692 resistors of
 wiring). drc (the KLayout deck and Magic's full rules), lvs and pex pass. The table gives the
 worst value of each row over the seven corners, or over the 30 mismatch samples at tt, beside
 the schematic's (section 6).
@@ -313,50 +317,53 @@ the schematic's (section 6).
 | row | extracted | where | schematic | limit |
 |---|---|---|---|---|
 | zt | 60.53 dBohm | ss_hot_rlow | 59.91 dBohm | >= 54 |
-| bw | 1.791 GHz | ss_hot_rhigh | 2.441 GHz | >= 1.2 |
+| bw | 1.802 GHz | ss_hot_rhigh | 2.441 GHz | >= 1.2 |
 | noise | 0.283 uA | ss_hot_rlow | 0.330 uA | <= 0.8 |
 | idd | 3.98 mA | ff_cold_rlow | 4.86 mA | <= 8 |
 | idd_off | 0.073 uA | fs | 0.059 uA | <= 10 |
-| peaking | 0.94 dB | ff_cold_rhigh | 0.55 dB | <= 1.5 |
-| overshoot | 13.39 % | ff_cold_rhigh | 10.55 % | <= 25 |
-| settle | 17.503 ns | ss_hot_rhigh | 17.235 ns | <= 30 |
-| zt_mismatch | 62.05 dBohm | tt, sample 28 | 61.55 dBohm | >= 54 |
-| bw_mismatch | 2.179 GHz | tt, sample 25 | 2.997 GHz | >= 1.2 |
-| peaking_mismatch | 0.65 dB | tt, sample 26 | 0.32 dB | <= 1.5 |
-| overshoot_mismatch | 11.13 % | tt, sample 26 | 8.37 % | <= 25 |
-| bw_ratio (stretch) | 1.294 | ss_hot_rlow | 1.486 | >= 1.5 |
+| peaking | 0.89 dB | ff_cold_rhigh | 0.55 dB | <= 1.5 |
+| overshoot | 13.06 % | ff_cold_rhigh | 10.55 % | <= 25 |
+| settle | 17.596 ns | ss_hot_rhigh | 17.235 ns | <= 30 |
+| zt_mismatch | 62.11 dBohm | tt, sample 12 | 61.55 dBohm | >= 54 |
+| bw_mismatch | 2.195 GHz | tt, sample 22 | 2.997 GHz | >= 1.2 |
+| peaking_mismatch | 0.59 dB | tt, sample 7 | 0.32 dB | <= 1.5 |
+| overshoot_mismatch | 10.67 % | tt, sample 29 | 8.37 % | <= 25 |
+| bw_ratio (stretch) | 1.306 | ss_hot_rlow | 1.486 | >= 1.5 |
 
-Every binding row is met after extraction. Extraction takes 27 % of the bandwidth at
-ss_hot_rhigh, far more than the 7.4 % of SG13G2 that the pick rule assumed (section 5); with 27 %
-the rule still picks trial 129 among the trials that pass the crossing. The bus band and the
-risers put 62.5 fF of wiring on OUT in the layout of the earlier trial-191 sizing (its report of
-the layout work), against 50 fF of load. zt rises by 0.5 dB and idd falls by 18 % because Magic's
-resistance extraction adds 18 to 31 ohm at each res_high_po terminal in series with the device,
-whose model already holds its heads (372 ohm um in the fit of section 1); whether that is counted
-twice was not settled. The peaking rises by 0.4 dB and the least bw_ratio falls from 1.486 to
-1.294; which node's wiring does that was not separated.
+Every binding row is met after extraction. Extraction takes 26 % of the bandwidth at
+ss_hot_rhigh, far more than the 7.4 % of SG13G2 that the pick rule assumed (section 5); with
+26 % the rule still picks trial 129 among the trials that pass the crossing. OUT carries 55.7 fF
+of wiring, more than its 50 fF load, because every terminal reaches its M4 bus through a riser
+and every bus runs the width of the cell. zt rises by 0.6 dB and idd falls by 18 % because
+Magic's resistance extraction adds 18 to 31 ohm at each res_high_po terminal in series with the
+device, whose model already holds its heads (372 ohm um in the fit of section 1); whether that
+is counted twice was not settled. The peaking rises by 0.3 dB and the least bw_ratio falls
+from 1.486 to 1.306; which node's wiring does that was not separated.
 
 ## 11. Cost of the common-centroid input device
 
 M1's two halves sit one at each side of the pair, so that M1 and the pair share one centroid.
 The variant layout/sky130/m1_one_array.patch draws the two halves side by side left of the pair
-instead, with the same dummies, and was built and extracted in a copy of the tree (drc, lvs and
-pex pass; 84.97 um x 31.07 um, as the committed layout). The table below gives the ac bench on
+instead, with the same dummies. It was built and extracted in a copy of the tree (drc, lvs and
+pex pass; 86.77 um x 30.27 um, as the committed layout). The table below gives the ac bench on
 each extraction at the seven corners (`signoff sim signoff/tia_sky130.toml ac --samples 0`, one
-run each, on the sizes of this commit).
+run each, on the tree of the commit that merged the local REF wiring).
 
-| corner | bw, common centroid (GHz) | bw, one array (GHz) | cost | bw_ratio, common centroid | bw_ratio, one array |
+| corner | bw, common centroid (GHz) | bw, one array (GHz) | difference | bw_ratio, common centroid | bw_ratio, one array |
 |---|---|---|---|---|---|
-| tt | 2.209 | 2.214 | 0.25 % | 1.388 | 1.375 |
-| ss_hot_rhigh | 1.791 | 1.795 | 0.22 % | 1.356 | 1.344 |
-| ss_hot_rlow | 2.025 | 2.029 | 0.21 % | 1.294 | 1.283 |
-| ff_cold_rlow | 2.695 | 2.702 | 0.28 % | 1.413 | 1.399 |
-| ff_cold_rhigh | 2.394 | 2.401 | 0.28 % | 1.491 | 1.474 |
-| sf | 2.219 | 2.225 | 0.26 % | 1.385 | 1.372 |
-| fs | 2.195 | 2.200 | 0.23 % | 1.390 | 1.376 |
+| tt | 2.223 | 2.218 | +0.24 % | 1.405 | 1.395 |
+| ss_hot_rhigh | 1.802 | 1.798 | +0.25 % | 1.371 | 1.361 |
+| ss_hot_rlow | 2.036 | 2.031 | +0.26 % | 1.306 | 1.298 |
+| ff_cold_rlow | 2.710 | 2.704 | +0.21 % | 1.430 | 1.420 |
+| ff_cold_rhigh | 2.410 | 2.405 | +0.21 % | 1.512 | 1.500 |
+| sf | 2.232 | 2.227 | +0.22 % | 1.402 | 1.392 |
+| fs | 2.209 | 2.204 | +0.25 % | 1.406 | 1.396 |
 
-The split costs a quarter of a percent of bandwidth at every corner, and zt moves by under
-0.01 dB. With the split, bw_ratio is 0.011 to 0.017 higher and the peaking 0.01 to 0.03 dB lower.
+On this layout the split costs no bandwidth: the common-centroid layout is a quarter of a
+percent faster, zt agrees within 0.001 dB and the peaking within 0.001 dB. On the earlier
+layout, with REF on an M4 bus, the same comparison went the other way by about the same amount
+(1.791 against 1.795 GHz at ss_hot_rhigh). The input device's placement therefore moves the
+bandwidth by less than 0.3 % either way, within what the routing of the other nets moves it.
 
 ## 12. Faults and crossings after extraction
 
@@ -366,30 +373,33 @@ touches (netlist and layout for the sizing faults). The table below gives what e
 | fault | edit | row | figure left | result |
 |---|---|---|---|---|
 | rf1_half | a second equal res_high_po bar in parallel with Rf1 | zt | 59.96 dBohm at ss_hot_rlow | escaped |
-| gm2_quarter | pair fingers 3.76 to 0.94 um, ng and units kept | bw | 1.491 GHz at ss_hot_rhigh | escaped |
+| gm2_quarter | pair fingers 3.76 to 0.94 um, ng and units kept | bw | 1.487 GHz at ss_hot_rhigh | escaped |
 | sequencer_skip_fs | the sequencer skips its fast-settle window | settle | no settle value in 7 of 7 runs | caught |
-| rf_open | Rf1's end at IN left off the IN bus in the layout script | lvs | (added after this run) | |
 
 Both sizing faults escape because the design holds wide margins on zt and bw; it is not bent to
-catch them, and both stand in signoff/pending with these figures (design review R24).
+catch them, and both stand in signoff/pending with these figures (design review R24). rf_open
+(Rf1's end at IN left off the IN bus in the layout script, tests/faults/rf_open_sky130.patch)
+was added after that run and is judged by lvs in CI's run.
 
 The op, ac and enable benches ran once on the extraction at the crossings, as in section 7
 (`signoff sim signoff/tia_sky130.toml BENCH --samples 0` with the same `--corner` and `--at`
-options, without `--schematic`). Every binding row is met there, as the table below shows.
+options, without `--schematic`; the settle figures are those of section 7.1). Every binding row
+is met there, as the table below shows.
 
 | crossing | zt (dBohm) | bw (GHz) | noise (uA) | idd (mA) | idd_off (uA) | peak (dB) | overshoot (%) | settle (ns) | bw_ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| ss, -40 C, 1.62 V, res high | 63.11 | 2.078 | 0.200 | 1.95 | 0.0001 | 0.56 | 10.0 | 17.55 | 1.335 |
-| ss, -40 C, 1.98 V, res high | 63.61 | 2.332 | 0.222 | 3.06 | 0.0002 | 1.43 | 16.5 | 17.42 | 1.437 |
-| ss, -40 C, 1.62 V, res low | 60.45 | 2.368 | 0.247 | 2.23 | 0.0001 | 0.33 | 8.3 | 17.53 | 1.279 |
-| ss, -40 C, 1.98 V, res low | 60.94 | 2.629 | 0.274 | 3.53 | 0.0002 | 0.90 | 13.2 | 17.41 | 1.373 |
-| ff, 85 C, 1.62 V, res low | 60.75 | 2.152 | 0.273 | 2.67 | 2.16 | 0.11 | 6.0 | 17.41 | 1.296 |
-| ff, 85 C, 1.62 V, res high | 63.45 | 1.894 | 0.221 | 2.33 | 2.16 | 0.25 | 7.5 | 17.42 | 1.361 |
+| ss, -40 C, 1.62 V, res high | 63.11 | 2.091 | 0.209 | 1.95 | 0.0001 | 0.53 | 9.7 | 17.68 | 1.350 |
+| ss, -40 C, 1.98 V, res high | 63.61 | 2.350 | 0.222 | 3.06 | 0.0002 | 1.38 | 16.2 | 17.49 | 1.457 |
+| ss, -40 C, 1.62 V, res low | 60.45 | 2.381 | 0.247 | 2.23 | 0.0001 | 0.31 | 8.1 | 17.66 | 1.292 |
+| ss, -40 C, 1.98 V, res low | 60.93 | 2.647 | 0.273 | 3.53 | 0.0002 | 0.86 | 12.9 | 17.47 | 1.390 |
+| ff, 85 C, 1.62 V, res low | 60.74 | 2.162 | 0.273 | 2.67 | 2.16 | 0.09 | 5.8 | 17.48 | 1.308 |
+| ff, 85 C, 1.62 V, res high | 63.45 | 1.903 | 0.221 | 2.33 | 2.16 | 0.22 | 7.3 | 17.50 | 1.375 |
 
-The peaking at ss, -40 C, 1.98 V with the resistors high, 1.43 dB, is 0.07 dB under the row:
+The peaking at ss, -40 C, 1.98 V with the resistors high, 1.38 dB, is 0.12 dB under the row:
 this crossing, outside the seven corners, is where the design has least room. On the layout of
 the earlier trial-191 sizing the enable bench failed at ss, -40 C, 1.62 V (REF 1.6 % short of its
-final value when FS fell); on this sizing it settles there in 17.55 ns, 0.5 ns after FS falls.
+final value when FS fell); on this sizing and layout it settles there, with REF still 0.9 %
+short when FS falls (section 7.1).
 
 ## 13. Kit and tools behind the figures
 
@@ -400,9 +410,13 @@ that the search draws (`saunter table --kit sky130 --w 1.38`).
 
 ## 14. Not done here
 
-- The layout, DRC, LVS and every row after extraction (part 2). The 7.4 % extraction loss of the
-  pick rule is SG13G2's.
+- The LEF view and the rebuilt check (a later step); both stand in signoff/pending.
+- The search assumed SG13G2's 7.4 % extraction loss; the SKY130 layout costs 26 %. The search was
+  not run again with a SKY130 margin, and the layout's wiring on OUT was not reduced.
+- Whether Magic's extraction counts the res_high_po heads twice (section 10) was not settled.
 - The noise closed form uses the long-channel channel-noise estimate; no comparison against a
   short-channel expression was made.
-- The crossings and the fast-settle sizing ran once, outside CI.
+- The crossings, the tail comparison and the fast-settle sizing ran once, outside CI.
 - The n-well of mfs_p at OUT adds a junction to the substrate that the schematic does not model.
+- At four of the six crossings REF is still outside its band when FS falls and enters it through
+  the charge the gate leaves (section 7.1); the window has little margin there.
