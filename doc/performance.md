@@ -82,5 +82,9 @@ runs of each `signoff sim` call are given below.
 
 The whole command took 97.8 s of wall time and 239.9 s of user time (/usr/bin/time); the two
 calls were not timed apart. One run with these options multiplied samples
-by corners (design review R14) would have been 40 samples at five corners, 200 ac runs. Not
-measured: the same command on two cores, as CI has, and on SKY130.
+by corners (design review R14) would have been 40 samples at five corners, 200 ac runs.
+
+The same command ran again in the fresh clone of commit 3d6815e that CI's measurement of
+doc/ci-budget.md had just set up and tested, pinned to two cores (`taskset -c 0,1`) with the
+rest of the machine idle. It used the extraction, as above, and took 169.4 s of wall time and
+300.2 s of user time. Not measured: the command on SKY130.
