@@ -206,7 +206,7 @@ process per corner per batch; the supply current 8 mA at the worst corner.
 | 4 | `saunter size tia`: pre-design, closed forms against ngspice, batched search, rf1_half, gm2_quarter | built |
 | 4b | bandwidth-extension study on SG13G2, three attempts toward bw_ratio 1.5, the committed design from a Pareto table, gm2_quarter drawn and caught, the crossings, the review table | built; bw_ratio out of reach in this cell (signoff/pending) |
 | 5 | SKY130 block through layout and sign-off | built; LEF view and two escaping sizing faults open (signoff/pending) |
-| 6 | `saunter verify`, verify_fast_corner, the layout structure check, rf_open | built on SG13G2; SKY130's structure check waits for device marks in its layout |
+| 6 | `saunter verify`, verify_fast_corner, the layout structure check, rf_open | built on both kits |
 | 7 | views: LEF, symbol, Verilog-A, datasheets | to come |
 | 8 | `saunter size ctle` and the stretch rows (bw_ratio, ctle_boost, eye) | to come |
 | 9 | next release: CTLE layout, limiting amplifier, gm2 trim DAC, 100 fF and 300 fF photodiodes | to come |
