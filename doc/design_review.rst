@@ -226,8 +226,8 @@ repository shows.
      - serious
      - Part 1 set ``layout = ""`` and left the drc, lvs, pex, lef, rebuilt and fault rows out of
        signoff/pending while the lock kept them. Part 2 draws the layout
-       (layout/sky130/tia.tcl), lists the three faults, and keeps only the lef and rebuilt rows
-       pending until the views step.
+       (layout/sky130/tia.tcl) and lists four faults. The lef and rebuilt rows stay pending
+       until the views step, and rf1_half and gm2_quarter, which escape, with their figures.
      - ``signoff run signoff/tia_sky130.toml`` in every CI run on the extracted layout;
        tests/test_layout_sky130.py
    * - R24
