@@ -41,7 +41,7 @@ def sample_picks(name, samples, kind="layout"):
 
 def test_hand_picked_worst_of_the_signoff_run():
     # signoff_sg13g2/values.csv is the spec part of `signoff run signoff/tia_sg13g2.toml` on the
-    # committed design after extraction. Its bw lines, read by hand:
+    # committed design after extraction. Its bw lines, as the file holds them:
     #   tt 3.52313, ss_hot_rhigh 2.75711, ss_hot_rlow 3.024, ff_cold_rlow 4.37469,
     #   ff_cold_rhigh 3.98358, sf 3.49613, fs 3.56932 GHz
     # bw is a min row, so the worst is the least, 2.75711 GHz at ss_hot_rhigh; the greatest,

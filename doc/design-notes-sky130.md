@@ -37,11 +37,11 @@ src/saunter/kits.py (358 ohm/sq, 0.083 um width bias, 372 ohm um of heads).
 
 ### 1.1 The resistive tail
 
-At 1.8 V a saturated tail fits above the pair, so both tails were sized by hand and compared on
-the schematic. The saturated tail (designs/sky130/attempts/current_source_tail.json) mirrors a
+At 1.8 V a saturated tail can fit above the pair, so both tails were given fixed sizings outside
+the search and compared on the schematic. The saturated tail (designs/sky130/attempts/current_source_tail.json) mirrors a
 bias branch whose current a 0.35 um x 10 um res_high_po sets from hd, with G2EN switching the
 branch; the resistive tail is mtail in deep triode with its gate on G2EN, as on SG13G2. Both
-files share M1, the load, the feedback and the mirror of the hand sizing of commit 01fa000. The
+files share M1, the load, the feedback and the mirror of the fixed sizing of commit 01fa000. The
 table below gives the worst figure of each over the seven corners (`signoff sim
 signoff/tia_sky130.toml ac` and `op` with `--schematic --samples 0`, on configurations naming each
 file's netlist).
