@@ -14,7 +14,7 @@ SAUNTER = $(PYTHON) -m saunter.cli
 # The venv is made only when PYTHON is the default one inside it.
 PYDEPS := $(if $(filter .venv/bin/python,$(PYTHON)),venv)
 
-.PHONY: venv netlists gds gds-sg13g2 gds-sky130 pytest signoff test demo clean rtl rtl-test tables bench-table bench-search study
+.PHONY: venv netlists gds gds-sg13g2 gds-sky130 views-lef pytest signoff test demo clean rtl rtl-test tables bench-table bench-search study
 
 venv: .venv/.installed
 .venv/.installed: pyproject.toml constraints.txt
@@ -42,6 +42,22 @@ build/gds/tia_sky130.gds: layout/sky130/tia.tcl designs/sky130/tia.json src/saun
 	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sky130/tia.tcl </dev/null >$(@D)/tia_sky130.log 2>&1 \
 	  || { tail -5 $(@D)/tia_sky130.log >&2; exit 1; }
 	grep '^tia.tcl: wrote' $(@D)/tia_sky130.log
+
+# LEF abstracts, written by Magic from the built GDS. The first line names the command, with
+# $PDK_ROOT unexpanded, so the file is the same wherever the kits are installed.
+views-lef: build/lef/tia_sg13g2.lef build/lef/tia_sky130.lef
+
+# The kit's ihp-sg13g2-GDS.tech has no lef section, so Magic would write no PIN or OBS layers
+# with it. The magicrc's ihp-sg13g2.tech is loaded instead, and lef.tcl reads the GDS readonly.
+lef_magicrc_sg13g2 = ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+lef_magicrc_sky130 = sky130A/libs.tech/magic/sky130A.magicrc
+lef_command = GDS=$< OUT=$@ magic -dnull -noconsole -rcfile $$PDK_ROOT/$(lef_magicrc_$*) views/lef.tcl
+
+build/lef/tia_%.lef: build/gds/tia_%.gds views/lef.tcl
+	mkdir -p $(@D)
+	$(lef_command) </dev/null >$(@D)/tia_$*.log 2>&1 || { tail -5 $(@D)/tia_$*.log >&2; exit 1; }
+	grep '^lef.tcl: wrote' $(@D)/tia_$*.log
+	sed -i '1i # written by make views-lef: $(lef_command)' $@
 
 # gm/ID, fT and Cgg tables of both kits at every corner, on a grid small enough for CI
 # (50 mV in VGS, 100 mV in VDS, three lengths); `saunter table --kit KIT` alone gives the full one.
