@@ -14,7 +14,8 @@ SAUNTER = $(PYTHON) -m saunter.cli
 # The venv is made only when PYTHON is the default one inside it.
 PYDEPS := $(if $(filter .venv/bin/python,$(PYTHON)),venv)
 
-.PHONY: venv netlists gds gds-sg13g2 gds-sky130 views-lef pytest signoff test demo clean rtl rtl-test tables bench-table bench-search study
+.PHONY: venv netlists gds gds-sg13g2 gds-sky130 views views-lef pytest signoff test demo clean rtl rtl-test tables \
+        bench-table bench-search study model model-params model-check
 
 venv: .venv/.installed
 .venv/.installed: pyproject.toml constraints.txt
@@ -42,6 +43,9 @@ build/gds/tia_sky130.gds: layout/sky130/tia.tcl designs/sky130/tia.json src/saun
 	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sky130/tia.tcl </dev/null >$(@D)/tia_sky130.log 2>&1 \
 	  || { tail -5 $(@D)/tia_sky130.log >&2; exit 1; }
 	grep '^tia.tcl: wrote' $(@D)/tia_sky130.log
+
+# Views of the cell: LEF, the symbol's test netlists and the compiled model.
+views: views-lef model
 
 # LEF abstracts, written by Magic from the built GDS. The first line names the command, with
 # $PDK_ROOT unexpanded, so the file is the same wherever the kits are installed.
@@ -94,6 +98,21 @@ study: $(PYDEPS)
 	$(PYTHON) -m saunter.study --design designs/sg13g2/tia.json --stamp build/gds/tia_sg13g2.stamp \
 	  --extracted build/signoff/tia_sg13g2/netlists/tia_sg13g2.spice --out build/study/bw
 
+# The Verilog-A model: compiled into build/, fitted to the last `signoff run` of each kit
+# (model-params, by hand after a re-sizing; commit the parameters), and held against it
+# (model-check, in make test).
+KITS := sg13g2 sky130
+model: build/veriloga/tia.osdi
+build/veriloga/tia.osdi: views/veriloga/tia.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
+model-params: $(PYDEPS)
+	for kit in $(KITS); do $(PYTHON) -m saunter.model fit --kit $$kit; done
+
+model-check: $(PYDEPS) model
+	for kit in $(KITS); do $(PYTHON) -m saunter.model check --kit $$kit; done
+
 pytest: $(PYDEPS)
 	$(PYTHON) -m pytest -q tests
 
@@ -125,11 +144,12 @@ build/rtl/sequencer.so: rtl/sequencer.v
 stage = status=0; $(MAKE) --no-print-directory $2 || status=$$?; echo "stage $1: $$SECONDS s"; exit $$status
 
 test:
-	$(call stage,build,netlists gds rtl)
+	$(call stage,build,netlists gds rtl views)
 	$(call stage,tables,tables)
 	$(call stage,rtl-test,rtl-test)
 	$(call stage,pytest,pytest)
 	$(call stage,signoff,signoff)
+	$(call stage,model-check,model-check)
 
 # The SG13G2 core at tt, simulated by signoff on the extracted netlist.
 demo: netlists gds

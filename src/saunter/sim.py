@@ -149,12 +149,14 @@ def errors(log):
             if _ERROR.search(line) and not _MEASURE_ERROR.match(line) and not _FAILED.match(line)]
 
 
-def run(deck, corner="tt", kit="sg13g2", cells=(), params=None, folder=None, spec=None, base=None, timeout=900):
+def run(deck, corner="tt", kit="sg13g2", cells=(), params=None, folder=None, spec=None, base=None, timeout=900,
+        init=()):
     """Run deck (a Path, or deck text) at corner in a new run folder and return its Result.
 
     folder: the parent of the run folder (default build/sim under the project).
     cells: netlist files whose subcircuits replace the deck's own copies.
     params: more .param lines, after the corner's.
+    init: more .spiceinit lines, such as a model's osdi command.
     """
     if shutil.which("ngspice") is None:
         raise SimError("ngspice is not on PATH")
@@ -165,7 +167,7 @@ def run(deck, corner="tt", kit="sg13g2", cells=(), params=None, folder=None, spe
     parent = Path(folder) if folder else kits.ROOT / "build" / "sim"
     parent.mkdir(parents=True, exist_ok=True)
     where = Path(tempfile.mkdtemp(prefix=f"{stem}_{c.name}_", dir=parent))
-    (where / ".spiceinit").write_text(kits.spiceinit(kit))
+    (where / ".spiceinit").write_text(kits.spiceinit(kit) + "".join(f"{line}\n" for line in init))
     (where / "deck.sp").write_text(text)
     try:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=where, capture_output=True, text=True,

@@ -625,7 +625,50 @@ It was checked again on the committed design with the pair at 0.5, 0.76, 1.0, 1.
 The committed design's own gm2_quarter (fingers of 0.76 um) was built, extracted and simulated
 by the faults check of section 9, and is clean in `signoff run --only drc,lvs` on a copy.
 
-## 12. Kit and tools behind the figures
+## 12. Behavioural model against the extraction
+
+The Verilog-A model views/veriloga/tia.va holds the block as a two-pole transimpedance for each
+state of G2EN, an input noise current whose density is white plus a term rising as f^2, the
+supply current, the output's DC level, and REF as OUT low-passed with the hold's time constant.
+`python -m saunter.model fit --kit sg13g2` fitted views/veriloga/tia_sg13g2.params to the extraction
+of `signoff run -v signoff/tia_sg13g2.toml` on the committed design (tree of commit adb6710, run on
+2026-12-22). The fitted values are given below.
+
+| parameter | G2EN high | G2EN low |
+|---|---|---|
+| zt (ohm) | 735.2 | 616.0 |
+| f0 (GHz) | 3.185 | 3.716 |
+| Q | 0.799 | 0.548 |
+
+The input noise density is sqrt(2.673e-23 + 4.879e-42 f^2) A/sqrt(Hz), fitted
+from 100 MHz to bw. OUT sits at 0.677 V and IN at 0.677 V. The hold's time constant is
+310 ns with FS low and 1.23 ns with FS high, each from the -3 dB
+frequency of v(REF)/v(OUT).
+
+`python -m saunter.model check --kit sg13g2` ran the ac and op benches on the model at tt and
+compared them with the same run's spec/values.csv, its step response and its noise density.
+The result is given below.
+
+| figure | model | extraction | unit | difference | tolerance | result |
+|---|---|---|---|---|---|---|
+| zt_dbohm | 57.328 | 57.323 | dBohm | +0.005 | 0.2 dBohm | met |
+| bw_ghz | 3.5444 | 3.5231 | GHz | +0.60 % | 5 % | met |
+| peak_db | 0.20993 | 0.25347 | dB | -0.044 | 0.3 dB | met |
+| in_rms_ua | 0.40442 | 0.40559 | uA | -0.29 % | 10 % | met |
+| bw_ratio | 1.3067 | 1.2842 |  | +1.76 % | 5 % | met |
+| idd_ma | 1.8229 | 1.8229 | mA | -0.00 % | 5 % | met |
+| idd_off_ua | 0.0043281 | 0.0043281 | uA | -0.00 % | 5 % | met |
+| step_mv | -7.3518 | -7.3369 | mV | -0.20 % | 5 % | met |
+| density_100mhz | 5.1746 | 5.2216 | pA/rtHz | -0.90 % | 10 % | met |
+| density_half_bw | 6.4712 | 6.4706 | pA/rtHz | +0.01 % | 10 % | met |
+| density_bw | 9.3407 | 9.3496 | pA/rtHz | -0.10 % | 10 % | met |
+
+The model leaves out every corner but tt, mismatch, the dependence on cpd and cload (the fit
+holds only for 150 fF and 50 fF), the input impedance (IN is a 1 ohm resistor to its DC level),
+the output impedance (1 ohm), large-signal limits, the enable transient beyond REF's hold, and
+the flicker noise below 100 MHz. Without it in_rms on the model is 0.3 % under the extraction's.
+
+## 13. Kit and tools behind the figures
 
 Every figure in these notes comes from the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, whose
 CHANGELOG.md opens with "[Unreleased] - 2024-10-14", with the MOS corner library
@@ -634,7 +677,7 @@ CHANGELOG.md opens with "[Unreleased] - 2024-10-14", with the MOS corner library
 sg13g2_moslv_mod.lib: 124c48af28aee8f4788170b50dbb4d798e7d830c6bb37516f749e16f676fa9db), run
 with ngspice 45, KLayout 0.30.8, Magic 8.3.629, Netgen 1.5.321 and signoff 1.6c.
 
-## 13. Not done here
+## 14. Not done here
 
 No trim of gm2. Mismatch is not part of the sizing search; the 30 samples at tt are simulated by
 signoff on the extracted netlist, and none ran at ff_cold_rhigh, where gm2 is largest (review

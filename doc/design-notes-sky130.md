@@ -401,16 +401,58 @@ the earlier trial-191 sizing the enable bench failed at ss, -40 C, 1.62 V (REF 1
 final value when FS fell); on this sizing and layout it settles there, with REF still 0.9 %
 short when FS falls (section 7.1).
 
-## 13. Kit and tools behind the figures
+## 13. Behavioural model against the extraction
+
+The Verilog-A model views/veriloga/tia.va holds the block as a two-pole transimpedance for each
+state of G2EN, an input noise current whose density is white plus a term rising as f^2, the
+supply current, the output's DC level, and REF as OUT low-passed with the hold's time constant.
+`python -m saunter.model fit --kit sky130` fitted views/veriloga/tia_sky130.params to the extraction
+of `signoff run -v signoff/tia_sky130.toml` on the committed design (tree of commit adb6710, run on
+2026-12-22). The fitted values are given below.
+
+| parameter | G2EN high | G2EN low |
+|---|---|---|
+| zt (ohm) | 1301.6 | 1067.9 |
+| f0 (GHz) | 1.953 | 2.344 |
+| Q | 0.846 | 0.517 |
+
+The input noise density is sqrt(1.556e-23 + 7.638e-42 f^2) A/sqrt(Hz), fitted
+from 100 MHz to bw. OUT sits at 1.011 V and IN at 1.010 V. The hold's time constant is
+749 ns with FS low and 0.52 ns with FS high, each from the -3 dB
+frequency of v(REF)/v(OUT).
+
+`python -m saunter.model check --kit sky130` ran the ac and op benches on the model at tt and
+compared them with the same run's spec/values.csv, its step response and its noise density.
+The result is given below.
+
+| figure | model | extraction | unit | difference | tolerance | result |
+|---|---|---|---|---|---|---|
+| zt_dbohm | 62.29 | 62.28 | dBohm | +0.010 | 0.2 dBohm | met |
+| bw_ghz | 2.2624 | 2.2228 | GHz | +1.78 % | 5 % | met |
+| peak_db | 0.41108 | 0.52999 | dB | -0.119 | 0.3 dB | met |
+| in_rms_ua | 0.24884 | 0.25155 | uA | -1.08 % | 10 % | met |
+| bw_ratio | 1.4343 | 1.4046 |  | +2.11 % | 5 % | met |
+| idd_ma | 2.8667 | 2.8667 | mA | +0.00 % | 5 % | met |
+| idd_off_ua | 0.018559 | 0.018559 | uA | -0.00 % | 5 % | met |
+| step_mv | -13.016 | -12.977 | mV | -0.30 % | 5 % | met |
+| density_100mhz | 3.954 | 4.0848 | pA/rtHz | -3.20 % | 10 % | met |
+| density_half_bw | 4.9997 | 5.0019 | pA/rtHz | -0.04 % | 10 % | met |
+| density_bw | 7.2987 | 7.3173 | pA/rtHz | -0.25 % | 10 % | met |
+
+The model leaves out every corner but tt, mismatch, the dependence on cpd and cload (the fit
+holds only for 150 fF and 50 fF), the input impedance (IN is a 1 ohm resistor to its DC level),
+the output impedance (1 ohm), large-signal limits, the enable transient beyond REF's hold, and
+the flicker noise below 100 MHz. Without it in_rms on the model is 1.1 % under the extraction's.
+
+## 14. Kit and tools behind the figures
 
 The figures come from ngspice 45 with the sky130A continuous models under PDK_ROOT (sections
 `tt`, `ss`, `ff`, `sf`, `fs` and the res_high_po corners), `signoff` 1.6c and the Python packages
 of constraints.txt. The gm/ID tables of the pre-design were taken at the 1.38 um finger width
 that the search draws (`saunter table --kit sky130 --w 1.38`).
 
-## 14. Not done here
+## 15. Not done here
 
-- The LEF view and the rebuilt check (a later step); both stand in signoff/pending.
 - The search assumed SG13G2's 7.4 % extraction loss; the SKY130 layout costs 26 %. The search was
   not run again with a SKY130 margin, and the layout's wiring on OUT was not reduced.
 - Whether Magic's extraction counts the res_high_po heads twice (section 10) was not settled.
