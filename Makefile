@@ -14,7 +14,8 @@ SAUNTER = $(PYTHON) -m saunter.cli
 # The venv is made only when PYTHON is the default one inside it.
 PYDEPS := $(if $(filter .venv/bin/python,$(PYTHON)),venv)
 
-.PHONY: venv netlists gds gds-sg13g2 gds-sky130 pytest signoff test demo clean rtl rtl-test tables bench-table bench-search study
+.PHONY: venv netlists gds gds-sg13g2 gds-sky130 pytest signoff test demo clean rtl rtl-test tables bench-table bench-search study \
+  views-symbol
 
 venv: .venv/.installed
 .venv/.installed: pyproject.toml constraints.txt
@@ -77,6 +78,19 @@ study: $(PYDEPS)
 	test -f build/signoff/tia_sg13g2/netlists/tia_sg13g2.spice || { echo "run make signoff first: no extraction" >&2; exit 1; }
 	$(PYTHON) -m saunter.study --design designs/sg13g2/tia.json --stamp build/gds/tia_sg13g2.stamp \
 	  --extracted build/signoff/tia_sg13g2/netlists/tia_sg13g2.spice --out build/study/bw
+
+# Each kit's xschem symbol, netlisted through its test schematic. xschem exits 1 when HOME does
+# not exist and crashes when it is unset, so it runs in a fresh HOME of its own. The symbol finds
+# the cell netlist by its path from the folder xschem runs in, which must be this one.
+views-symbol:
+	mkdir -p build/xschem
+	home=$$(mktemp -d); mkdir -p $$home/.xschem; status=0; \
+	for kit in sg13g2 sky130; do \
+	  rm -f build/xschem/tia_$${kit}_top.spice; \
+	  HOME=$$home xschem -n -s -q -x -o build/xschem --tcl 'set undo_type memory' \
+	    tests/cases/xschem/tia_$${kit}_top.sch </dev/null || { status=$$?; echo "xschem failed on tia_$${kit}_top.sch" >&2; }; \
+	  test -f build/xschem/tia_$${kit}_top.spice || { status=1; echo "no build/xschem/tia_$${kit}_top.spice" >&2; }; \
+	done; rm -rf "$$home"; exit $$status
 
 pytest: $(PYDEPS)
 	$(PYTHON) -m pytest -q tests
