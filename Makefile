@@ -15,7 +15,7 @@ SAUNTER = $(PYTHON) -m saunter.cli
 PYDEPS := $(if $(filter .venv/bin/python,$(PYTHON)),venv)
 
 .PHONY: venv netlists gds gds-sg13g2 gds-sky130 views views-lef pytest signoff test demo clean rtl rtl-test tables \
-        bench-table bench-search study model model-params model-check
+        bench-table bench-search study model model-params model-check views-symbol
 
 venv: .venv/.installed
 .venv/.installed: pyproject.toml constraints.txt
@@ -45,7 +45,7 @@ build/gds/tia_sky130.gds: layout/sky130/tia.tcl designs/sky130/tia.json src/saun
 	grep '^tia.tcl: wrote' $(@D)/tia_sky130.log
 
 # Views of the cell: LEF, the symbol's test netlists and the compiled model.
-views: views-lef model
+views: views-lef views-symbol model
 
 # LEF abstracts, written by Magic from the built GDS. The first line names the command, with
 # $PDK_ROOT unexpanded, so the file is the same wherever the kits are installed.
@@ -112,6 +112,19 @@ model-params: $(PYDEPS)
 
 model-check: $(PYDEPS) model
 	for kit in $(KITS); do $(PYTHON) -m saunter.model check --kit $$kit; done
+
+# Each kit's xschem symbol, netlisted through its test schematic. xschem exits 1 when HOME does
+# not exist and crashes when it is unset, so it runs in a fresh HOME of its own. The symbol finds
+# the cell netlist by its path from the folder xschem runs in, which must be this one.
+views-symbol:
+	mkdir -p build/xschem
+	home=$$(mktemp -d); mkdir -p $$home/.xschem; status=0; \
+	for kit in sg13g2 sky130; do \
+	  rm -f build/xschem/tia_$${kit}_top.spice; \
+	  HOME=$$home xschem -n -s -q -x -o build/xschem --tcl 'set undo_type memory' \
+	    tests/cases/xschem/tia_$${kit}_top.sch </dev/null || { status=$$?; echo "xschem failed on tia_$${kit}_top.sch" >&2; }; \
+	  test -f build/xschem/tia_$${kit}_top.spice || { status=1; echo "no build/xschem/tia_$${kit}_top.spice" >&2; }; \
+	done; rm -rf "$$home"; exit $$status
 
 pytest: $(PYDEPS)
 	$(PYTHON) -m pytest -q tests
