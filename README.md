@@ -12,7 +12,7 @@ Two commands take a fresh clone to a tested build. Both run from the repository'
 | command | what it needs | what it does | time on 2 cores |
 |---|---|---|---|
 | `make venv` | Python 3.11 with venv | makes `.venv` and installs the package with its test extra at the versions of `constraints.txt` | about 35 s |
-| `make test` | the tools below, `PDK_ROOT` (the Makefile sets `/opt/pdk` where it is unset) | netlists, both kits' layouts, the sequencer model, tables, the Icarus bench, pytest, then `signoff run` on every configuration | about 41 min (doc/ci-budget.md) |
+| `make test` | the tools below, `PDK_ROOT` (the Makefile sets `/opt/pdk` where it is unset) | netlists, both kits' layouts and views, the sequencer model, tables, the Icarus bench, pytest, `signoff run` on every configuration, then the model check | about 41 min (doc/ci-budget.md) |
 
 `.ci/run` does both on a clean machine: it checks the tools below, installs with apt what apt
 serves (make, patch, gawk, Python 3.11, Icarus Verilog 12 or later, Verilator 5 or later, g++
@@ -25,6 +25,8 @@ because apt does not serve them:
 - KLayout 0.30.8, with the IHP SG13G2 (`ihp-sg13g2`) and SKY130 (`sky130A`) kits under `PDK_ROOT`
 - Magic 8.3.629 and Netgen 1.5.321, which `signoff` runs for extraction and LVS
 - `signoff` 1.6c, the machine's sign-off command
+- xschem 3.4.7, and openvaf, which prints no version and is pinned by the sha256 of its binary
+  (586c5269d051d3748760294f2751f69f8b6f43a95cefc5dd5096bd818985badb)
 
 The Python packages are pinned in `constraints.txt`. The seeded searches behind `designs/`
 depend on the versions of optuna, numpy, scipy and spicelib, so a sizing file records the ones
@@ -43,9 +45,9 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 every check that failed stands in `signoff/pending`, the one list of rows, parts and faults not
 yet met or built; it exits 0, so a green `make test` is not a sign-off. `make signoff` (the last
 stage of `make test`) runs `signoff run` for the configuration of every locked limits file and
-prints that list. Today SG13G2 ends OPEN (its LEF view and the rf1_half fault stand open), and
-SKY130 meets every binding row after extraction, with its LEF view and the rf1_half and
-gm2_quarter faults standing open.
+prints that list. Today both kits meet every binding row after extraction and pass their lef
+and rebuilt checks, and end OPEN because the rf1_half fault escapes on both and gm2_quarter on
+SKY130. `make model-check` then holds the Verilog-A model against the same run (section 4).
 
 ## 3. Commands
 
@@ -146,14 +148,54 @@ status of each command is given below.
 | 2 | bad input: an option, a file, the kit or `PDK_ROOT` |
 | 3 | an unexpected error, printed with its traceback |
 
-## 4. Repository
+## 4. Views
+
+Each kit's cell comes with the views below, all under `views/`. `make views` rebuilds the LEF
+files and the symbols' test netlists of every kit with a layout, and compiles the model.
+
+| view | file | made by |
+|---|---|---|
+| LEF abstract | `views/lef/tia_KIT.lef` | `make views-lef`: Magic reads `build/gds/tia_KIT.gds` and writes `lef write`; the first line names the command |
+| xschem symbol | `views/xschem/tia_KIT.sym` | drawn; tests/test_xschem.py places it, netlists and simulates it |
+| Verilog-A model | `views/veriloga/tia.va` | written; openvaf compiles it into `build/veriloga/tia.osdi` (`make model`) |
+| model parameters | `views/veriloga/tia_KIT.params` | `python -m saunter.model fit --kit KIT` from the last `signoff run` (`make model-params`) |
+
+The LEF has a PIN for each port on the metal it is labelled on, and OBS for the rest of the
+cell's metal. IN, EN, FS and G2EN are inputs, OUT and REF outputs, VDD power and VSS ground.
+signoff's lef check holds it against the layout and its rebuilt check against a fresh build.
+
+The symbol's pins follow the cell's port order (IN OUT REF EN FS G2EN VDD VSS). Its
+`spice_sym_def` includes the cell's netlist, so xschem writes no empty subcircuit of the same
+name.
+
+The model is one module (`tia`) for both kits. A parameters file defines the subcircuit
+`tia_KIT` with the cell's pins on the model, so it takes the cell's place in a deck. To use it,
+the OSDI file is loaded before the netlist is read, either in `.spiceinit`
+
+    osdi /path/to/build/veriloga/tia.osdi
+
+or in the netlist as `pre_osdi` in a `.control` section, and the parameters file is included in
+place of `cells/tia_KIT.spice`. The model gives the inverting transimpedance (OUT falls as
+current enters IN) as two poles for each state of G2EN, the input noise current density as
+white plus a term rising as f^2, OUT's DC level, the supply current with EN high and low, OUT at
+REF while EN is low, and REF as OUT low-passed with the hold's time constant (FS high selects
+the fast one). It is fitted at tt with 150 fF on IN and 50 fF on OUT and leaves out the other
+corners, mismatch, the dependence on those two capacitances, the input and output impedance
+(each 1 ohm in the model), large-signal limits and flicker noise below 100 MHz. `make
+model-check`, the last stage of `make test`, runs the ac and op benches on the model at tt and
+holds its figures against the same run's extraction (tolerances and the last table in each
+kit's design notes). After a re-sizing it fails until `make model-params` has been run on a
+fresh `signoff run` and the parameters committed.
+
+## 5. Repository
 
 - `src/saunter/`: the Python package; `kits.py` holds each kit's devices and corner model lines,
   `table.py` the tables, `theory.py` the closed forms, `size_tia.py` the pre-design and its
   comparison with ngspice, `search.py` the search (`decks/` its operating-point decks), `fit.py`
   the two-pole fit, `study.py` the bandwidth-extension study, `opoint.py` the operating point at
   every corner, `verify.py` the corner and mismatch table, `sizes.py` the drawn-size rules,
-  `netlist.py` renders `templates/tia_KIT.spice.j2`
+  `netlist.py` renders `templates/tia_KIT.spice.j2`, `model.py` fits and checks the Verilog-A
+  model
 - `designs/KIT/tia.json`: the committed sizing of each kit; `designs/KIT/attempts/` holds the
   sizing files of recorded attempts
 - `cells/`: netlists generated from `designs/` by `make netlists` (the header names the generator)
@@ -166,6 +208,8 @@ status of each command is given below.
   (`SIZING=FILE OUT=GDS magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
   layout/sky130/tia.tcl`) from the kit's device generators
 - `layout/structure.py`: the centroid, dummy and guard-ring check of a built layout
+- `views/`: the LEF, xschem and Verilog-A views of each kit's cell (section 4); `views/lef.tcl`
+  is the Magic script behind the LEF files
 - `signoff/`: configurations, the locked `*.limits.toml` specifications, and `pending`
 - `tools/signoff_all.sh`: runs `signoff run` for every limits file, then prints `signoff/pending`;
   `tools/bench_table.py` and `tools/bench_search.py`: the benchmarks

@@ -104,6 +104,9 @@ Never committed: GDS, waveforms, raw files, extraction output, tables; all go un
   when the layout's stamp matches the sizing file (R6, R27). It prints the worst value of each
   row and where it fell, with the samples' mean and sigma, and writes build/verify/KIT/table.md
   with plots. It judges nothing.
+- `python -m saunter.model fit|check --kit KIT`: the Verilog-A model's parameters fitted to the
+  last sign-off run's extraction at tt, and the ac and op benches on the model held against that
+  run's values at tt, OUT's step and the input noise density (`make model-check`).
 - To come: `saunter size ctle`, `saunter datasheet`.
 - Every command: `--help`, one-line errors, exit 0 on success, 1 when a binding row is missed,
   2 on bad input; outputs written under a temporary name and renamed when whole.
@@ -205,8 +208,9 @@ process per corner per batch; the supply current 8 mA at the worst corner.
 | 3 | `saunter table`, both kits, corner model lines checked against signoff | built |
 | 4 | `saunter size tia`: pre-design, closed forms against ngspice, batched search, rf1_half, gm2_quarter | built |
 | 4b | bandwidth-extension study on SG13G2, three attempts toward bw_ratio 1.5, the committed design from a Pareto table, gm2_quarter drawn and caught, the crossings, the review table | built; bw_ratio out of reach in this cell (signoff/pending) |
-| 5 | SKY130 block through layout and sign-off | built; LEF view and two escaping sizing faults open (signoff/pending) |
+| 5 | SKY130 block through layout and sign-off | built; two escaping sizing faults open (signoff/pending) |
 | 6 | `saunter verify`, verify_fast_corner, the layout structure check, rf_open | built on both kits |
-| 7 | views: LEF, symbol, Verilog-A, datasheets | to come |
+| 7 | views: LEF, xschem symbol, Verilog-A model held against the extraction | built on both kits |
+| 7b | `saunter datasheet`: a datasheet and a sign-off summary per kit | to come |
 | 8 | `saunter size ctle` and the stretch rows (bw_ratio, ctle_boost, eye) | to come |
 | 9 | next release: CTLE layout, limiting amplifier, gm2 trim DAC, 100 fF and 300 fF photodiodes | to come |
