@@ -43,8 +43,8 @@ project gives it `signoff/tia_KIT.toml`, which includes the locked specification
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 every check that failed stands in `signoff/pending`, the one list of rows, parts and faults not
-yet met or built; it exits 0, so a green `make test` is not a sign-off. `make signoff` (the last
-stage of `make test`) runs `signoff run` for the configuration of every locked limits file and
+yet met or built; it exits 0, so a green `make test` is not a sign-off. `make signoff` (the stage of
+`make test` before the model check) runs `signoff run` for the configuration of every locked limits file and
 prints that list. Today both kits meet every binding row after extraction and pass their lef
 and rebuilt checks, and end OPEN because the rf1_half fault escapes on both and gm2_quarter on
 SKY130. `make model-check` then holds the Verilog-A model against the same run (section 4).
