@@ -17,7 +17,8 @@
 * 'failed', so that no later line computes on a stale value. Such figures have 6 digits.
 * bw_hz, bw_off_hz, tail_max and tail_min are steps on the way, printed by meas.
 * Curves for saunter verify's plots go into the run folder: bode.txt (zt_db and phase in degrees
-* with G2EN high), step.txt (v(out)) and noise.txt (input noise density, A/sqrt(Hz)).
+* with G2EN high), bode_off.txt (the same with G2EN low), step.txt (v(out)) and noise.txt (input
+* noise density, A/sqrt(Hz)).
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
@@ -91,6 +92,8 @@ echo "overshoot_pct = $os_txt"
 alter vg2en dc=0
 ac dec 100 10meg 50g
 let zt_off_db = db(v(out))
+let zt_off_deg = 180/pi*cph(v(out))
+wrdata bode_off.txt zt_off_db zt_off_deg
 let lim_off = zt_off_db[0] - 3
 let below_off = zt_off_db lt lim_off
 let bw_off_hz = 0

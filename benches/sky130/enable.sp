@@ -13,6 +13,8 @@
 *            settle_ns = failed.
 * en_ns, fs_ns, ready_ns  the sequencer's en rise, fs fall and ready rise, from the request;
 *            printed for the record, judged by no row.
+* enable.txt in the run folder holds v(en), v(fs), v(out) and v(ref), each after its time column,
+* for the datasheet's plot.
 .include ../../cells/tia_sky130.spice
 
 * defaults for a run outside signoff; the corner's .param lines come later and win
@@ -57,6 +59,7 @@ set out_f = "$&out_final"
 set ref_f = "$&ref_final"
 set idd_f = "$&idd_final"
 tran 10p 150n 0 uic
+wrdata enable.txt v(en) v(fs) v(out) v(ref)
 let idd_t = -i(vsup)
 let bad = (abs(v(out) - $out_f) gt 0.01*abs($out_f)) or (abs(v(ref) - $ref_f) gt 0.01*abs($ref_f)) or (abs(idd_t - $idd_f) gt 0.01*abs($idd_f))
 let n_last = length(bad) - 1

@@ -945,6 +945,8 @@ def main():
     tmp_gds, tmp_stamp = out + ".tmp", stamp + ".tmp"
     opts = pya.SaveLayoutOptions()
     opts.format = "GDS2"
+    # no dates, so that a rebuild is the same byte for byte
+    opts.gds2_write_timestamps = False
     cv.ly.write(tmp_gds, opts)
     with open(tmp_stamp, "w") as f:
         f.write(hashlib.sha256(raw).hexdigest() + "\n")

@@ -129,6 +129,11 @@ while pos + 4 <= len(data):
     if size < 4:
         break
     body = data[pos + 4:pos + size]
+    if kind in (0x0102, 0x0502):
+        # dates of the library and each cell zeroed, so that a rebuild is the same byte for byte
+        out += record(kind, bytes(len(body)))
+        pos += size
+        continue
     if kind == 0x0305:
         scale = 1e-9 / real8(body[8:16])
     elif kind == 0x0606:
