@@ -15,7 +15,8 @@ SAUNTER = $(PYTHON) -m saunter.cli
 PYDEPS := $(if $(filter .venv/bin/python,$(PYTHON)),venv)
 
 .PHONY: venv netlists gds gds-sg13g2 gds-sky130 views views-lef pytest signoff test demo clean rtl rtl-test tables \
-        bench-table bench-search study model model-params model-check views-symbol
+        bench-table bench-search study model model-params model-check views-symbol \
+        datasheet datasheet-check
 
 venv: .venv/.installed
 .venv/.installed: pyproject.toml constraints.txt
@@ -126,6 +127,14 @@ views-symbol:
 	  test -f build/xschem/tia_$${kit}_top.spice || { status=1; echo "no build/xschem/tia_$${kit}_top.spice" >&2; }; \
 	done; rm -rf "$$home"; exit $$status
 
+# Datasheet and sign-off summary of each kit from its last `signoff run` (datasheet, then
+# commit), and the check that the committed ones agree with the run (datasheet-check, in make test).
+datasheet: $(PYDEPS)
+	for kit in $(KITS); do $(SAUNTER) datasheet --kit $$kit; done
+
+datasheet-check: $(PYDEPS)
+	status=0; for kit in $(KITS); do $(SAUNTER) datasheet --kit $$kit --check || status=1; done; exit $$status
+
 pytest: $(PYDEPS)
 	$(PYTHON) -m pytest -q tests
 
@@ -163,6 +172,7 @@ test:
 	$(call stage,pytest,pytest)
 	$(call stage,signoff,signoff)
 	$(call stage,model-check,model-check)
+	$(call stage,datasheet-check,datasheet-check)
 
 # The SG13G2 core at tt, simulated by signoff on the extracted netlist.
 demo: netlists gds

@@ -10,7 +10,7 @@ import argparse
 import sys
 import traceback
 
-from . import BadInput, __version__, fit, kits, netlist, sim, size_tia, sizes, table, verify
+from . import BadInput, __version__, datasheet, fit, kits, netlist, sim, size_tia, sizes, table, verify
 
 EXIT_OK, EXIT_MISSED, EXIT_BAD_INPUT, EXIT_UNEXPECTED = 0, 1, 2, 3
 EXIT_TEXT = "Exit status: 0 success, 1 a binding row missed, 2 bad input, 3 an unexpected error."
@@ -58,6 +58,7 @@ def parser():
     size_tia.add_parser(commands)
     netlist.add_parser(commands)
     verify.add_parser(commands)
+    datasheet.add_parser(commands)
     return top
 
 

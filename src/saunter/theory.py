@@ -105,6 +105,13 @@ def noise_transfer_hz(cin, rf1, rf2):
 BOLTZMANN = 1.380649e-23
 
 
+def input_noise_density(rf, gm, sid, r_load, cin, f_hz, temp_c=27.0):
+    """Input-referred noise current density (A^2/Hz) at f_hz, the integrand of input_noise_a_rms."""
+    kt4 = 4 * BOLTZMANN * (temp_c + 273.15)
+    at_out = sid + kt4 / r_load
+    return kt4 / rf + at_out / gm ** 2 * (1 / rf ** 2 + (2 * math.pi * cin * f_hz) ** 2)
+
+
 def input_noise_a_rms(rf, gm, sid, r_load, cin, bw_hz, temp_c=27.0):
     """Input-referred noise current integrated from 0 to bw_hz, (3.5) and (3.6) with Cin.
 

@@ -107,7 +107,9 @@ Never committed: GDS, waveforms, raw files, extraction output, tables; all go un
 - `python -m saunter.model fit|check --kit KIT`: the Verilog-A model's parameters fitted to the
   last sign-off run's extraction at tt, and the ac and op benches on the model held against that
   run's values at tt, OUT's step and the input noise density (`make model-check`).
-- To come: `saunter size ctle`, `saunter datasheet`.
+- `saunter datasheet --kit KIT [--check]`: the datasheet and sign-off summary of a kit from its
+  last sign-off run, with its plots; `--check` holds the committed documents against the run.
+- To come: `saunter size ctle`.
 - Every command: `--help`, one-line errors, exit 0 on success, 1 when a binding row is missed,
   2 on bad input; outputs written under a temporary name and renamed when whole.
 
@@ -211,6 +213,6 @@ process per corner per batch; the supply current 8 mA at the worst corner.
 | 5 | SKY130 block through layout and sign-off | built; two escaping sizing faults open (signoff/pending) |
 | 6 | `saunter verify`, verify_fast_corner, the layout structure check, rf_open | built on both kits |
 | 7 | views: LEF, xschem symbol, Verilog-A model held against the extraction | built on both kits |
-| 7b | `saunter datasheet`: a datasheet and a sign-off summary per kit | to come |
+| 7b | `saunter datasheet`: a datasheet and a sign-off summary per kit, checked against each run | built on both kits |
 | 8 | `saunter size ctle` and the stretch rows (bw_ratio, ctle_boost, eye) | to come |
 | 9 | next release: CTLE layout, limiting amplifier, gm2 trim DAC, 100 fF and 300 fF photodiodes | to come |
