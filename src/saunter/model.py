@@ -14,7 +14,6 @@ curves; it writes build/model/KIT/check.md and exits 1 when a figure is out of t
 """
 
 import argparse
-import csv
 import hashlib
 import math
 import re
@@ -24,7 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import BadInput, fit, kits, sim
+from . import BadInput, datasheet, fit, kits, sim
 
 CORNER = "tt"
 PORTS = "IN OUT REF EN FS G2EN VDD VSS"
@@ -76,54 +75,16 @@ def within(model, extraction, limit, relative):
 
 def read_values(path):
     """{row: value} of a values.csv's lines at tt after extraction."""
-    path = Path(path)
-    if not path.is_file():
-        raise BadInput(f"{path}: no such values file")
-    with open(path, newline="") as f:
-        lines = list(csv.reader(f))
-    if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
-        raise BadInput(f"{path}: the first line is not row,where,value,unit,netlist")
-    found = {}
-    for number, line in enumerate(lines[1:], 2):
-        if len(line) != 5:
-            raise BadInput(f"{path}, line {number}: {len(line)} fields, 5 expected")
-        row, where, value, _, netlist = line
-        if where != CORNER:
-            continue
-        if netlist != "layout":
-            raise BadInput(f"{path}, line {number}: {row} at tt is from the {netlist!r} netlist, not the extraction")
-        try:
-            number_value = float(value)
-        except ValueError:
-            raise BadInput(f"{path}, line {number}: {row} at tt is not a number: {value!r}") from None
-        if not math.isfinite(number_value):
-            raise BadInput(f"{path}, line {number}: {row} at tt is not finite: {value!r}")
-        found[row] = number_value
+    found = {row: value for row, where, value in datasheet.read_values(path) if where == CORNER}
     missing = [t.row for t in TOLERANCES if t.row not in found]
     if missing:
         raise BadInput(f"{path}: no value at tt for {', '.join(missing)}")
     return found
 
 
-def read_curve(path, columns=2):
+def read_curve(path):
     """(x, y) arrays of a wrdata file of one real vector."""
-    path = Path(path)
-    if not path.is_file():
-        raise BadInput(f"{path}: no such curve file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise BadInput(f"{path}, line {number}: not numbers: {line.strip()!r}") from None
-        if len(values) != columns or not all(math.isfinite(v) for v in values):
-            raise BadInput(f"{path}, line {number}: not {columns} finite numbers: {line.strip()!r}")
-        rows.append(values)
-    if len(rows) < 2:
-        raise BadInput(f"{path}: {len(rows)} points, at least 2 needed")
-    data = np.array(rows)
+    data = datasheet.read_curve(path, 2)
     return data[:, 0], data[:, 1]
 
 
