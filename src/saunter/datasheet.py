@@ -461,7 +461,7 @@ def datasheet_text(kit, data, limits, table, values, report, params, lef, librar
               "Each fault below is planted in a copy of the project by signoff's faults check, which expects a",
               "check to fail. An escaped fault stands open in signoff/pending.", "",
               "| fault | result | text |", "|---|---|---|"]
-    for item in report["checks"]["faults"]["items"]:
+    for item in fault_items(report):
         result = "caught" if item["status"] == "pass" else "escaped" if item.get("pending") else item["status"]
         lines.append(f"| {item['name']} | {result} | {relative(item['text'], root)} |")
     lines.append("")
@@ -481,12 +481,12 @@ def datasheet_text(kit, data, limits, table, values, report, params, lef, librar
     for number, (file, caption) in enumerate(figures.items(), 1):
         lines += [f"![{caption}](datasheet/{kit}/{file})", "", f"Figure {number}. {caption}.", ""]
 
-    lines += ["## 7. Bandwidth and noise at tt", "",
-              "The plotted curves give the figures below at tt.", "",
+    lines += ["## 7. Figures read from the plots", "",
+              "The figures below are read from the plotted curves.", "",
               "| figure | value |", "|---|---|",
               f"| -3 dB point of the Bode curve at the bw row's worst corner ({table['bw'].where}) | "
               f"{hashes['f3db_ghz']:.4f} GHz |",
-              f"| input noise density at 1 GHz | {hashes['density_1ghz'] * 1e12:.3f} pA/sqrt(Hz) |", ""]
+              f"| input noise density at tt and 1 GHz | {hashes['density_1ghz'] * 1e12:.3f} pA/sqrt(Hz) |", ""]
 
     lines += ["## 8. The run", "",
               f"The figures come from `signoff run -v signoff/{name}.toml`, whose verdict was {report['verdict']}",
@@ -504,6 +504,16 @@ def datasheet_text(kit, data, limits, table, values, report, params, lef, librar
     return "\n".join(lines)
 
 
+def fault_items(report):
+    """The faults check's items by name: signoff runs the faults side by side, so their order
+    in the report is the order in which they ended."""
+    return sorted(report["checks"]["faults"]["items"], key=lambda item: item["name"])
+
+
+def ordered_checks(report):
+    return [name for name in CHECKS if name in report["checks"]] + sorted(set(report["checks"]) - set(CHECKS))
+
+
 def summary_text(kit, report, pending_rows, gds_sha, root):
     name = f"tia_{kit}"
     verdict = report["verdict"]
@@ -513,8 +523,10 @@ def summary_text(kit, report, pending_rows, gds_sha, root):
              f"It ran on the GDS of sha256 {gds_sha}.", "",
              "## 1. Checks", "", "Each check's status and items are given below.", "",
              "| check | status | item | item status | text |", "|---|---|---|---|---|"]
-    for check, data in report["checks"].items():
-        for item in data["items"] or [{"name": "-", "status": "-", "text": "-"}]:
+    for check in ordered_checks(report):
+        data = report["checks"][check]
+        items = fault_items(report) if check == "faults" else data["items"]
+        for item in items or [{"name": "-", "status": "-", "text": "-"}]:
             text = relative(item["text"], root).replace("|", "/")
             lines.append(f"| {check} | {data['status']} | {item['name']} | {item['status']} | {text} |")
     lines += ["", "## 2. Pending rows", "",

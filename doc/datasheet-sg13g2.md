@@ -83,11 +83,11 @@ check to fail. An escaped fault stands open in signoff/pending.
 
 | fault | result | text |
 |---|---|---|
-| rf1_half | escaped | no item of spec:zt went from pass to fail; see build/signoff/tia_sg13g2/faults/rf1_half |
 | gm2_quarter | caught | caught by spec:bw: 2.45621 GHz (at least 2.5) at ss_hot_rhigh; 7 values from 2.4562 to 3.7584, 1 outside |
-| verify_fast_corner | caught | the command exited with 1 and printed 'worst bw picked at ff_cold_rlow' |
+| rf1_half | escaped | no item of spec:zt went from pass to fail; see build/signoff/tia_sg13g2/faults/rf1_half |
 | rf_open | caught | caught by lvs:tia_sg13g2: 15 nets in the layout, 14 in the schematic; in the layout, port IN lacks 1 rppd end; unmatched nets of the layout: net@(9.485,3.33) (1 rppd end) |
 | sequencer_skip_fs | caught | caught by spec:settle: 7 of 7 runs gave no value: at tt, settle_ns has no value: its measure found nothing, or it is not one finite real number; see build/signoff/tia_sg13g2/faults/sequencer_skip_fs/run/spec/enable/tt/run.log |
+| verify_fast_corner | caught | the command exited with 1 and printed 'worst bw picked at ff_cold_rlow' |
 
 ## 5. Physical
 
@@ -150,14 +150,14 @@ Figure 10. EN, FS, OUT and REF as the sequencer enables the cell at tt.
 
 Figure 11. -3 dB bandwidth at each corner.
 
-## 7. Bandwidth and noise at tt
+## 7. Figures read from the plots
 
-The plotted curves give the figures below at tt.
+The figures below are read from the plotted curves.
 
 | figure | value |
 |---|---|
 | -3 dB point of the Bode curve at the bw row's worst corner (ss_hot_rhigh) | 2.7570 GHz |
-| input noise density at 1 GHz | 5.609 pA/sqrt(Hz) |
+| input noise density at tt and 1 GHz | 5.609 pA/sqrt(Hz) |
 
 ## 8. The run
 

@@ -33,12 +33,12 @@ Each check's status and items are given below.
 | spec | pass | overshoot_mismatch | pass | 8.59974 % (at most 25) at tt sample 12; 30 values from 7.5697 to 8.5997 |
 | spec | pass | corners | pass | tt, ss_hot_rhigh, ss_hot_rlow, ff_cold_rlow, ff_cold_rhigh and 2 more |
 | rebuilt | pass | views/lef/tia_sg13g2.lef | pass | equals build/lef/tia_sg13g2.lef |
-| goals | n/a | - | - | - |
-| faults | open | rf1_half | fail | no item of spec:zt went from pass to fail; see build/signoff/tia_sg13g2/faults/rf1_half |
 | faults | open | gm2_quarter | pass | caught by spec:bw: 2.45621 GHz (at least 2.5) at ss_hot_rhigh; 7 values from 2.4562 to 3.7584, 1 outside |
-| faults | open | verify_fast_corner | pass | the command exited with 1 and printed 'worst bw picked at ff_cold_rlow' |
+| faults | open | rf1_half | fail | no item of spec:zt went from pass to fail; see build/signoff/tia_sg13g2/faults/rf1_half |
 | faults | open | rf_open | pass | caught by lvs:tia_sg13g2: 15 nets in the layout, 14 in the schematic; in the layout, port IN lacks 1 rppd end; unmatched nets of the layout: net@(9.485,3.33) (1 rppd end) |
 | faults | open | sequencer_skip_fs | pass | caught by spec:settle: 7 of 7 runs gave no value: at tt, settle_ns has no value: its measure found nothing, or it is not one finite real number; see build/signoff/tia_sg13g2/faults/sequencer_skip_fs/run/spec/enable/tt/run.log |
+| faults | open | verify_fast_corner | pass | the command exited with 1 and printed 'worst bw picked at ff_cold_rlow' |
+| goals | n/a | - | - | - |
 
 ## 2. Pending rows
 

@@ -1,0 +1,63 @@
+# tia_sky130: sign-off summary
+
+`signoff run -v signoff/tia_sky130.toml` ended SIGNOFF OPEN (not signed off).
+It ran on the GDS of sha256 dba03ccc2c6fdc3c5cb0d4f3fb4997a54d64995e9e5e05e303737cdfb3a81146.
+
+## 1. Checks
+
+Each check's status and items are given below.
+
+| check | status | item | item status | text |
+|---|---|---|---|---|
+| lock | pass | files | pass | 0 of 2 locked files are missing or changed |
+| lock | pass | pending | pass | 0 pending rows are not on the locked list |
+| lock | pass | limits | pass | 0 locked limits files of this name are not included |
+| drc | pass | tia_sky130 | pass | no violation |
+| lvs | pass | tia_sky130 | pass | 19 devices and 8 ports match |
+| lvs | pass | tia_sky130/port_order | pass | as the configuration's ports |
+| pex | pass | tia_sky130 | pass | 206.6 fF and 2692 resistors of wiring in build/signoff/tia_sky130/netlists/tia_sky130.spice |
+| lef | pass | tia_sky130/cover | pass | 0 pieces of metal under no PIN or OBS |
+| lef | pass | tia_sky130/pins | pass | 8 pins |
+| lef | pass | tia_sky130/size | pass | 87.03 by 30.525 um |
+| spec | pass | zt | pass | 60.53187 dBohm (at least 54) at ss_hot_rlow; 7 values from 60.532 to 63.641 |
+| spec | pass | bw | pass | 1.80222 GHz (at least 1.2) at ss_hot_rhigh; 7 values from 1.8022 to 2.71 |
+| spec | pass | noise | pass | 0.283001 uA (at most 0.8) at ss_hot_rlow; 7 values from 0.22358 to 0.283 |
+| spec | pass | idd | pass | 3.984713 mA (at most 8) at ff_cold_rlow; 7 values from 2.0213 to 3.9847 |
+| spec | pass | idd_off | pass | 0.0729591 uA (at most 10) at fs; 7 values from 0.0040089 to 0.072959 |
+| spec | pass | peaking | pass | 0.8933513 dB (at most 1.5) at ff_cold_rhigh; 7 values from 0.19215 to 0.89335 |
+| spec | pass | overshoot | pass | 13.0616 % (at most 25) at ff_cold_rhigh; 7 values from 6.8537 to 13.062 |
+| spec | pass | settle | pass | 17.5958 ns (at most 30) at ss_hot_rhigh; 7 values from 17.423 to 17.596 |
+| spec | pass | zt_mismatch | pass | 62.10921 dBohm (at least 54) at tt sample 12; 30 values from 62.109 to 62.453 |
+| spec | pass | bw_mismatch | pass | 2.19525 GHz (at least 1.2) at tt sample 22; 30 values from 2.1953 to 2.2531 |
+| spec | pass | peaking_mismatch | pass | 0.5938759 dB (at most 1.5) at tt sample 7; 30 values from 0.47059 to 0.59388 |
+| spec | pass | overshoot_mismatch | pass | 10.6743 % (at most 25) at tt sample 29; 30 values from 9.6524 to 10.674 |
+| spec | pass | corners | pass | tt, ss_hot_rhigh, ss_hot_rlow, ff_cold_rlow, ff_cold_rhigh and 2 more |
+| rebuilt | pass | views/lef/tia_sky130.lef | pass | equals build/lef/tia_sky130.lef |
+| faults | open | gm2_quarter | fail | no item of spec:bw went from pass to fail; see build/signoff/tia_sky130/faults/gm2_quarter |
+| faults | open | rf1_half | fail | no item of spec:zt went from pass to fail; see build/signoff/tia_sky130/faults/rf1_half |
+| faults | open | rf_open | pass | caught by lvs:tia_sky130: 15 nets in the layout, 14 in the schematic; in the layout, port IN lacks 1 res_high_po end; unmatched nets of the layout: net@(16.56,0) (1 res_high_po end) |
+| faults | open | sequencer_skip_fs | pass | caught by spec:settle: 7 of 7 runs gave no value: at tt, settle_ns has no value: its measure found nothing, or it is not one finite real number; see build/signoff/tia_sky130/faults/sequencer_skip_fs/run/spec/enable/tt/run.log |
+| goals | n/a | - | - | - |
+
+## 2. Pending rows
+
+The rows of signoff/pending for tia_sky130 and the release are listed below, with their reasons.
+
+| row | reason |
+|---|---|
+| tia_sky130:faults:rf1_half | escaped on the committed design: Rf1 at half its resistance (a second equal bar) leaves zt 59.96 dBohm at ss_hot_rlow after extraction, above the 54 dBohm row (60.53 dBohm without it); the design is not bent to catch it (design review R24; doc/design-notes-sky130.md, section 12) |
+| tia_sky130:faults:gm2_quarter | escaped on the committed design: the pair at a quarter of its finger width leaves bw 1.487 GHz at ss_hot_rhigh after extraction, above the 1.2 GHz row (1.802 GHz without it); the design is not bent to catch it (design review R24; doc/design-notes-sky130.md, section 12) |
+| saunter:size-ctle | sizing of the source-degenerated CTLE is not built |
+| stretch:bw_ratio | out of reach in this cell after three recorded attempts: 1.184 at ss_hot_rlow after extraction on the committed design (1.204 on the schematic); best least-corner ratio of the attempts on the schematic 1.228, attempt (a), trial 296 of `saunter size tia --kit sg13g2 --cpd 150f --cload 50f --zt 54dB --trials 300 --seed 7 --score bw_ratio` (b, tail resistor: 1.177; c, mirror length and ratio: 1.173; designs/sg13g2/attempts/), and 1.245 in the committed design's own search (trial 267), each at the bw row's margin; an ideal balanced gm2 cell gives 1.58 to 1.88 (doc/design-notes-sg13g2.md, sections 6.4 to 6.6); on SKY130 the least is 1.306 at ss_hot_rlow after extraction and 1.486 on the schematic (doc/design-notes-sky130.md, sections 6 and 10), with no attempt made there |
+| stretch:ctle_boost | the CTLE boost is not measured |
+| stretch:eye | the eye bench is not built; rule for it (second review, case 3): drive a balanced preamble from the request and measure the opening about OUT - REF = 0 from ready on |
+| mutant:sg13g2:mchold_w_x0.25 | the hold capacitor at a quarter width met every row (draw seed 20261223): no row measures REF's droop over a long run of equal bits or its step when FS's edges skew |
+| mutant:sg13g2:mchold_w_x0.5 | the hold capacitor at half width met every row (draw seed 20261223), for the same reason |
+| mutant:sg13g2:minv_p_w_x2 | the EN inverter's PMOS at twice its width met every row (draw seed 20261223) |
+| mutant:sg13g2:mhdr_w_x0.5 | the EN header at half width met every row (draw seed 20261221) |
+| mutant:sg13g2:mhdr_w_x1.5 | the EN header at 1.5 times its width met every row (draw seed 20261222) |
+| release2:ctle_layout | the CTLE is not laid out |
+| release2:limiting_amplifier | the limiting amplifier is not designed |
+| release2:gm2_trim_dac | the gm2 trim DAC is not designed |
+| release2:cpd_100f | sizing and sign-off at a 100 fF photodiode are not done |
+| release2:cpd_300f | sizing and sign-off at a 300 fF photodiode are not done |
