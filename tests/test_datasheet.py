@@ -153,3 +153,17 @@ def test_noise_density_against_theory(tmp_path):
         "exponent past", "word", "hash"])
 def test_compare(committed, rebuilt, same):
     assert (datasheet.compare(committed, rebuilt, "doc") == []) == same
+
+
+# printed digits
+def test_rounding_keeps_integers_and_words():
+    text = "caught by lvs: 15 nets, net@(9.485,3.33); 2.45621 GHz at tt sample 21, tia_sg13g2"
+    assert datasheet.rounded(text) == "caught by lvs: 15 nets, net@(9.48,3.33); 2.46 GHz at tt sample 21, tia_sg13g2"
+    assert [datasheet.fmt(v) for v in (3.5047, 739.02, 0.0052493)] == ["3.50", "739", "0.00525"]
+
+
+@pytest.mark.parametrize("committed, rebuilt", [(0.90365, 0.90363), (2.45621, 2.45641), (0.0052493, 0.0052489)],
+                         ids=["peaking", "fault bw", "least peaking"])
+def test_extraction_spread_passes(committed, rebuilt):
+    # pairs seen between two sign-off runs of the same SG13G2 layout
+    assert datasheet.compare(datasheet.fmt(committed), datasheet.fmt(rebuilt), "doc") == []

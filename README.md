@@ -133,8 +133,11 @@ a report of another netlist or layout than the working tree's, a missing check, 
 and a garbled line. `make datasheet` writes both kits' documents; `--check` (`make
 datasheet-check`, the last stage of `make test`) writes them into build/datasheet/ and exits 1
 when a figure of the committed documents differs from the rebuilt one by more than one unit of
-its last printed digit, or a plot differs in any byte. The layouts are written without dates
-and the plots without dates or random ids, so a rebuild is the same byte for byte.
+its last printed digit, or a plot is missing or extra. Figures are printed to three significant
+digits, because signoff's extraction of the SG13G2 layout names and splits the wiring differently
+from run to run and moves the figures by up to 1e-4 of their value. The layouts are written
+without dates and the plots without dates or random ids, so a rebuild from the same run is the
+same byte for byte; plots from another run differ in their last digits and are not compared.
 
 The layout structure check reads a GDS and its sizing file:
 

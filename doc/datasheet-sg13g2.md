@@ -46,14 +46,14 @@ fell and the margin to its limit.
 
 | row | description | limit | worst | unit | corner | least | greatest | margin |
 |---|---|---|---|---|---|---|---|---|
-| zt | transimpedance OUT/IN at 10 MHz | at least 54 | 55.58 | dBohm | ss_hot_rlow | 55.58 | 58.767 | 1.58 |
-| bw | -3 dB bandwidth, relative to the 10 MHz transimpedance | at least 2.5 | 2.7571 | GHz | ss_hot_rhigh | 2.7571 | 4.3747 | 0.2571 |
-| noise | input-referred noise current, integrated from 10 kHz to the same run's -3 dB bandwidth | at most 1 | 0.45125 | uA | ss_hot_rlow | 0.36943 | 0.45125 | 0.5488 |
-| idd | supply current, enabled, dark input | at most 8 | 2.5846 | mA | ff_cold_rlow | 1.2144 | 2.5846 | 5.415 |
-| idd_off | supply current, disabled (EN low) | at most 10 | 0.010928 | uA | sf | 0.0019934 | 0.010928 | 9.989 |
-| peaking | largest rise of the transimpedance above its 10 MHz value | at most 1.5 | 0.90365 | dB | ff_cold_rhigh | 0.0052493 | 0.90365 | 0.5964 |
-| overshoot | overshoot of OUT after a 10 uA input step; a loop that rings or diverges fails it | at most 25 | 13.184 | % | ff_cold_rhigh | 4.4072 | 13.184 | 11.82 |
-| settle | from the sequencer's enable request until OUT and REF both stay within 1% of their final values | at most 30 | 17.155 | ns | ss_hot_rhigh | 17.105 | 17.155 | 12.84 |
+| zt | transimpedance OUT/IN at 10 MHz | at least 54 | 55.6 | dBohm | ss_hot_rlow | 55.6 | 58.8 | 1.58 |
+| bw | -3 dB bandwidth, relative to the 10 MHz transimpedance | at least 2.5 | 2.76 | GHz | ss_hot_rhigh | 2.76 | 4.37 | 0.257 |
+| noise | input-referred noise current, integrated from 10 kHz to the same run's -3 dB bandwidth | at most 1 | 0.451 | uA | ss_hot_rlow | 0.369 | 0.451 | 0.549 |
+| idd | supply current, enabled, dark input | at most 8 | 2.58 | mA | ff_cold_rlow | 1.21 | 2.58 | 5.42 |
+| idd_off | supply current, disabled (EN low) | at most 10 | 0.0109 | uA | sf | 0.00199 | 0.0109 | 9.99 |
+| peaking | largest rise of the transimpedance above its 10 MHz value | at most 1.5 | 0.904 | dB | ff_cold_rhigh | 0.00525 | 0.904 | 0.596 |
+| overshoot | overshoot of OUT after a 10 uA input step; a loop that rings or diverges fails it | at most 25 | 13.2 | % | ff_cold_rhigh | 4.41 | 13.2 | 11.8 |
+| settle | from the sequencer's enable request until OUT and REF both stay within 1% of their final values | at most 30 | 17.2 | ns | ss_hot_rhigh | 17.1 | 17.2 | 12.8 |
 
 ### 3.1 Mismatch
 
@@ -61,10 +61,10 @@ The mismatch rows hold in every sample at tt. Mean and sigma (n - 1) are taken o
 
 | row | limit | samples | mean | sigma | worst | sample | unit |
 |---|---|---|---|---|---|---|---|
-| zt_mismatch | at least 54 | 30 | 57.422 | 0.116 | 57.234 | tt sample 21 | dBohm |
-| bw_mismatch | at least 2.5 | 30 | 3.5047 | 0.0225 | 3.4576 | tt sample 14 | GHz |
-| peaking_mismatch | at most 1.5 | 30 | 0.25538 | 0.0238 | 0.31032 | tt sample 12 | dB |
-| overshoot_mismatch | at most 25 | 30 | 8.034 | 0.244 | 8.5997 | tt sample 12 | % |
+| zt_mismatch | at least 54 | 30 | 57.4 | 0.116 | 57.2 | tt sample 21 | dBohm |
+| bw_mismatch | at least 2.5 | 30 | 3.50 | 0.0225 | 3.46 | tt sample 14 | GHz |
+| peaking_mismatch | at most 1.5 | 30 | 0.255 | 0.0238 | 0.310 | tt sample 12 | dB |
+| overshoot_mismatch | at most 25 | 30 | 8.03 | 0.244 | 8.60 | tt sample 12 | % |
 
 ### 3.2 Stretch rows
 
@@ -72,7 +72,7 @@ The stretch rows gate nothing. Their figures are given below.
 
 | row | description | goal | worst | unit | corner | status |
 |---|---|---|---|---|---|---|
-| bw_ratio | bandwidth over the same extracted TIA with the gm2 cell switched off | at least 1.5 | 1.1835 | ratio | ss_hot_rlow | missed (stretch) |
+| bw_ratio | bandwidth over the same extracted TIA with the gm2 cell switched off | at least 1.5 | 1.18 | ratio | ss_hot_rlow | missed (stretch) |
 | ctle_boost | peak gain of the source-degenerated CTLE above its low-frequency gain | at least 6 | - | dB | - | not measured (stretch) |
 | eye | vertical eye opening of OUT-REF, PRBS7 at 5 Gb/s, 40 uA peak-to-peak input on a 20 uA mean | at least 10 | - | mV | - | not measured (stretch) |
 
@@ -83,9 +83,9 @@ check to fail. An escaped fault stands open in signoff/pending.
 
 | fault | result | text |
 |---|---|---|
-| gm2_quarter | caught | caught by spec:bw: 2.45621 GHz (at least 2.5) at ss_hot_rhigh; 7 values from 2.4562 to 3.7584, 1 outside |
+| gm2_quarter | caught | caught by spec:bw: 2.46 GHz (at least 2.50) at ss_hot_rhigh; 7 values from 2.46 to 3.76, 1 outside |
 | rf1_half | escaped | no item of spec:zt went from pass to fail; see build/signoff/tia_sg13g2/faults/rf1_half |
-| rf_open | caught | caught by lvs:tia_sg13g2: 15 nets in the layout, 14 in the schematic; in the layout, port IN lacks 1 rppd end; unmatched nets of the layout: net@(9.485,3.33) (1 rppd end) |
+| rf_open | caught | caught by lvs:tia_sg13g2: 15 nets in the layout, 14 in the schematic; in the layout, port IN lacks 1 rppd end; unmatched nets of the layout: net@(9.48,3.33) (1 rppd end) |
 | sequencer_skip_fs | caught | caught by spec:settle: 7 of 7 runs gave no value: at tt, settle_ns has no value: its measure found nothing, or it is not one finite real number; see build/signoff/tia_sg13g2/faults/sequencer_skip_fs/run/spec/enable/tt/run.log |
 | verify_fast_corner | caught | the command exited with 1 and printed 'worst bw picked at ff_cold_rlow' |
 
@@ -96,8 +96,8 @@ The cell's size and wiring are given below.
 | figure | value |
 |---|---|
 | size (LEF) | 34.59 um x 21.365 um |
-| area (signoff) | 739.02 um2 |
-| wiring capacitance after extraction | 62.34 fF |
+| area (signoff) | 739 um2 |
+| wiring capacitance after extraction | 62.3 fF |
 
 The LEF view is views/lef/tia_sg13g2.lef, the symbol views/xschem/tia_sg13g2.sym and the
 behavioural model views/veriloga/tia.va with views/veriloga/tia_sg13g2.params.
@@ -156,8 +156,8 @@ The figures below are read from the plotted curves.
 
 | figure | value |
 |---|---|
-| -3 dB point of the Bode curve at the bw row's worst corner (ss_hot_rhigh) | 2.7570 GHz |
-| input noise density at tt and 1 GHz | 5.609 pA/sqrt(Hz) |
+| -3 dB point of the Bode curve at the bw row's worst corner (ss_hot_rhigh) | 2.76 GHz |
+| input noise density at tt and 1 GHz | 5.61 pA/sqrt(Hz) |
 
 ## 8. The run
 

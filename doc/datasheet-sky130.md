@@ -46,14 +46,14 @@ fell and the margin to its limit.
 
 | row | description | limit | worst | unit | corner | least | greatest | margin |
 |---|---|---|---|---|---|---|---|---|
-| zt | transimpedance OUT/IN at 10 MHz | at least 54 | 60.532 | dBohm | ss_hot_rlow | 60.532 | 63.641 | 6.532 |
-| bw | -3 dB bandwidth, relative to the 10 MHz transimpedance | at least 1.2 | 1.8022 | GHz | ss_hot_rhigh | 1.8022 | 2.71 | 0.6022 |
-| noise | input-referred noise current, integrated from 10 kHz to the same run's -3 dB bandwidth | at most 0.8 | 0.283 | uA | ss_hot_rlow | 0.22358 | 0.283 | 0.517 |
-| idd | supply current, enabled, dark input | at most 8 | 3.9847 | mA | ff_cold_rlow | 2.0213 | 3.9847 | 4.015 |
-| idd_off | supply current, disabled (EN low) | at most 10 | 0.072959 | uA | fs | 0.0040089 | 0.072959 | 9.927 |
-| peaking | largest rise of the transimpedance above its 10 MHz value | at most 1.5 | 0.89335 | dB | ff_cold_rhigh | 0.19215 | 0.89335 | 0.6067 |
-| overshoot | overshoot of OUT after a 10 uA input step; a loop that rings or diverges fails it | at most 25 | 13.062 | % | ff_cold_rhigh | 6.8537 | 13.062 | 11.94 |
-| settle | from the sequencer's enable request until OUT and REF both stay within 1% of their final values | at most 30 | 17.596 | ns | ss_hot_rhigh | 17.423 | 17.596 | 12.4 |
+| zt | transimpedance OUT/IN at 10 MHz | at least 54 | 60.5 | dBohm | ss_hot_rlow | 60.5 | 63.6 | 6.53 |
+| bw | -3 dB bandwidth, relative to the 10 MHz transimpedance | at least 1.2 | 1.80 | GHz | ss_hot_rhigh | 1.80 | 2.71 | 0.602 |
+| noise | input-referred noise current, integrated from 10 kHz to the same run's -3 dB bandwidth | at most 0.8 | 0.283 | uA | ss_hot_rlow | 0.224 | 0.283 | 0.517 |
+| idd | supply current, enabled, dark input | at most 8 | 3.98 | mA | ff_cold_rlow | 2.02 | 3.98 | 4.02 |
+| idd_off | supply current, disabled (EN low) | at most 10 | 0.073 | uA | fs | 0.00401 | 0.073 | 9.93 |
+| peaking | largest rise of the transimpedance above its 10 MHz value | at most 1.5 | 0.893 | dB | ff_cold_rhigh | 0.192 | 0.893 | 0.607 |
+| overshoot | overshoot of OUT after a 10 uA input step; a loop that rings or diverges fails it | at most 25 | 13.1 | % | ff_cold_rhigh | 6.85 | 13.1 | 11.9 |
+| settle | from the sequencer's enable request until OUT and REF both stay within 1% of their final values | at most 30 | 17.6 | ns | ss_hot_rhigh | 17.4 | 17.6 | 12.4 |
 
 ### 3.1 Mismatch
 
@@ -61,10 +61,10 @@ The mismatch rows hold in every sample at tt. Mean and sigma (n - 1) are taken o
 
 | row | limit | samples | mean | sigma | worst | sample | unit |
 |---|---|---|---|---|---|---|---|
-| zt_mismatch | at least 54 | 30 | 62.269 | 0.077 | 62.109 | tt sample 12 | dBohm |
-| bw_mismatch | at least 1.2 | 30 | 2.2218 | 0.0136 | 2.1953 | tt sample 22 | GHz |
-| peaking_mismatch | at most 1.5 | 30 | 0.53074 | 0.0312 | 0.59388 | tt sample 7 | dB |
-| overshoot_mismatch | at most 25 | 30 | 10.123 | 0.262 | 10.674 | tt sample 29 | % |
+| zt_mismatch | at least 54 | 30 | 62.3 | 0.0770 | 62.1 | tt sample 12 | dBohm |
+| bw_mismatch | at least 1.2 | 30 | 2.22 | 0.0136 | 2.20 | tt sample 22 | GHz |
+| peaking_mismatch | at most 1.5 | 30 | 0.531 | 0.0312 | 0.594 | tt sample 7 | dB |
+| overshoot_mismatch | at most 25 | 30 | 10.1 | 0.262 | 10.7 | tt sample 29 | % |
 
 ### 3.2 Stretch rows
 
@@ -72,7 +72,7 @@ The stretch rows gate nothing. Their figures are given below.
 
 | row | description | goal | worst | unit | corner | status |
 |---|---|---|---|---|---|---|
-| bw_ratio | bandwidth over the same extracted TIA with the gm2 cell switched off | at least 1.5 | 1.3061 | ratio | ss_hot_rlow | missed (stretch) |
+| bw_ratio | bandwidth over the same extracted TIA with the gm2 cell switched off | at least 1.5 | 1.31 | ratio | ss_hot_rlow | missed (stretch) |
 | ctle_boost | peak gain of the source-degenerated CTLE above its low-frequency gain | at least 6 | - | dB | - | not measured (stretch) |
 | eye | vertical eye opening of OUT-REF, PRBS7 at 2.5 Gb/s, 40 uA peak-to-peak input on a 20 uA mean | at least 10 | - | mV | - | not measured (stretch) |
 
@@ -85,7 +85,7 @@ check to fail. An escaped fault stands open in signoff/pending.
 |---|---|---|
 | gm2_quarter | escaped | no item of spec:bw went from pass to fail; see build/signoff/tia_sky130/faults/gm2_quarter |
 | rf1_half | escaped | no item of spec:zt went from pass to fail; see build/signoff/tia_sky130/faults/rf1_half |
-| rf_open | caught | caught by lvs:tia_sky130: 15 nets in the layout, 14 in the schematic; in the layout, port IN lacks 1 res_high_po end; unmatched nets of the layout: net@(16.56,0) (1 res_high_po end) |
+| rf_open | caught | caught by lvs:tia_sky130: 15 nets in the layout, 14 in the schematic; in the layout, port IN lacks 1 res_high_po end; unmatched nets of the layout: net@(16.6,0) (1 res_high_po end) |
 | sequencer_skip_fs | caught | caught by spec:settle: 7 of 7 runs gave no value: at tt, settle_ns has no value: its measure found nothing, or it is not one finite real number; see build/signoff/tia_sky130/faults/sequencer_skip_fs/run/spec/enable/tt/run.log |
 
 ## 5. Physical
@@ -95,8 +95,8 @@ The cell's size and wiring are given below.
 | figure | value |
 |---|---|
 | size (LEF) | 87.03 um x 30.525 um |
-| area (signoff) | 2655.42 um2 |
-| wiring capacitance after extraction | 206.63 fF |
+| area (signoff) | 2660 um2 |
+| wiring capacitance after extraction | 207 fF |
 
 The LEF view is views/lef/tia_sky130.lef, the symbol views/xschem/tia_sky130.sym and the
 behavioural model views/veriloga/tia.va with views/veriloga/tia_sky130.params.
@@ -155,8 +155,8 @@ The figures below are read from the plotted curves.
 
 | figure | value |
 |---|---|
-| -3 dB point of the Bode curve at the bw row's worst corner (ss_hot_rhigh) | 1.8022 GHz |
-| input noise density at tt and 1 GHz | 4.810 pA/sqrt(Hz) |
+| -3 dB point of the Bode curve at the bw row's worst corner (ss_hot_rhigh) | 1.80 GHz |
+| input noise density at tt and 1 GHz | 4.81 pA/sqrt(Hz) |
 
 ## 8. The run
 

@@ -5,37 +5,36 @@ It ran on the GDS of sha256 581495fc954605a3916c6e2f85378a7ec33580d227ff82ef6134
 
 ## 1. Checks
 
-Each check's status and items are given below.
+Each check's status and items are given below. The lock check, which compares the project's
+copies of the specification with the locked files, runs only where those files are at hand and
+is left out here.
 
 | check | status | item | item status | text |
 |---|---|---|---|---|
-| lock | pass | files | pass | 0 of 2 locked files are missing or changed |
-| lock | pass | pending | pass | 0 pending rows are not on the locked list |
-| lock | pass | limits | pass | 0 locked limits files of this name are not included |
 | drc | pass | tia_sg13g2 | pass | no violation |
 | lvs | pass | tia_sg13g2 | pass | 19 devices and 8 ports match |
 | lvs | pass | tia_sg13g2/port_order | pass | as the configuration's ports |
-| pex | pass | tia_sg13g2 | pass | 62.34 fF and 414 resistors of wiring in build/signoff/tia_sg13g2/netlists/tia_sg13g2.spice |
+| pex | pass | tia_sg13g2 | pass | 62.3 fF and 414 resistors of wiring in build/signoff/tia_sg13g2/netlists/tia_sg13g2.spice |
 | lef | pass | tia_sg13g2/cover | pass | 0 pieces of metal under no PIN or OBS |
 | lef | pass | tia_sg13g2/pins | pass | 8 pins |
-| lef | pass | tia_sg13g2/size | pass | 34.59 by 21.365 um |
-| spec | pass | zt | pass | 55.57974 dBohm (at least 54) at ss_hot_rlow; 7 values from 55.58 to 58.767 |
-| spec | pass | bw | pass | 2.75712 GHz (at least 2.5) at ss_hot_rhigh; 7 values from 2.7571 to 4.3747 |
-| spec | pass | noise | pass | 0.451251 uA (at most 1) at ss_hot_rlow; 7 values from 0.36943 to 0.45125 |
-| spec | pass | idd | pass | 2.584648 mA (at most 8) at ff_cold_rlow; 7 values from 1.2144 to 2.5846 |
-| spec | pass | idd_off | pass | 0.0109276 uA (at most 10) at sf; 7 values from 0.0019934 to 0.010928 |
-| spec | pass | peaking | pass | 0.9036476 dB (at most 1.5) at ff_cold_rhigh; 7 values from 0.0052493 to 0.90365 |
-| spec | pass | overshoot | pass | 13.1842 % (at most 25) at ff_cold_rhigh; 7 values from 4.4072 to 13.184 |
-| spec | pass | settle | pass | 17.155 ns (at most 30) at ss_hot_rhigh; 7 values from 17.105 to 17.155 |
-| spec | pass | zt_mismatch | pass | 57.23354 dBohm (at least 54) at tt sample 21; 30 values from 57.234 to 57.667 |
-| spec | pass | bw_mismatch | pass | 3.45762 GHz (at least 2.5) at tt sample 14; 30 values from 3.4576 to 3.5516 |
-| spec | pass | peaking_mismatch | pass | 0.3103192 dB (at most 1.5) at tt sample 12; 30 values from 0.20919 to 0.31032 |
-| spec | pass | overshoot_mismatch | pass | 8.59974 % (at most 25) at tt sample 12; 30 values from 7.5697 to 8.5997 |
+| lef | pass | tia_sg13g2/size | pass | 34.6 by 21.4 um |
+| spec | pass | zt | pass | 55.6 dBohm (at least 54) at ss_hot_rlow; 7 values from 55.6 to 58.8 |
+| spec | pass | bw | pass | 2.76 GHz (at least 2.50) at ss_hot_rhigh; 7 values from 2.76 to 4.37 |
+| spec | pass | noise | pass | 0.451 uA (at most 1) at ss_hot_rlow; 7 values from 0.369 to 0.451 |
+| spec | pass | idd | pass | 2.58 mA (at most 8) at ff_cold_rlow; 7 values from 1.21 to 2.58 |
+| spec | pass | idd_off | pass | 0.0109 uA (at most 10) at sf; 7 values from 0.00199 to 0.0109 |
+| spec | pass | peaking | pass | 0.904 dB (at most 1.50) at ff_cold_rhigh; 7 values from 0.00525 to 0.904 |
+| spec | pass | overshoot | pass | 13.2 % (at most 25) at ff_cold_rhigh; 7 values from 4.41 to 13.2 |
+| spec | pass | settle | pass | 17.2 ns (at most 30) at ss_hot_rhigh; 7 values from 17.1 to 17.2 |
+| spec | pass | zt_mismatch | pass | 57.2 dBohm (at least 54) at tt sample 21; 30 values from 57.2 to 57.7 |
+| spec | pass | bw_mismatch | pass | 3.46 GHz (at least 2.50) at tt sample 14; 30 values from 3.46 to 3.55 |
+| spec | pass | peaking_mismatch | pass | 0.310 dB (at most 1.50) at tt sample 12; 30 values from 0.209 to 0.310 |
+| spec | pass | overshoot_mismatch | pass | 8.60 % (at most 25) at tt sample 12; 30 values from 7.57 to 8.60 |
 | spec | pass | corners | pass | tt, ss_hot_rhigh, ss_hot_rlow, ff_cold_rlow, ff_cold_rhigh and 2 more |
 | rebuilt | pass | views/lef/tia_sg13g2.lef | pass | equals build/lef/tia_sg13g2.lef |
-| faults | open | gm2_quarter | pass | caught by spec:bw: 2.45621 GHz (at least 2.5) at ss_hot_rhigh; 7 values from 2.4562 to 3.7584, 1 outside |
+| faults | open | gm2_quarter | pass | caught by spec:bw: 2.46 GHz (at least 2.50) at ss_hot_rhigh; 7 values from 2.46 to 3.76, 1 outside |
 | faults | open | rf1_half | fail | no item of spec:zt went from pass to fail; see build/signoff/tia_sg13g2/faults/rf1_half |
-| faults | open | rf_open | pass | caught by lvs:tia_sg13g2: 15 nets in the layout, 14 in the schematic; in the layout, port IN lacks 1 rppd end; unmatched nets of the layout: net@(9.485,3.33) (1 rppd end) |
+| faults | open | rf_open | pass | caught by lvs:tia_sg13g2: 15 nets in the layout, 14 in the schematic; in the layout, port IN lacks 1 rppd end; unmatched nets of the layout: net@(9.48,3.33) (1 rppd end) |
 | faults | open | sequencer_skip_fs | pass | caught by spec:settle: 7 of 7 runs gave no value: at tt, settle_ns has no value: its measure found nothing, or it is not one finite real number; see build/signoff/tia_sg13g2/faults/sequencer_skip_fs/run/spec/enable/tt/run.log |
 | faults | open | verify_fast_corner | pass | the command exited with 1 and printed 'worst bw picked at ff_cold_rlow' |
 | goals | n/a | - | - | - |

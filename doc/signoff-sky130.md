@@ -5,37 +5,36 @@ It ran on the GDS of sha256 dba03ccc2c6fdc3c5cb0d4f3fb4997a54d64995e9e5e05e30373
 
 ## 1. Checks
 
-Each check's status and items are given below.
+Each check's status and items are given below. The lock check, which compares the project's
+copies of the specification with the locked files, runs only where those files are at hand and
+is left out here.
 
 | check | status | item | item status | text |
 |---|---|---|---|---|
-| lock | pass | files | pass | 0 of 2 locked files are missing or changed |
-| lock | pass | pending | pass | 0 pending rows are not on the locked list |
-| lock | pass | limits | pass | 0 locked limits files of this name are not included |
 | drc | pass | tia_sky130 | pass | no violation |
 | lvs | pass | tia_sky130 | pass | 19 devices and 8 ports match |
 | lvs | pass | tia_sky130/port_order | pass | as the configuration's ports |
-| pex | pass | tia_sky130 | pass | 206.6 fF and 2692 resistors of wiring in build/signoff/tia_sky130/netlists/tia_sky130.spice |
+| pex | pass | tia_sky130 | pass | 207 fF and 2692 resistors of wiring in build/signoff/tia_sky130/netlists/tia_sky130.spice |
 | lef | pass | tia_sky130/cover | pass | 0 pieces of metal under no PIN or OBS |
 | lef | pass | tia_sky130/pins | pass | 8 pins |
-| lef | pass | tia_sky130/size | pass | 87.03 by 30.525 um |
-| spec | pass | zt | pass | 60.53187 dBohm (at least 54) at ss_hot_rlow; 7 values from 60.532 to 63.641 |
-| spec | pass | bw | pass | 1.80222 GHz (at least 1.2) at ss_hot_rhigh; 7 values from 1.8022 to 2.71 |
-| spec | pass | noise | pass | 0.283001 uA (at most 0.8) at ss_hot_rlow; 7 values from 0.22358 to 0.283 |
-| spec | pass | idd | pass | 3.984713 mA (at most 8) at ff_cold_rlow; 7 values from 2.0213 to 3.9847 |
-| spec | pass | idd_off | pass | 0.0729591 uA (at most 10) at fs; 7 values from 0.0040089 to 0.072959 |
-| spec | pass | peaking | pass | 0.8933513 dB (at most 1.5) at ff_cold_rhigh; 7 values from 0.19215 to 0.89335 |
-| spec | pass | overshoot | pass | 13.0616 % (at most 25) at ff_cold_rhigh; 7 values from 6.8537 to 13.062 |
-| spec | pass | settle | pass | 17.5958 ns (at most 30) at ss_hot_rhigh; 7 values from 17.423 to 17.596 |
-| spec | pass | zt_mismatch | pass | 62.10921 dBohm (at least 54) at tt sample 12; 30 values from 62.109 to 62.453 |
-| spec | pass | bw_mismatch | pass | 2.19525 GHz (at least 1.2) at tt sample 22; 30 values from 2.1953 to 2.2531 |
-| spec | pass | peaking_mismatch | pass | 0.5938759 dB (at most 1.5) at tt sample 7; 30 values from 0.47059 to 0.59388 |
-| spec | pass | overshoot_mismatch | pass | 10.6743 % (at most 25) at tt sample 29; 30 values from 9.6524 to 10.674 |
+| lef | pass | tia_sky130/size | pass | 87.0 by 30.5 um |
+| spec | pass | zt | pass | 60.5 dBohm (at least 54) at ss_hot_rlow; 7 values from 60.5 to 63.6 |
+| spec | pass | bw | pass | 1.80 GHz (at least 1.20) at ss_hot_rhigh; 7 values from 1.80 to 2.71 |
+| spec | pass | noise | pass | 0.283 uA (at most 0.800) at ss_hot_rlow; 7 values from 0.224 to 0.283 |
+| spec | pass | idd | pass | 3.98 mA (at most 8) at ff_cold_rlow; 7 values from 2.02 to 3.98 |
+| spec | pass | idd_off | pass | 0.073 uA (at most 10) at fs; 7 values from 0.00401 to 0.073 |
+| spec | pass | peaking | pass | 0.893 dB (at most 1.50) at ff_cold_rhigh; 7 values from 0.192 to 0.893 |
+| spec | pass | overshoot | pass | 13.1 % (at most 25) at ff_cold_rhigh; 7 values from 6.85 to 13.1 |
+| spec | pass | settle | pass | 17.6 ns (at most 30) at ss_hot_rhigh; 7 values from 17.4 to 17.6 |
+| spec | pass | zt_mismatch | pass | 62.1 dBohm (at least 54) at tt sample 12; 30 values from 62.1 to 62.5 |
+| spec | pass | bw_mismatch | pass | 2.20 GHz (at least 1.20) at tt sample 22; 30 values from 2.20 to 2.25 |
+| spec | pass | peaking_mismatch | pass | 0.594 dB (at most 1.50) at tt sample 7; 30 values from 0.471 to 0.594 |
+| spec | pass | overshoot_mismatch | pass | 10.7 % (at most 25) at tt sample 29; 30 values from 9.65 to 10.7 |
 | spec | pass | corners | pass | tt, ss_hot_rhigh, ss_hot_rlow, ff_cold_rlow, ff_cold_rhigh and 2 more |
 | rebuilt | pass | views/lef/tia_sky130.lef | pass | equals build/lef/tia_sky130.lef |
 | faults | open | gm2_quarter | fail | no item of spec:bw went from pass to fail; see build/signoff/tia_sky130/faults/gm2_quarter |
 | faults | open | rf1_half | fail | no item of spec:zt went from pass to fail; see build/signoff/tia_sky130/faults/rf1_half |
-| faults | open | rf_open | pass | caught by lvs:tia_sky130: 15 nets in the layout, 14 in the schematic; in the layout, port IN lacks 1 res_high_po end; unmatched nets of the layout: net@(16.56,0) (1 res_high_po end) |
+| faults | open | rf_open | pass | caught by lvs:tia_sky130: 15 nets in the layout, 14 in the schematic; in the layout, port IN lacks 1 res_high_po end; unmatched nets of the layout: net@(16.6,0) (1 res_high_po end) |
 | faults | open | sequencer_skip_fs | pass | caught by spec:settle: 7 of 7 runs gave no value: at tt, settle_ns has no value: its measure found nothing, or it is not one finite real number; see build/signoff/tia_sky130/faults/sequencer_skip_fs/run/spec/enable/tt/run.log |
 | goals | n/a | - | - | - |
 
