@@ -1,8 +1,8 @@
 # CI budget
 
 The budget is 60 minutes for `.ci/run` on 2 cores (Architecture, section 12). It was measured on
-a fresh clone of commit 3d6815e with an empty HOME, pinned to two cores, while the other six
-cores of the 8-core machine were idle:
+a fresh clone of commit d306e80 with an empty HOME, pinned to two cores, while the other six
+cores of the 8-core machine were mostly idle:
 
     d=$(mktemp -d); git clone -q . $d/c; cd $d/c
     HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run
@@ -13,13 +13,15 @@ The seconds of each stage are given below.
 
 | stage | what runs | seconds |
 |---|---|---|
-| install | tool versions, venv and `pip install -e '.[test]'` (no apt package was missing) | 26 |
-| build | `saunter netlist`, the KLayout layout of tia_sg13g2 and the Magic layout of tia_sky130, `ngspice vlnggen` of rtl/sequencer.v | 12 |
+| install | tool versions (xschem by version, openvaf by sha256), venv and `pip install -e '.[test]'` (no apt package was missing) | 26 |
+| build | `saunter netlist`, the KLayout layout of tia_sg13g2 and the Magic layout of tia_sky130, `ngspice vlnggen` of rtl/sequencer.v, and the views: Magic's LEF of each kit, xschem netlists of the symbols, openvaf of the model | 13 |
 | tables | `saunter table` for both kits at seven corners each, on a small grid | 2 |
 | rtl-test | Icarus bench of the sequencer, four parameter sets | 0 |
-| pytest | 447 tests and 6 listed misses, among them ten SKY130 layouts through signoff's drc and lvs, the structure check on small drawn layouts and on both built layouts, and saunter verify's picks | 335 |
-| signoff | `signoff run` on both configurations: drc, lvs, pex with wire resistance, 7 corners of op, ac and enable, 30 mismatch samples of ac, and the faults (section 2) | 2111 |
-| whole `.ci/run` | install plus `make test` (2460 s) | about 2490 |
+| pytest | 508 tests and 6 listed misses, among them ten SKY130 layouts through signoff's drc and lvs, the structure check, saunter verify's picks, the symbols, the model against a committed run and the datasheet's readers | 316 |
+| signoff | `signoff run` on both configurations: drc, lvs, pex with wire resistance, lef, rebuilt, 7 corners of op, ac and enable, 30 mismatch samples of ac, and the faults (section 2) | 1958 |
+| model-check | the Verilog-A model's ac and op benches at tt against each kit's run | 1 |
+| datasheet-check | both kits' datasheets and summaries rebuilt from the runs and compared with the committed ones | 10 |
+| whole `.ci/run` | install plus `make test` (2300 s) | about 2330 |
 
 ## 2. Sign-off by kit
 
@@ -27,12 +29,11 @@ The sign-off stage splits by kit and check as the table below shows.
 
 | kit | spec (s) | faults (s) | faults run |
 |---|---|---|---|
-| SG13G2 | 175 | 231 | rf1_half, gm2_quarter, rf_open, verify_fast_corner, sequencer_skip_fs |
-| SKY130 | 657 | 1047 | rf1_half, gm2_quarter, rf_open, sequencer_skip_fs |
+| SG13G2 | 144 | 202 | rf1_half, gm2_quarter, rf_open, verify_fast_corner, sequencer_skip_fs |
+| SKY130 | 592 | 1019 | rf1_half, gm2_quarter, rf_open, sequencer_skip_fs |
 
-drc, lvs and pex take under 20 s per kit. SKY130's extraction holds 2692 wire resistors against
-SG13G2's 414, so each of its runs is slower. The faults of a kit run side by side, so SKY130's
-faults time is that of sequencer_skip_fs, whose seven enable runs took 1036 s; the sizing faults'
-ac runs took 65 s and 62 s and rf_open's lvs 1 s. Why the enable runs without the fast-settle
-window take that much longer than the spec check's was not looked into. The whole run stays 18
-minutes under the budget.
+drc, lvs, pex, lef and rebuilt take under 20 s per kit. SKY130's extraction holds many more wire
+resistors than SG13G2's, so each of its runs is slower. The faults of a kit run side by side, so
+SKY130's faults time is about that of sequencer_skip_fs, whose seven enable runs are the longest.
+Why the enable runs without the fast-settle window take that much longer than the spec check's
+was not looked into. The whole run stays about 21 minutes under the budget.
