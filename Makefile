@@ -100,8 +100,8 @@ study: $(PYDEPS)
 	  --extracted build/signoff/tia_sg13g2/netlists/tia_sg13g2.spice --out build/study/bw
 
 # The Verilog-A model: compiled into build/, fitted to the last `signoff run` of each kit
-# (model-params, by hand after a re-sizing; commit the parameters), and held against it
-# (model-check, in make test).
+# (model-params, run after a re-sizing, with the parameters committed), and held against that
+# run (model-check, in make test).
 KITS := sg13g2 sky130
 model: build/veriloga/tia.osdi
 build/veriloga/tia.osdi: views/veriloga/tia.va

@@ -10,6 +10,7 @@ compares each figure with the committed documents, and the names of the plots.
 
 import csv
 import hashlib
+import json
 import math
 import re
 import subprocess
@@ -159,8 +160,6 @@ def mismatch(values, limit):
 
 
 def read_report(path, kit):
-    import json
-
     path = Path(path)
     if not path.is_file():
         raise BadInput(f"{path}: no such report; run `signoff run signoff/tia_{kit}.toml` first")
@@ -359,13 +358,6 @@ def lef_size(path):
     if not m:
         raise BadInput(f"{path}: no SIZE line")
     return float(m[1]), float(m[2])
-
-
-def read_params(path):
-    path = Path(path)
-    if not path.is_file():
-        raise BadInput(f"{path}: no such parameters file")
-    return {m[1]: float(m[2]) for m in re.finditer(r"(?m)^\+\s*(\w+)\s*=\s*(\S+)\s*$", path.read_text())}
 
 
 # ---------------------------------------------------------------- documents
@@ -633,10 +625,10 @@ def build(kit, run_dir, doc, root):
               "script_name": str(script.relative_to(root)), "gds": sha256(root / "build" / "gds" / f"{name}.gds"),
               "f3db_ghz": f3db / 1e9,
               "density_1ghz": density_at(read_curve(run_dir / "spec" / "ac" / "tt" / "noise.txt", 2), 1e9)}
-    params = read_params(root / "views" / "veriloga" / f"{name}.params")
-    for key in ("vin", "vout"):
-        if key not in params:
-            raise BadInput(f"views/veriloga/{name}.params: no {key}")
+    # model imports this module's readers, so it is taken here
+    from . import model
+
+    params = model.read_params(root / "views" / "veriloga" / f"{name}.params", kit)
     text = datasheet_text(kit, data, limits, table, values, report, params, lef_size(root / "views" / "lef" / f"{name}.lef"),
                           corner_libraries(kit), tool_versions(report), hashes, figures, root)
     summary = summary_text(kit, report, pending(root / "signoff" / "pending", kit), hashes["gds"], root)
