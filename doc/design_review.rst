@@ -5,8 +5,8 @@ This is the project's one review table. Each row gives a finding, the case in wh
 its severity, the fix or the reason for none, and the test or run that covers it. Findings R1
 to R15 come from the design review of the architecture, read against the plan, the locked
 specification and the sign-off manual, and R16 to R27 from the later rounds of that review on
-what had landed. S1 to S3 are the cases of the second review, and B1 to B9 come from the review
-of the resistive tail. A finding is serious where its failing case lets a wrong design pass
+what had landed. S1 to S3 are the cases of the second review, B1 to B9 come from the review of
+the resistive tail, and D1 from a reading of the documents against scratch runs. A finding is serious where its failing case lets a wrong design pass
 sign-off or breaks CI, and minor otherwise. A step is one of the order of work in Architecture
 (doc/architecture.md), and nothing is claimed for a step that is not built. Test files are in
 tests/.
@@ -412,3 +412,27 @@ findings with what the study then did about each. The change was not taken into 
      - The search drew rt at Rf2's width (1 um); its length came out at 0.64 um, where the heads
        dominate, as the review expected
      - designs/sg13g2/attempts/b_tail_resistor.json
+
+4. Review of the documents
+--------------------------
+
+Table 4 gives a finding on the words of the datasheets and the README, with the state this
+repository shows.
+
+.. list-table:: Table 4. Finding D1
+   :header-rows: 1
+   :widths: 5 15 28 7 25 20
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - Documents claimed unmeasured conditions
+     - EN low was said to hold REF, which falls toward VSS; the model's disabled state, the settle
+       clock and the dark input went unstated.
+     - minor
+     - Datasheets, README and design notes reworded
+     - Scratch runs, not kept

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import json
 import math
+import re
 import shutil
 import statistics
 from pathlib import Path
@@ -135,6 +136,17 @@ def test_noise_density_against_theory(tmp_path):
     plotted = datasheet.density_at(datasheet.read_curve(RUN / "spec" / "ac" / "tt" / "noise.txt", 2), 1e9)
     # the extraction adds wiring capacitance at IN, so the plotted density lies somewhat above
     assert 0.75 < plotted / hand < 1.5
+
+
+# stated conditions
+@pytest.mark.parametrize("kit", ["sg13g2", "sky130"])
+def test_conditions_name_the_enable_benchs_clock(kit):
+    deck = (ROOT / "benches" / kit / "enable.sp").read_text()
+    period = re.search(r"^vclk clk 0 pulse\(\S+ \S+ \S+ \S+ \S+ \S+ (\d+(?:\.\d+)?)n\)$", deck, re.M)
+    cycles = re.search(r"parameter integer FS_CYCLES\s*=\s*(\d+)", (ROOT / "rtl" / "sequencer.v").read_text())
+    assert period and cycles
+    assert datasheet.SEQUENCER_CLOCK_MHZ == pytest.approx(1e3 / float(period[1]))
+    assert datasheet.FS_WINDOW_NS == pytest.approx(int(cycles[1]) * float(period[1]))
 
 
 # comparing documents

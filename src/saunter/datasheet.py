@@ -28,11 +28,15 @@ TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SAMPLE = re.compile(r"tt sample ([1-9]\d*)")
 TITLES = {"sg13g2": "IHP SG13G2", "sky130": "SKY130"}
+# enable bench's sequencer timing
+SEQUENCER_CLOCK_MHZ = 500
+FS_WINDOW_NS = 16
 PINS = (
     ("IN", "input", "photodiode current in; the cathode of the photodiode is placed here", "DC level {vin}"),
     ("OUT", "output", "transimpedance output; falls as current enters IN", "DC level {vout}"),
     ("REF", "output", "OUT low-passed by the offset hold, the reference for the next stage", "DC level {vout}"),
-    ("EN", "input", "enable, active high; low turns the supply current off and holds REF", "0 or VDD"),
+    ("EN", "input", "enable, active high; low turns the supply current off. REF is not held while EN is low, "
+     "and the FS window sets it again at each enable", "0 or VDD"),
     ("FS", "input", "fast settle, active high; the sequencer pulses it after EN rises", "0 or VDD"),
     ("G2EN", "input", "gm2 bandwidth extension on, active high", "0 or VDD"),
     ("VDD", "supply", "supply", "{vdd} nominal"),
@@ -424,8 +428,8 @@ def datasheet_text(kit, data, limits, table, values, report, params, lef, librar
               f"(views/veriloga/{name}.params).", ""]
 
     lines += ["## 2. Operating conditions", "",
-              "Every binding row holds at each corner below, with the photodiode capacitance cpd on IN and the",
-              "load cload on OUT.", "",
+              "Every binding row holds at each corner below, with the photodiode capacitance cpd on IN, a dark",
+              f"input, the load cload on OUT and the sequencer clocked at {SEQUENCER_CLOCK_MHZ} MHz.", "",
               "| corner | process | VDD (V) | temperature (C) | resistors | capacitors | cpd (fF) | cload (fF) |",
               "|---|---|---|---|---|---|---|---|"]
     for c in corners:
@@ -445,7 +449,10 @@ def datasheet_text(kit, data, limits, table, values, report, params, lef, librar
         row = table[limit.name]
         lines.append(f"| {limit.name} | {limit.about} | {bound_text(limit)} | {cell(row.worst)} | {unit_text(limit)} | "
                      f"{row.where} | {cell(row.least)} | {cell(row.greatest)} | {fmt(margin(limit, float(row.worst)))} |")
-    lines += ["", "### 3.1 Mismatch", "",
+    lines += ["", "The settle figure also waits for the supply current, whose last excursion is FS's release at the",
+              f"end of the window. The settle row holds with the sequencer clocked at {SEQUENCER_CLOCK_MHZ} MHz",
+              f"(FS high for {FS_WINDOW_NS} ns).", "",
+              "### 3.1 Mismatch", "",
               "The mismatch rows hold in every sample at tt. Mean and sigma (n - 1) are taken over the samples.", "",
               "| row | limit | samples | mean | sigma | worst | sample | unit |", "|---|---|---|---|---|---|---|---|"]
     for limit in limits:

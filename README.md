@@ -196,11 +196,13 @@ the OSDI file is loaded before the netlist is read, either in `.spiceinit`
 or in the netlist as `pre_osdi` in a `.control` section, and the parameters file is included in
 place of `cells/tia_KIT.spice`. The model gives the inverting transimpedance (OUT falls as
 current enters IN) as two poles for each state of G2EN, the input noise current density as
-white plus a term rising as f^2, OUT's DC level, the supply current with EN high and low, OUT at
-REF while EN is low, and REF as OUT low-passed with the hold's time constant (FS high selects
-the fast one). It is fitted at tt with 150 fF on IN and 50 fF on OUT and leaves out the other
-corners, mismatch, the dependence on those two capacitances, the input and output impedance
-(each 1 ohm in the model), large-signal limits and flicker noise below 100 MHz. `make
+white plus a term rising as f^2, OUT's DC level, the supply current with EN high and low, and
+REF as OUT low-passed with the hold's time constant (FS high selects the fast one). It is fitted
+at tt with 150 fF on IN, 50 fF on OUT and nothing on REF. It leaves out the other corners,
+mismatch, the dependence on those loads, the input and output impedance (each 1 ohm in the
+model), large-signal limits, flicker noise below 100 MHz, and the disabled state and the enable
+transient. With EN low the model holds OUT and REF at the enabled dark level, where the cell's
+OUT and REF fall toward VSS, so the FS window cannot be checked on the model. `make
 model-check`, the last stage of `make test`, runs the ac and op benches on the model at tt and
 holds its figures against the same run's extraction (tolerances and the last table in each
 kit's design notes). After a re-sizing it fails until `make model-params` has been run on a

@@ -44,8 +44,9 @@ extension and noise cancelling for TIAs", sections 3.3 and 4.2):
 - Headroom: every saturated device keeps VDS - VDSAT >= 50 mV at all seven corners.
 - Current: at most 8 mA at the worst corner (ff_cold_rlow, about 1.4 times tt in a
   resistor-set design), so about 5.5 mA at tt for everything.
-- Offset hold: a long-channel PMOS (the hold resistance, gate at VSS) from OUT to REF, a MOS
-  hold capacitor on REF, and a transmission gate across the PMOS that FS closes.
+- Offset hold: a long-channel hold device from OUT to REF (a PMOS with its gate at VSS on
+  SG13G2, an NMOS with its gate at VDD on SKY130), a MOS hold capacitor on REF, and a
+  transmission gate across the hold device that FS closes.
 
 ## 3. Data flow
 

@@ -16,7 +16,7 @@ The pins are listed below in the order of the cell's subcircuit.
 | IN | input | photodiode current in; the cathode of the photodiode is placed here | DC level 0.677 V at tt |
 | OUT | output | transimpedance output; falls as current enters IN | DC level 0.677 V at tt |
 | REF | output | OUT low-passed by the offset hold, the reference for the next stage | DC level 0.677 V at tt |
-| EN | input | enable, active high; low turns the supply current off and holds REF | 0 or VDD |
+| EN | input | enable, active high; low turns the supply current off. REF is not held while EN is low, and the FS window sets it again at each enable | 0 or VDD |
 | FS | input | fast settle, active high; the sequencer pulses it after EN rises | 0 or VDD |
 | G2EN | input | gm2 bandwidth extension on, active high | 0 or VDD |
 | VDD | supply | supply | 1.2 V nominal |
@@ -26,8 +26,8 @@ The DC levels come from the Verilog-A model's fit to the same extraction at tt (
 
 ## 2. Operating conditions
 
-Every binding row holds at each corner below, with the photodiode capacitance cpd on IN and the
-load cload on OUT.
+Every binding row holds at each corner below, with the photodiode capacitance cpd on IN, a dark
+input, the load cload on OUT and the sequencer clocked at 500 MHz.
 
 | corner | process | VDD (V) | temperature (C) | resistors | capacitors | cpd (fF) | cload (fF) |
 |---|---|---|---|---|---|---|---|
@@ -54,6 +54,10 @@ fell and the margin to its limit.
 | peaking | largest rise of the transimpedance above its 10 MHz value | at most 1.5 | 0.904 | dB | ff_cold_rhigh | 0.00525 | 0.904 | 0.596 |
 | overshoot | overshoot of OUT after a 10 uA input step; a loop that rings or diverges fails it | at most 25 | 13.2 | % | ff_cold_rhigh | 4.41 | 13.2 | 11.8 |
 | settle | from the sequencer's enable request until OUT and REF both stay within 1% of their final values | at most 30 | 17.2 | ns | ss_hot_rhigh | 17.1 | 17.2 | 12.8 |
+
+The settle figure also waits for the supply current, whose last excursion is FS's release at the
+end of the window. The settle row holds with the sequencer clocked at 500 MHz
+(FS high for 16 ns).
 
 ### 3.1 Mismatch
 

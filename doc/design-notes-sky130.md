@@ -441,8 +441,8 @@ The result is given below.
 
 The model leaves out every corner but tt, mismatch, the dependence on cpd and cload (the fit
 holds only for 150 fF and 50 fF), the input impedance (IN is a 1 ohm resistor to its DC level),
-the output impedance (1 ohm), large-signal limits, the enable transient beyond REF's hold, and
-the flicker noise below 100 MHz. Without it in_rms on the model is 1.1 % under the extraction's.
+the output impedance (1 ohm), large-signal limits, the disabled state and the enable transient,
+and the flicker noise below 100 MHz. Without it in_rms on the model is 1.1 % under the extraction's.
 
 ## 14. Kit and tools behind the figures
 

@@ -47,6 +47,8 @@ The rows of signoff/pending for tia_sg13g2 and the release are listed below, wit
 |---|---|
 | tia_sg13g2:faults:rf1_half | escaped on the committed design: Rf1 at half its resistance leaves zt 54.60 dBohm at ss_hot_rlow after extraction, above the 54 dBohm row; the design keeps 1.58 dB of margin and is not bent to catch it (design review R24; doc/design-notes-sg13g2.md, section 9) |
 | saunter:size-ctle | sizing of the source-degenerated CTLE is not built |
+| saunter:verify-eye | saunter verify does not run the eye bench yet (the eye bench comes with step 8) |
+| saunter:demo-ctle | make demo does not run size ctle yet |
 | stretch:bw_ratio | out of reach in this cell after three recorded attempts: 1.184 at ss_hot_rlow after extraction on the committed design (1.204 on the schematic); best least-corner ratio of the attempts on the schematic 1.228, attempt (a), trial 296 of `saunter size tia --kit sg13g2 --cpd 150f --cload 50f --zt 54dB --trials 300 --seed 7 --score bw_ratio` (b, tail resistor: 1.177; c, mirror length and ratio: 1.173; designs/sg13g2/attempts/), and 1.245 in the committed design's own search (trial 267), each at the bw row's margin; an ideal balanced gm2 cell gives 1.58 to 1.88 (doc/design-notes-sg13g2.md, sections 6.4 to 6.6); on SKY130 the least is 1.306 at ss_hot_rlow after extraction and 1.486 on the schematic (doc/design-notes-sky130.md, sections 6 and 10), with no attempt made there |
 | stretch:ctle_boost | the CTLE boost is not measured |
 | stretch:eye | the eye bench is not built; rule for it (second review, case 3): drive a balanced preamble from the request and measure the opening about OUT - REF = 0 from ready on |
@@ -55,6 +57,11 @@ The rows of signoff/pending for tia_sg13g2 and the release are listed below, wit
 | mutant:sg13g2:minv_p_w_x2 | the EN inverter's PMOS at twice its width met every row (draw seed 20261223) |
 | mutant:sg13g2:mhdr_w_x0.5 | the EN header at half width met every row (draw seed 20261221) |
 | mutant:sg13g2:mhdr_w_x1.5 | the EN header at 1.5 times its width met every row (draw seed 20261222) |
+| mutant:sg13g2:mchold_w_x1.5 | the hold capacitor at 1.5 times its width met every row (draw seed 20261224): no row measures REF at FS's fall or its droop |
+| mutant:sg13g2:mtail_w_x2 | the gm2 tail switch at twice its width met every row and every crossing (draw seed 20261224): more gm2, peaking 1.27 dB at ff_cold_rhigh |
+| mutant:sky130:mchold_w_x1.5 | the hold capacitor at 1.5 times its width met every row (draw seed 20261224), for the same reason as on SG13G2 |
+| mutant:sky130:mtail_w_x2 | the gm2 tail switch at twice its width met every row at the seven corners (draw seed 20261224) and peaks 1.83 dB at the crossing ss, -40 C, 1.98 V, res high, which no sign-off row judges |
+| mutant:sky130:m1_w_x0.7 | M1 at 0.7 of its width met every row at the seven corners (draw seed 20261224) and peaks 1.95 dB at the same crossing |
 | release2:ctle_layout | the CTLE is not laid out |
 | release2:limiting_amplifier | the limiting amplifier is not designed |
 | release2:gm2_trim_dac | the gm2 trim DAC is not designed |
