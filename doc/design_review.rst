@@ -6,10 +6,10 @@ its severity, the fix or the reason for none, and the test or run that covers it
 to R15 come from the design review of the architecture, read against the plan, the locked
 specification and the sign-off manual, and R16 to R27 from the later rounds of that review on
 what had landed. S1 to S3 are the cases of the second review, B1 to B9 come from the review of
-the resistive tail, and D1 from a reading of the documents against scratch runs. A finding is serious where its failing case lets a wrong design pass
-sign-off or breaks CI, and minor otherwise. A step is one of the order of work in Architecture
-(doc/architecture.md), and nothing is claimed for a step that is not built. Test files are in
-tests/.
+the resistive tail, and D1 from a reading of the documents against scratch runs. A finding is
+serious where its failing case lets a wrong design pass sign-off or breaks CI, and minor
+otherwise. A step is one of the order of work in Architecture (doc/architecture.md), and nothing
+is claimed for a step that is not built. Test files are in tests/.
 
 1. Design review of the architecture
 ------------------------------------
