@@ -12,7 +12,7 @@ Two commands take a fresh clone to a tested build. Both run from the repository'
 | command | what it needs | what it does | time on 2 cores |
 |---|---|---|---|
 | `make venv` | Python 3.11 with venv | makes `.venv` and installs the package with its test extra at the versions of `constraints.txt` | about 35 s |
-| `make test` | the tools below, `PDK_ROOT` (the Makefile sets `/opt/pdk` where it is unset) | netlists, both kits' layouts and views, the sequencer model, tables, the Icarus bench, pytest, `signoff run` on every configuration, the model check and the datasheet check | about 39 min (doc/ci-budget.md) |
+| `make test` | the tools below, `PDK_ROOT` (the Makefile sets `/opt/pdk` where it is unset) | netlists, both kits' layouts and views, the sequencer model, tables, the Icarus bench, pytest, `signoff run` on every configuration, the model check and the datasheet check | about 39 min, and about 90 min on the slower machine of doc/ci-budget.md, section 3 |
 
 `.ci/run` does both on a clean machine: it checks the tools below, installs with apt what apt
 serves (make, patch, gawk, Python 3.11, Icarus Verilog 12 or later, Verilator 5 or later, g++

@@ -37,3 +37,27 @@ resistors than SG13G2's, so each of its runs is slower. The faults of a kit run 
 SKY130's faults time is about that of sequencer_skip_fs, whose seven enable runs are the longest.
 Why the enable runs without the fast-settle window take that much longer than the spec check's
 was not looked into. The whole run stays about 21 minutes under the budget.
+
+## 3. Runs over the budget
+
+Two `.ci/run` of commit 068242f, each on a fresh clone under the same conditions as section 1,
+were green but ran past the 60-minute budget. The stages of both are given below.
+
+| stage | seconds, first run | seconds, second run |
+|---|---|---|
+| install | 64 | 58 |
+| build | 32 | 35 |
+| tables | 7 | 6 |
+| rtl-test | 0 | 0 |
+| pytest (510 tests and 6 listed misses) | 629 | 672 |
+| signoff | 4443 | 4692 |
+| model-check | 2 | 2 |
+| datasheet-check | 20 | 19 |
+| whole `.ci/run` | 5133 | 5426 |
+
+The sign-off checks of the second run took SG13G2 spec 393 s and faults 494 s, and SKY130 spec
+1525 s and faults 2276 s. Every stage is 2.0 to 2.6 times slower than in section 1, although
+commit 068242f changes no bench, cell, layout or configuration after d306e80. The unchanged
+pytest stage shows the same factor. tests/test_bench_enable.py, run six times on one core at
+64a0086 and 068242f in turn, took 15.7 to 22.4 s at either commit. The cause lies in the machine
+the runs had, which was not found. The budget is not met on such a machine.
