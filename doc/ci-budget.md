@@ -36,7 +36,7 @@ drc, lvs, pex, lef and rebuilt take under 20 s per kit. SKY130's extraction hold
 resistors than SG13G2's, so each of its runs is slower. The faults of a kit run side by side, so
 SKY130's faults time is about that of sequencer_skip_fs, whose seven enable runs are the longest.
 Why the enable runs without the fast-settle window take that much longer than the spec check's
-was not looked into. The whole run stays about 21 minutes under the budget.
+was not looked into. On that machine the whole run stayed about 21 minutes under the budget.
 
 ## 3. Runs over the budget
 
